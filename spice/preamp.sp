@@ -1,0 +1,17 @@
+* preamp: PMOS-input differential preamplifier with rhigh loads to VSSA. A PMOS pair suits the arrays' low
+* common mode (about VDD/4); it also keeps the latch's kickback away from the high-impedance array nodes.
+* op - on = A (inp - inn), A about 6 at tt.
+* Ports: vssa, tm (tail current in), inp, inn, op, on (outputs; op rises when inp rises)
+.subckt preamp vssa tm inp inn op on
+* Pair: 10u x 1u = 10 um2 a side (target at least 10 um2): threshold sigma 2.2 mV um / sqrt(10 um2) = 0.7 mV
+* per device, about 1 mV for the pair, the offset budget's main part. At 1 uA a side and W/L = 10 it runs in
+* weak inversion (gm/I near 1/(n Ut)). Body tied to the common source: no body effect, more headroom above the
+* 0.2-0.3 V input, and a shared well for both devices.
+xmp on inp tm tm sg13_lv_pmos w=20u l=1u ng=4
+xmn op inn tm tm sg13_lv_pmos w=20u l=1u ng=4
+* Loads: rhigh, 1.4u wide and 167u long, about 175 kOhm at tt and 234 um2 (target at least 200 um2, so that the
+* loads' mismatch stays near 0.2 mV at the input). Each carries (I_m + I_t)/2 = 1.75 uA: output common mode near
+* 0.33 V at tt and under 0.42 V at ss 0 C with rhigh at its worst case (the latch's headroom, design review R2).
+xrp on vssa vssa rhigh w=1.4u l=167u
+xrn op vssa vssa rhigh w=1.4u l=167u
+.ends preamp
