@@ -29,7 +29,7 @@ xbias vdda vssa iref slp slpb pbias bias
 xdac vdda vssa slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal_a calb_a vtrim vmid trim_dac
 * in sleep the latch is held in reset: the clock shifter's complement is forced high by SLEEP in the controller
 * (CMP_CLK low), and the tails are off through PBIAS
-xcmp vdda vssa pbias inp inn vtrim vmid clkb_a cmp comparator
+xcmp vdda vssa pbias slpb inp inn vtrim vmid clkb_a cmp comparator
 * wire load estimate: INP and INN from the switches to the preamplifier, about 30 um each
 cwip inp vssa 4f
 cwin inn vssa 4f

@@ -3,10 +3,11 @@
 * op - on = A (inp - inn), A about 6 at tt.
 * Ports: vssa, tm (tail current in), inp, inn, op, on (outputs; op rises when inp rises)
 .subckt preamp vssa tm inp inn op on
-* Pair: 10u x 1u = 10 um2 a side (target at least 10 um2): threshold sigma 2.2 mV um / sqrt(10 um2) = 0.7 mV
-* per device, about 1 mV for the pair, the offset budget's main part. At 1 uA a side and W/L = 10 it runs in
-* weak inversion (gm/I near 1/(n Ut)). Body tied to the common source: no body effect, more headroom above the
-* 0.2-0.3 V input, and a shared well for both devices.
+* Pair: 20u x 1u, ng=4 = 20 um2 a side (target at least 10 um2): threshold sigma 2.2 mV um / sqrt(20 um2) =
+* 0.49 mV per device, about 0.7 mV for the pair, the offset budget's main part. W/L 20 at 1 uA a side keeps it in
+* weak inversion (gm/I near 1/(n Ut)), for the gain of about 6 with these loads; a first cut at 10u x 1u gave
+* too little gain (doc/notes/preamp_gain.md). Body tied to the common source: no body effect, more headroom
+* above the 0.2-0.3 V input, and a shared well for both devices.
 xmp on inp tm tm sg13_lv_pmos w=20u l=1u ng=4
 xmn op inn tm tm sg13_lv_pmos w=20u l=1u ng=4
 * Loads: rhigh, 1.4u wide and 167u long, about 175 kOhm at tt and 234 um2 (target at least 200 um2, so that the

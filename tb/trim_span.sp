@@ -6,13 +6,12 @@
 * Prints k0_mv, k63_mv (each code's correction against mid-scale), and half_span_mv, the smaller of k63_mv and
 * -k0_mv: negative when the shifts do not have opposite signs (then the row fails).
 .include $ROOT/spice/comparator.sp
-.param vdd=1.2 vddd=1.2
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref iref 0 1u
 * bias and tails awake (SLEEP low through its level shifter)
 vslp p_slp 0 0
-xbslp p_slp slp_d vddd 0 sg13g2_buf_1
+xbslp slp_d p_slp vddd 0 sg13g2_buf_1
 xls_slp vddd vdda 0 slp_d slp slpb lvl_shift
 xbias vdda 0 iref slp slpb pbias bias
 * trim code and CAL through buffers and level shifters; the sources are altered per code below
@@ -23,13 +22,13 @@ vt3 p_t3 0 0
 vt4 p_t4 0 0
 vt5 p_t5 0 {vddd}
 vcal p_cal 0 0
-xbt0 p_t0 t0_d vddd 0 sg13g2_buf_1
-xbt1 p_t1 t1_d vddd 0 sg13g2_buf_1
-xbt2 p_t2 t2_d vddd 0 sg13g2_buf_1
-xbt3 p_t3 t3_d vddd 0 sg13g2_buf_1
-xbt4 p_t4 t4_d vddd 0 sg13g2_buf_1
-xbt5 p_t5 t5_d vddd 0 sg13g2_buf_1
-xbcal p_cal cal_d vddd 0 sg13g2_buf_1
+xbt0 t0_d p_t0 vddd 0 sg13g2_buf_1
+xbt1 t1_d p_t1 vddd 0 sg13g2_buf_1
+xbt2 t2_d p_t2 vddd 0 sg13g2_buf_1
+xbt3 t3_d p_t3 vddd 0 sg13g2_buf_1
+xbt4 t4_d p_t4 vddd 0 sg13g2_buf_1
+xbt5 t5_d p_t5 vddd 0 sg13g2_buf_1
+xbcal cal_d p_cal vddd 0 sg13g2_buf_1
 xls0 vddd vdda 0 t0_d t0 t0b lvl_shift
 xls1 vddd vdda 0 t1_d t1 t1b lvl_shift
 xls2 vddd vdda 0 t2_d t2 t2b lvl_shift
@@ -46,9 +45,9 @@ rsp ip_s inp 1meg
 rsn2 in_s inn 1meg
 * latch clock low (reset): the latch is the preamplifier's load
 vck p_ck 0 0
-xbck p_ck ck_d vddd 0 sg13g2_buf_1
+xbck ck_d p_ck vddd 0 sg13g2_buf_1
 xlsck vddd vdda 0 ck_d clk_a clkb_a lvl_shift
-xcmp vdda 0 pbias inp inn vtrim vmid clkb_a cmp comparator
+xcmp vdda 0 pbias slpb inp inn vtrim vmid clkb_a cmp comparator
 .csparam vddd_c={vddd}
 .control
 let codes = vector(3)

@@ -67,11 +67,11 @@ aclk \[clk\] \[clk_d\] adc_vddd
     append c "* each digital output through a bridge into the kit's buffer on VDDD: the controller's own drivers\n"
     foreach o $outs {
         append c "ab_$o \[${o}_d\] ${o}_b dac_vddd\n"
-        append c "xdrv_$o ${o}_b $o vddd 0 sg13g2_buf_1\n"
+        append c "xdrv_$o $o ${o}_b vddd 0 sg13g2_buf_1\n"
     }
     append c "xdut vdda 0 vddd iref [join $sel] cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 cal sleep cmp burrid\n"
     append c "* CMP into the controller: the kit's buffer on VDDD, then the bridge\n"
-    append c "xrcv cmp cmp_v vddd 0 sg13g2_buf_1\n"
+    append c "xrcv cmp_v cmp vddd 0 sg13g2_buf_1\n"
     append c "acmp \[cmp_v\] \[cmp_d\] adc_vddd\n"
     return $c
 }

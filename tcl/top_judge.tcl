@@ -21,6 +21,7 @@ proc top_judge::parse_line {line} {
     if {![regexp $re [string trim $line] -> k chal start resp valid err timeout votes times]} {
         error "top_judge: not a sequencer result line: '$line'"
     }
+    if {![string is double -strict $start]} { error "top_judge: bad start time '$start' in '$line'" }
     set ts [split $times ,]
     if {[llength $ts] != 7} { error "top_judge: cmp_ns has [llength $ts] times, not 7: '$line'" }
     foreach t $ts {
@@ -40,7 +41,7 @@ proc top_judge::read_wave {path} {
         incr n
         set line [string trim $line]
         if {$line eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+        if {[catch {llength $line} nf] || $nf != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
             close $f
             error "top_judge: $path line $n is not 'time value': '$line'"
         }
