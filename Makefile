@@ -1,23 +1,40 @@
 # Burrid: build, tests and the longer records.
-#   make all          everything CI builds from source: the controller's Icarus image and the generated decks
-#   make test         the project's own tests (Tcl and the controller's bench); signoff is run by .ci/run
+#   make all          everything CI builds from source: the controller's Icarus image and the generated files
+#   make test         the project's own tests (Tcl and the controller's bench)
+#   make check        what CI runs (.ci/run): all, test, `signoff run` on each configuration in signoff/, and
+#                     the list of open items, signoff/pending
 #   make answer       the main job: the macro answering challenges at typical (the top bench at tt)
 #   make budget       the reliability budget calculation (tcl/budget.tcl)
 #   make challenges   regenerate tests/cases/challenges.txt
-#   make arrays-deck  regenerate tb/arrays.sp from the challenges
+#   make arrays-deck  regenerate tb/arrays.sp from the challenges (wake-deck: tb/wake.sp; trim-dac: the DAC)
 
-.PHONY: all test answer arrays-deck
-all: rtl tb/arrays.sp
+.PHONY: all test check answer arrays-deck wake-deck trim-dac
+all: rtl tb/arrays.sp tb/wake.sp spice/trim_dac.sp
 
 include rtl/Makefile.inc
 include tcl/Makefile.inc
 
-tb/arrays.sp: tcl/arrays_deck.tcl tests/cases/challenges.txt
-	tclsh tcl/arrays_deck.tcl tests/cases/challenges.txt $@
+tb/arrays.sp: tcl/arrays_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
+	$(TCLSH) tcl/arrays_deck.tcl tests/cases/challenges.txt $@
+
+tb/wake.sp: tcl/wake_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
+	$(TCLSH) tcl/wake_deck.tcl tests/cases/challenges.txt $@
+
+spice/trim_dac.sp: tcl/trim_dac_gen.tcl
+	$(TCLSH) tcl/trim_dac_gen.tcl
 
 arrays-deck: tb/arrays.sp
+wake-deck: tb/wake.sp
+trim-dac: spice/trim_dac.sp
 
 test: test-tcl test-rtl
 
+# signoff exits 1 on SIGNOFF FAIL (and 2 on a configuration it can't read): make stops there. The pending
+# list is printed either way.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: all test
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=$$?; done; \
+	echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$rc
+
 answer: all
-	signoff sim signoff/burrid.toml top --corner tt
+	signoff sim signoff/burrid.toml top --corner tt --samples 2

@@ -5,7 +5,8 @@
 #
 # Prints: idd_ua (mean current into VDDA from 2 us to the end of the challenge run, IREF included),
 # judged_bits and wrong_bits (as tcl/top_judge.tcl defines them), trim_code, trim_reads, and the wall time
-# of the trim and of the challenge run (trim_s, run_s). Exits non-zero when a simulation fails.
+# of the trim and of the challenge run (trim_s, run_s), and how often d_cosim reported a time reversal
+# (cosim_time_reversals, see run_sim). Exits non-zero when a simulation fails.
 #
 # One ngspice batch run an evaluation: d_cosim's Icarus image runs once per process. Every run uses the same
 # netlist and seed, so the same die: only stim.txt, which the digital sequencer reads, changes.
@@ -48,10 +49,16 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * bench reference: 1 uA out of IREF into a sink
 iref iref 0 1u
-* 10 MHz clock, 1 ns edges, through 1 kOhm into the controller's clock input (an adc_bridge)
-vclk clk_s 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-rclk clk_s clk 1k
-aclk \[clk\] \[clk_d\] adc_vddd
+* the controller's 10 MHz clock, made in the digital domain (d_osc): the clock reaches only the logic,
+* which runs in Icarus, so it needs no analog node; an analog clock source put a breakpoint on every edge
+* and tripled the run time. The analog blocks see the clock only through CMP_CLK and SEL, which leave the
+* controller through the kit's buffers with real edges.
+vcntl cntl 0 0.5
+aclk cntl clk_d osc10m
+.model osc10m d_osc(cntl_array=\[0 1\] freq_array=\[10e6 10e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-10 fall_delay=1e-10)
+* Newton and time-step tolerance 1e-3 here, not the project's 1e-4: the bench judges dV against 1.5 mV,
+* and at 1e-4 the comparisons took twice the time steps and d_cosim reported a time reversal in Icarus.
+.option reltol=1e-3
 * the controller and its stimulus sequencer (tb/digital/burrid_digital.sv), in Icarus
 .model dig d_cosim simulation=\"ivlng\" sim_args=\[\"burrid_digital.vvp\"\]
 "
@@ -66,7 +73,7 @@ aclk \[clk\] \[clk_d\] adc_vddd
     append c ".model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n\n"
     append c "* each digital output through a bridge into the kit's buffer on VDDD: the controller's own drivers\n"
     foreach o $outs {
-        append c "ab_$o \[${o}_d\] ${o}_b dac_vddd\n"
+        append c "ab_$o \[${o}_d\] \[${o}_b\] dac_vddd\n"
         append c "xdrv_$o $o ${o}_b vddd 0 sg13g2_buf_1\n"
     }
     append c "xdut vdda 0 vddd iref [join $sel] cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 cal sleep cmp burrid\n"
@@ -84,7 +91,7 @@ proc run_sim {name stim tstop extra} {
     close $f
     set f [open [file join $dir $name.sp] w]
     puts $f [circuit]
-    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop\n$extra\n.endc\n.end"
+    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop 0 100n\n$extra\n.endc\n.end"
     close $f
     set log [file join $dir $name.log]
     if {[catch {exec ngspice -b $name.sp > $log 2>@1} msg opts] && [lindex [dict get $opts -errorcode] 0] ne "NONE"} {
@@ -93,20 +100,34 @@ proc run_sim {name stim tstop extra} {
     set f [open $log r]
     set out [read $f]
     close $f
-    if {[regexp -line {^BURRID error.*$} $out line]} { error "top_bench: $name: $line" }
-    if {[regexp -line {^(Error|ERROR).*$} $out line] && ![string match "*measure*" $line]} {
-        error "top_bench: $name: ngspice: $line (see $log)"
+    if {[regexp {BURRID error[^\n\r]*} $out line]} { error "top_bench: $name: $line" }
+    # d_cosim's Icarus shim reports "time reversal" when ngspice rejects a time step after Icarus has run up
+    # to its end: Icarus cannot go back, so it waits until ngspice catches up (ngspice's icarus shim source,
+    # vpi.c). The logic then acts up to one rejected step (a few ns) early. Here that moves no decision: CMP
+    # settles within 4 ns of CMP_CLK rising and is sampled 100 ns later. Those lines are counted and
+    # printed; any other error line fails the run.
+    global reversals
+    # (ngspice's progress lines have no line end, so an error can follow one on the same line)
+    foreach line [regexp -all -inline {(?:Error|ERROR)[^\n\r]*} $out] {
+        if {[regexp {^Error: time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI!} $line]} {
+            incr reversals
+        } elseif {![string match "*measure*" $line]} {
+            error "top_bench: $name: ngspice: $line (see $log)"
+        }
     }
     return $out
 }
 
 proc results_of {out} {
     set results {}
-    foreach line [split $out \n] {
-        if {[string match "BURRID k=*" $line]} { lappend results [top_judge::parse_line $line] }
+    # a result line can follow one of ngspice's progress lines, which have no line end
+    foreach line [regexp -all -inline {BURRID k=[^\n\r]*} $out] {
+        lappend results [top_judge::parse_line $line]
     }
     return $results
 }
+
+set reversals 0
 
 # ---- the trim: production procedure, evaluating through START/VALID with CAL high ----
 set nread 0
@@ -140,11 +161,13 @@ set t0 [clock milliseconds]
 set out [run_sim run $stim $tstop "meas tran ivdda avg i(vdda) from=2u to=$tstop\nlet dv = v(xdut.nodea) - v(xdut.nodeb)\nwrdata dv.txt dv"]
 set run_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {![string match "*BURRID done*" $out]} { error "top_bench: the challenge run did not finish its challenges (see run.log)" }
-if {![regexp -line {^ivdda\s*=\s*(\S+)} $out -> ivdda]} { error "top_bench: no supply current measured (see run.log)" }
+if {![regexp {ivdda\s*=\s*(\S+)} $out -> ivdda]} { error "top_bench: no supply current measured (see run.log)" }
 set results [results_of $out]
 if {[llength $results] != [llength $challenges]} { error "top_bench: [llength $results] results for [llength $challenges] challenges" }
 set wave [top_judge::read_wave [file join $dir dv.txt]]
-set verdict [top_judge::judge $results $wave]
+# dV is read one clock period (100 ns) before each sample edge: when CMP_CLK rose and the latch decided.
+# At the sample edge itself the nodes still carry the latch's kickback (a few mV, partly differential).
+set verdict [top_judge::judge $results $wave 100e-9]
 foreach row [dict get $verdict rows] {
     puts "challenge [dict get $row k]: dV_mV [dict get $row dv_mv] judged [dict get $row judged] wrong [dict get $row wrong] [dict get $row why]"
 }
@@ -155,3 +178,4 @@ puts "trim_code = $code"
 puts "trim_reads = [dict get $trimmed reads]"
 puts "trim_s = $trim_s"
 puts "run_s = $run_s"
+puts "cosim_time_reversals = $reversals"

@@ -7,7 +7,9 @@
 #
 # The rows (Burrid: specification, locked rows function and function_judged): a challenge is judged when
 # abs(dV) exceeds 1.5 mV at each of its seven comparisons, dV = V(node A) - V(node B) taken in the same
-# transient at the clock edge where the controller sampled that comparison; a judged challenge is wrong when
+# transient at the comparison: the sequencer gives the edge that sampled CMP (the end of the evaluate cycle),
+# and the caller gives how long before it the comparison started (one clock period, when CMP_CLK rose), so
+# that dV is the input the latch decided on, before its kickback reaches the nodes; a judged challenge is wrong when
 # RESP, or any of its seven decisions, disagrees with the sign of dV (design review R8).
 
 namespace eval top_judge {
@@ -79,12 +81,13 @@ proc top_judge::at {wave t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Judges a list of parsed lines against the dV wave. Returns a dict: judged, wrong (counts), rows (one
+# Judges a list of parsed lines against the dV wave, reading dV lead seconds before each sample edge. Returns a dict: judged, wrong (counts), rows (one
 # dict a challenge: k, dv_mv list, judged, wrong, why).
 # A challenge without a valid decision (valid=0, err=1, timeout=1 or a missing vote) is counted judged and
 # wrong: a macro that does not answer must fail the row, not drop out of it.
-proc top_judge::judge {results wave} {
+proc top_judge::judge {results wave {lead 0.0}} {
     variable threshold
+    if {![string is double -strict $lead] || $lead < 0} { error "top_judge: bad lead time '$lead'" }
     set judged 0
     set wrong 0
     set rows {}
@@ -100,7 +103,7 @@ proc top_judge::judge {results wave} {
                 lappend dvs {}
                 continue
             }
-            lappend dvs [top_judge::at $wave [expr {$t * 1e-9}]]
+            lappend dvs [top_judge::at $wave [expr {$t * 1e-9 - $lead}]]
         }
         if {!$ok} {
             incr judged

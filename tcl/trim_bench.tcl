@@ -1,8 +1,10 @@
 # trim_bench.tcl: the trim bench (residual offset after the production trim, one die a run).
 # The arrays as the source: both puf_arrays with the first challenge of the fixed list closed, the input
 # switches, the bias, the trim DAC with its level shifters and the comparator; a bench source in series with
-# node B's side (vstep) moves the differential input through the arrays' own source impedance. The latch is
-# clocked by a bench clock (10 MHz, through the kit's buffer and the macro's level shifter).
+# node B's side (vstep) moves the differential input through the arrays' own source impedance. The latch
+# evaluates once a run, on a bench clock edge through the kit's buffer and the macro's level shifter (50 ns
+# high, as one 10 MHz evaluate phase); V(A) - V(B) is read just before it, as the latch's kickback moves the
+# nodes by several mV while it evaluates.
 #
 # 1. The production search (tcl/trim.tcl) with CAL high; an evaluation is one ngspice run that reads CMP at
 #    the end of the evaluate phase (valid only when CMP is a clean logic level).
@@ -39,18 +41,23 @@ iref iref 0 1u
 foreach {pin value} {slp 0 cal {vddd*pcal} t0 {vddd*pt0} t1 {vddd*pt1} t2 {vddd*pt2} t3 {vddd*pt3} t4 {vddd*pt4} t5 {vddd*pt5}} {
     append c "vp_$pin p_$pin 0 {$value}\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\nxls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
 }
-append c "* comparator clock: 10 MHz, evaluate (high) from 100 ns to 150 ns, 1 ns edges
-vp_ck p_ck 0 pulse(0 {vddd} 100n 1n 1n 49n 100n)
+append c "* comparator clock: one evaluation, high from 10 ns to 60 ns, 1 ns edges (the transient starts from the
+* operating point, so the nodes are settled from the start)
+vp_ck p_ck 0 pulse(0 {vddd} 10n 1n 1n 49n 100n)
 xb_ck ck_d p_ck vddd 0 sg13g2_buf_1
 xls_ck vddd vdda 0 ck_d ck ckb lvl_shift
-* the challenge's switches closed, the others open, driven at VDDD
+* the challenge's switches closed, the others open, driven at VDDD: SEL is static in this bench, so one kit
+* buffer drives every closed switch's gate and one every open one's (a buffer a line, as in the top bench,
+* made each run about a quarter slower)
+vp_on p_on 0 {vddd}
+xbs_on sel_on p_on vddd 0 sg13g2_buf_1
+xbs_off sel_off 0 vddd 0 sg13g2_buf_1
 "
-for {set k 0} {$k < 32} {incr k} {
-    append c "xbsa$k sa$k [expr {$k in $acells ? "vddd" : "0"}] vddd 0 sg13g2_buf_1\n"
-    append c "xbsb$k sb$k [expr {$k in $bcells ? "vddd" : "0"}] vddd 0 sg13g2_buf_1\n"
-}
 set sa {}; set sb {}
-for {set k 0} {$k < 32} {incr k} { lappend sa sa$k; lappend sb sb$k }
+for {set k 0} {$k < 32} {incr k} {
+    lappend sa [expr {$k in $acells ? "sel_on" : "sel_off"}]
+    lappend sb [expr {$k in $bcells ? "sel_on" : "sel_off"}]
+}
 append c "xarra vdda 0 slp nodea [join $sa] puf_array
 xarrb vdda 0 slp nodeb [join $sb] puf_array
 * the bench's differential step, in series with node B's side
@@ -63,10 +70,11 @@ xcmp vdda 0 pbias slpb inp inn vtrim vmid ckb cmp comparator
 xrcv cmp_v cmp vddd 0 sg13g2_buf_1
 .control
 save nodea nodeb cmp
-tran 1n 160n
-meas tran va find v(nodea) at=145n
-meas tran vb find v(nodeb) at=145n
-meas tran vcmp find v(cmp) at=148n
+tran 1n 62n
+* the nodes just before the latch evaluates: its kickback moves them by several mV during the evaluation
+meas tran va find v(nodea) at=9n
+meas tran vb find v(nodeb) at=9n
+meas tran vcmp find v(cmp) at=58n
 .endc
 .end
 "
@@ -117,10 +125,18 @@ set code [dict get $trimmed code]
 # the bisection, CAL low at the trimmed code
 lassign [compare $code 0 0] vcmp va vb
 set dv [expr {$va - $vb}]
-set lo [expr {$dv - 0.005}]
-set hi [expr {$dv + 0.005}]
-if {[resp_of [lindex [compare $code 0 $lo] 0]] != 1 || [resp_of [lindex [compare $code 0 $hi] 0]] != 0} {
-    error "trim_bench: the flip does not lie within 5 mV of the arrays' difference at code $code"
+# the flip lies within a step or so of dV on a trimmed die: bracket it within 3 mV, else within 20 mV
+set bracketed 0
+foreach w {0.003 0.020} {
+    set lo [expr {$dv - $w}]
+    set hi [expr {$dv + $w}]
+    if {[resp_of [lindex [compare $code 0 $lo] 0]] == 1 && [resp_of [lindex [compare $code 0 $hi] 0]] == 0} {
+        set bracketed 1
+        break
+    }
+}
+if {!$bracketed} {
+    error "trim_bench: the flip does not lie within 20 mV of the arrays' difference at code $code"
 }
 while {$hi - $lo > 20e-6} {
     set mid [expr {($lo + $hi) / 2}]

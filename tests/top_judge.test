@@ -351,4 +351,19 @@ test top_judge-4.16 {from a wrdata file to the counts} -setup {
     file delete $p
 } -result {3 1}
 
+# The lead: dV is read that long before each sample edge. Times 110 to 170 ns lie on the -5 mV plateau; 100 ns
+# earlier (10 to 70 ns) on the +5 mV one. Votes and RESP 1 are right with the lead and wrong without it, so a
+# lead that were ignored, added instead of taken off, or read in ns would show.
+test top_judge-4.17 {dV is read the lead time before each sample edge} -body {
+    set r [result 1 1 1111111 [times7 110]]
+    set with [top_judge::judge [list $r] [testwave] 100e-9]
+    set without [top_judge::judge [list $r] [testwave]]
+    list [dict get $with judged] [dict get $with wrong] [dict get $without judged] [dict get $without wrong]
+} -result {1 0 1 1}
+
+test top_judge-4.18 {a negative or garbled lead fails} -body {
+    set r [result 1 1 1111111 [times7 110]]
+    list [catch {top_judge::judge [list $r] [testwave] -1e-9}] [catch {top_judge::judge [list $r] [testwave] 1ns}]
+} -result {1 1}
+
 cleanupTests

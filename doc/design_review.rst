@@ -1,0 +1,91 @@
+Burrid: the design review's findings and how each is closed
+============================================================
+
+The findings R1 to R10 come from the review of the first plan ("Burrid: design review of the
+architecture"); cases from the second review of the plan follow as S1 and on. Each line names the test
+or the run that shows it closed, or says "open" with what will close it. "Schematic" means the figure
+comes from hand-written SPICE of the blocks, not an extracted layout. Runs are named by bench and
+corner as ``signoff run signoff/burrid.toml`` runs them (the whole run of CI); the figures themselves
+are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Case
+     - Finding, in short
+     - Closed by, or open
+   * - R1
+     - The trim search truncated instead of rounding; the keep rule walked to a rail; a die beyond the
+       span came back silently.
+     - ``spice/trim_dac.sp``: 128-segment string, code c on tap 2c, VMID on tap 64, or tap 65 while CAL is
+       high (half a step less correction; measured 0.798 mV of vtrim - vmid against a 1.597 mV code step at
+       tt, schematic, ``doc/notes/trim_dac.md``). ``tcl/trim.tcl``: keep a bit on RESP = 0, check c and
+       c + 1, fail a die whose code rails. ``tests/trim.test`` (tcltest, a stand-in comparator of known
+       offset): both signs, mid-step, step edge, beyond the span (fails). On transistors: the trim bench
+       (residual_offset, 20 seeds, tt, schematic); the row stays pending until the comparator core is drawn
+       and extracted.
+   * - R2
+     - The preamplifier's output common mode starved the PMOS strong-arm latch at ss_cold.
+     - ``spice/preamp.sp``: rhigh loads of about 175 kOhm, output common mode 0.40 V at ss 1.08 V 0 C
+       (hand operating point, schematic, ``doc/notes/preamp_gain.md``); latch pair body on its source
+       (``spice/latch.sp``). The latch decided in 1 to 4 ns at every corner on the preamplifier's real
+       common mode in a hand transient (deck not kept). The committed evidence is the top bench at ss_cold
+       (rows function and function_ss_cold_vddd): open while those rows are pending.
+   * - R3
+     - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
+     - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
+       worst of 40 dies x 8 points x 256 challenges, from the block targets. The check against the model is
+       open: the model is not built (pending key ``model``).
+   * - R4
+     - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
+       had to be shown to make noise.
+     - ``tb/noise.sp``: output noise at the preamplifier's differential output with the latch as load,
+       1 Hz to 10 GHz, over the low-frequency gain; the part below 1 MHz apart (vn_slow_mv); the latch's
+       noise a stated estimate added in quadrature; the sparse solver; one rhigh load's own output density
+       printed (load_1k_nv, not 0). Row noise at ss_hot on the schematic; pending until the core is
+       extracted.
+   * - R5
+     - Wake at ss_cold did not close, and the wake bench could pass without testing.
+     - ``doc/notes/cell_current.md`` (tt / ss_cold current ratio 40, measured first); the controller's
+       settle assist (all 32 cells a side for the first 16 cycles, ``rtl/burrid_ctrl.sv``, checked in
+       ``tb/digital/ctrl_tb.sv``); ``tb/wake.sp`` starts from the sleep state's operating point, judges
+       against an operating point of the settled state, and watches both nodes, VTRIM - VMID and PBIAS;
+       row wake at every corner. The node capacitance target (at most 150 fF) is an estimate in the
+       schematics (wire loads), not measured.
+   * - R6
+     - VALID could vouch for a stale response; SLEEP late in an evaluation; metastable SLEEP.
+     - ``rtl/burrid_ctrl.sv``: every START drops VALID, a refused START raises ERR with VALID low, SLEEP
+       clears BUSY, VALID and the votes at once, release through two flops. ``tb/digital/ctrl_tb.sv``
+       (``make test-rtl``, 263 checks): each refused START after a completed evaluation, SLEEP at each
+       cycle of an evaluation, and no unknown output after reset. ``tcl/trim.tcl`` waits for VALID after
+       its own START with ERR = 0 and a time-out (``tests/trim.test``, cases 5.x). The locked logic rows
+       need the bench around the model: open (pending key ``logic-bench``).
+   * - R7
+     - The VDDD to VDDA boundary leaked; the sleep budget missed the drivers.
+     - ``spice/lvl_shift.sp`` on SLEEP, CAL, TRIM[5:0] and CMP_CLK; SEL from the controller's kit buffers
+       on VDDD straight to the NMOS switches. Project rows sleep_vddd (VDDD 1.08 and 1.32 V at ff_hot) and
+       function_ss_cold_vddd (VDDD 1.32 V at ss_cold). Each block's sleep share: datasheet.
+   * - R8
+     - Benches that pass with the circuit broken.
+     - Arrays bench: both node voltages and the largest abs(dV) with project rows arrays_node_a,
+       arrays_node_b, arrays_dv_max. Top bench: dV in the same transient at each comparison, judged when
+       abs(dV) > 1.5 mV, wrong when RESP or any of the seven decisions disagrees; the locked rows hold both
+       wrong_bits = 0 and judged_bits >= 8 (``tcl/top_judge.tcl``, ``tests/top_judge.test``). Every
+       ngspice run of one die in the top and trim benches uses the same netlist and seed.
+   * - R9
+     - A model offset without the latch cannot see the latch's drift.
+     - Open: the model bench (Vos of the whole comparator by transient bisection at the die's trimmed code
+       at nine points) comes with the model (pending key ``model``).
+   * - R10
+     - CI time on a smaller machine.
+     - Each bench's run time per run is recorded beside the results in the README. The top and trim benches
+       are over their budgets (3 min and 30 s); that stays written there until they are brought down.
+   * - S1
+     - The trim's final check rejected about one good die in seven: it re-read a code that sits within the
+       noise.
+     - ``tcl/trim.tcl``: when the re-read of c or c + 1 disagrees, c is kept if c - 1 reads 0 and c + 2
+       reads 1; the die fails only otherwise. ``tests/trim.test`` cases 4.1 to 4.6 (the fallback and its
+       failures) and 6.1, 6.2 (fresh noise on every read: a die 0.03 mV below a threshold, and 200 dies
+       with 0.15 mV of voted noise; the old check would have failed 13% of them, the new one fails none and
+       leaves every residual within 1 mV).

@@ -45,7 +45,7 @@ sources; DC sweep of INP - INN until op = on), the input-referred correction aga
 | ss 70 C | | -25.82 / +25.07 mV |
 | ff 70 C | -1.038 / +1.039 mV | -32.50 / +31.55 mV |
 
-### Open: the input-referred step is 0.57 of the DAC step, not I_t/I_m = 0.75
+### Fixed: the input-referred step was 0.57 of the DAC step, not I_t/I_m = 0.75
 
 Seen: a DAC step of 1.597 mV gives 0.905 mV at the input at tt, not the 1.2 mV planned, and the smaller
 shift of codes 0 and 63 is 24.2 mV at ss 0 C, below the trim_span row's 25 mV minimum.
@@ -54,10 +54,12 @@ Cause: the span law in trim_pair.sp assumes that the trim pair and the main pair
 the preamp fix (the pair at 20 um x 1 um, W/L 20, see "Preamplifier gain below target") the main pair is deeper
 in weak inversion than the trim pair (4 um x 1 um, W/L 4, at 0.75 uA a side), so gm_t/gm_m is 0.57, not 0.75.
 
-Not fixed here (the trim pair and tail are outside this task). Either a trim pair of the main pair's W/L
-(by scaling, not simulated: a step near 1.2 mV and a half-span near 32 mV at ss 0 C), or a
-coarser string (segment VDDA/1300 instead of VDDA/1500: a change of block counts in the generator) would do;
-the first keeps the central step the budget assumes.
+Fix: the trim pair went to 8 um x 0.5 um, ng=2 (W/L 16, the main pair's W/L scaled by I_t/I_m, the same
+gate area), so both pairs sit at the same inversion level. The trim_span bench (tb/trim_span.sp, schematic,
+no mismatch, `signoff sim signoff/burrid.toml trim_span --corner C --samples 0`) then read codes 0 / 63
+against 32: -35.8 / +34.8 mV at tt, -32.1 / +31.3 mV at ss_cold, -32.7 / +31.8 mV at ss_hot and
+-39.9 / +38.8 mV at ff_hot, all over the 25 mV row. The mean step over codes 0 to 32 is 35.8 / 32 = 1.12 mV
+at tt; through the tanh the central step is a little larger (not measured code by code here).
 
 ## Output latch
 
