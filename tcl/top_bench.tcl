@@ -93,12 +93,18 @@ proc run_sim {name stim tstop extra} {
     puts $f [circuit]
     puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop 0 100n\n$extra\n.endc\n.end"
     close $f
+    # stdout and stderr apart: d_cosim's messages go to stderr unbuffered and, in one file, landed in the
+    # middle of the sequencer's result lines
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $name.sp > $log 2>@1} msg opts] && [lindex [dict get $opts -errorcode] 0] ne "NONE"} {
-        # ngspice's exit status: kept in the log; the checks below decide
+    set errlog [file join $dir $name.err]
+    if {[catch {exec ngspice -b $name.sp > $log 2> $errlog} msg opts] && [lindex [dict get $opts -errorcode] 0] ne "NONE"} {
+        # ngspice's exit status: kept in the logs; the checks below decide
     }
     set f [open $log r]
     set out [read $f]
+    close $f
+    set f [open $errlog r]
+    set err [read $f]
     close $f
     if {[regexp {BURRID error[^\n\r]*} $out line]} { error "top_bench: $name: $line" }
     # d_cosim's Icarus shim reports "time reversal" when ngspice rejects a time step after Icarus has run up
@@ -108,11 +114,11 @@ proc run_sim {name stim tstop extra} {
     # printed; any other error line fails the run.
     global reversals
     # (ngspice's progress lines have no line end, so an error can follow one on the same line)
-    foreach line [regexp -all -inline {(?:Error|ERROR)[^\n\r]*} $out] {
+    foreach line [regexp -all -inline {(?:Error|ERROR)[^\n\r]*} "$out\n$err"] {
         if {[regexp {^Error: time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI!} $line]} {
             incr reversals
         } elseif {![string match "*measure*" $line]} {
-            error "top_bench: $name: ngspice: $line (see $log)"
+            error "top_bench: $name: ngspice: $line (see $log and $errlog)"
         }
     }
     return $out

@@ -77,7 +77,11 @@ module burrid_digital (
     logic [63:0] chal  = '0;
     logic [63:0] sel;
     logic        resp, valid, err, busy;
-    logic [5:0]  trim_r  = 6'd32;
+    // Every output starts at 0, the value that d_cosim assumes before the first change it sees: a value
+    // given here at declaration reaches the shim before it watches the port, so ngspice never sees it.
+    // (A first cut declared trim_r = 32: "trim 32" then left TRIM at 0 in the transistors, code 0, while
+    // every other code arrived; doc/notes/cosim_initial_value.md.) The default code is set in read_stim.
+    logic [5:0]  trim_r  = 6'd0;
     logic        cal_r   = 1'b0;
     logic        sleep_r = 1'b0;
 
@@ -132,6 +136,7 @@ module burrid_digital (
         string       line, kw, arg, extra;
         logic [64:0] c;
         why = "";
+        trim_r = 6'd32;                // the default code, set at time 0 so that d_cosim passes it on
         seen_trim = 0; seen_cal = 0; seen_wake = 0;
         fd = $fopen("stim.txt", "r");
         if (fd == 0) begin
