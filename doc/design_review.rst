@@ -30,8 +30,9 @@ are in the README's table of results.
      - ``spice/preamp.sp``: rhigh loads of about 175 kOhm, output common mode 0.40 V at ss 1.08 V 0 C
        (hand operating point, schematic, ``doc/notes/preamp_gain.md``); latch pair body on its source
        (``spice/latch.sp``). The latch decided in 1 to 4 ns at every corner on the preamplifier's real
-       common mode in a hand transient (deck not kept). The committed evidence is the top bench at ss_cold
-       (rows function and function_ss_cold_vddd): open while those rows are pending.
+       common mode in a hand transient (deck not kept). The committed evidence is the top bench at ss_cold,
+       row function: 0 wrong of 13 and 14 judged challenges on two seeds, every decision of the seven
+       taken on the preamplifier's real output common mode (CI run, schematic).
    * - R3
      - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,

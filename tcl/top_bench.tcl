@@ -6,7 +6,8 @@
 # Prints: idd_ua (mean current into VDDA from 2 us to the end of the challenge run, IREF included),
 # judged_bits and wrong_bits (as tcl/top_judge.tcl defines them), trim_code, trim_reads, and the wall time
 # of the trim and of the challenge run (trim_s, run_s), and how often d_cosim reported a time reversal
-# (cosim_time_reversals, see run_sim). Exits non-zero when a simulation fails.
+# (cosim_time_reversals, see run_sim), and how many transients were run again with a finer step
+# (sim_retries). Exits non-zero when a simulation fails.
 #
 # One ngspice batch run an evaluation: d_cosim's Icarus image runs once per process. Every run uses the same
 # netlist and seed, so the same die: only stim.txt, which the digital sequencer reads, changes.
@@ -84,14 +85,28 @@ aclk cntl clk_d osc10m
 }
 
 # Writes the deck and stim.txt for one run, runs ngspice in the run folder, returns its output.
+# A transient that stops on "Timestep too small" is run again with the largest step halved (100, 50, then
+# 25 ns): the same circuit, a finer step control. The first seen was at ss_cold with VDDD 1.32 V, at a
+# comparison's end; with 50 ns it ran through. Each rerun is counted (sim_retries) and printed.
 proc run_sim {name stim tstop extra} {
+    global retries
+    foreach tmax {100n 50n 25n} {
+        set r [run_sim_once $name $stim $tstop $extra $tmax]
+        if {[lindex $r 0] eq "ok"} { return [lindex $r 1] }
+        incr retries
+        puts "top_bench: $name: timestep too small with a largest step of $tmax; run again"
+    }
+    error "top_bench: $name: timestep too small even with a largest step of 25 ns (see [file join $::dir $name.err])"
+}
+
+proc run_sim_once {name stim tstop extra tmax} {
     global dir
     set f [open [file join $dir stim.txt] w]
     puts -nonewline $f $stim
     close $f
     set f [open [file join $dir $name.sp] w]
     puts $f [circuit]
-    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop 0 100n\n$extra\n.endc\n.end"
+    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop 0 $tmax\n$extra\n.endc\n.end"
     close $f
     # stdout and stderr apart: d_cosim's messages go to stderr unbuffered and, in one file, landed in the
     # middle of the sequencer's result lines
@@ -107,6 +122,7 @@ proc run_sim {name stim tstop extra} {
     set err [read $f]
     close $f
     if {[regexp {BURRID error[^\n\r]*} $out line]} { error "top_bench: $name: $line" }
+    if {[regexp {Timestep too small} $err]} { return [list retry {}] }
     # d_cosim's Icarus shim reports "time reversal" when ngspice rejects a time step after Icarus has run up
     # to its end: Icarus cannot go back, so it waits until ngspice catches up (ngspice's icarus shim source,
     # vpi.c). The logic then acts up to one rejected step (a few ns) early. Here that moves no decision: CMP
@@ -121,7 +137,7 @@ proc run_sim {name stim tstop extra} {
             error "top_bench: $name: ngspice: $line (see $log and $errlog)"
         }
     }
-    return $out
+    return [list ok $out]
 }
 
 proc results_of {out} {
@@ -134,6 +150,7 @@ proc results_of {out} {
 }
 
 set reversals 0
+set retries 0
 
 # ---- the trim: production procedure, evaluating through START/VALID with CAL high ----
 set nread 0
@@ -185,3 +202,4 @@ puts "trim_reads = [dict get $trimmed reads]"
 puts "trim_s = $trim_s"
 puts "run_s = $run_s"
 puts "cosim_time_reversals = $reversals"
+puts "sim_retries = $retries"

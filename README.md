@@ -32,15 +32,38 @@ challenge switches at VDDD level from the controller's kit buffers.
 ## Results
 
 Every figure below is from hand-written SPICE of the blocks ("schematic"); nothing is extracted and
-there is no model yet. Each names the run that made it: `signoff sim signoff/burrid.toml BENCH --corner
-C [--samples N]`, on this repository at the commit that carries this table, on an 8-core machine with
-other runs beside it. Limits are the specification's.
+there is no model yet. All come from one run of CI (`.ci/run` on a clean clone with an empty HOME, which
+runs `signoff run signoff/burrid.toml`; 8 cores, 31 minutes) on the commit before the one that carries
+this table, whose only other change is a finer time step on a transient that stopped (see
+`tcl/top_bench.tcl`, run_sim). The bench and corner of each figure are named; "2 seeds" and the like are
+the row's mismatch samples. Limits are the specification's.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
-RESULTS_TABLE
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.78 to +0.78 mV | trim, tt, 20 seeds | met on the schematic; the row is for the extracted core, not drawn yet |
+| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.394 mV rms (preamp 0.375, latch estimate 0.119; below 1 MHz 0.166) | noise, ss_hot | met on the schematic; extracted core not drawn yet |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV | arrays, tt, 40 seeds | met |
+| idd_active (top.idd_ua) | at most 11 uA | 7.53 to 7.57 uA | top, tt, 2 seeds | met |
+| idd_sleep (sleep.idd_na) | at most 150 nA | 22.3 nA | sleep, ff_hot | met |
+| function_tt, function_tt_judged (top.wrong_bits, top.judged_bits) | 0 wrong, at least 8 judged | 0 wrong of 13 and of 14 judged | top, tt, 2 seeds | met |
+| function, function_judged | the same at every corner | 0 wrong; 13 to 14 judged | top, tt ss_hot ss_cold ff_hot, 2 seeds each | met |
+| wake (wake.settle_us) | at most 12.8 us | 3.50 us at ss_cold (1.92 to 3.50 over the corners) | wake, every corner | met |
+| trim_span (trim_span.half_span_mv) | at least 25 mV | 31.3 mV at ss_cold (31.3 to 38.8) | trim_span, every corner | met |
+| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured | the model is not built yet | pending |
+| logic_bench, logic_reset | 0 | not measured as rows | the controller's Icarus bench (`make test-rtl`) passes 263 checks with no unknown output after reset | pending |
+| flow_setup, flow_hold, flow_violations | see the specification | not measured | the flow is not built yet | pending |
+| project: sleep_vddd | at most 150 nA | 22.3 nA at VDDD 1.08 and 1.32 V | sleep, ff_hot | met |
+| project: arrays_node_a, arrays_node_b | 150 to 450 mV | lowest 206.2 and 207.7 mV | arrays, tt, 40 seeds | met |
+| project: arrays_dv_max | at most 60 mV | 19.6 mV | arrays, tt, 40 seeds | met |
+| project: function_ss_cold_vddd (+ judged) | 0 wrong, at least 8 judged | seed 1: 0 wrong of 13; seed 2 stopped on "timestep too small" | top, ss_cold, VDDD 1.32 V | not measured in that run; the rerun with a finer step is in the next CI run |
 
-Run times per run (design review R10; the architecture's budgets in brackets): RUN_TIMES
+Run times per run (design review R10; the architecture's budgets in brackets). top about 13 min in CI
+with 8 runs side by side (trim 4.6 min, 16 challenges 8.4 min; about 12 min alone) [3 min]; trim about
+110 s in CI [30 s]; arrays about 9 s with two side by side [5 s]; trim_span 8 s, 20 s at ff_hot [10 s];
+noise 8 s [10 s]; wake 25 s [30 s]; sleep about 10 s [1 min]. The deck benches' times are from
+`signoff sim` runs while designing; the top and trim times are from their own wall clocks (trim_s,
+run_s) in the CI run. The whole CI run: 31 min on 8 cores, 164 CPU-minutes. The top, trim and arrays
+benches are over budget; they are listed in `signoff/pending`.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each
 with its cause and fix, are in `doc/notes/`; the design review's findings and how each is closed are in
