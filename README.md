@@ -33,10 +33,11 @@ challenge switches at VDDD level from the controller's kit buffers.
 
 Every figure below is from hand-written SPICE of the blocks ("schematic"); nothing is extracted and
 there is no model yet. All come from one run of CI (`.ci/run` on a clean clone with an empty HOME, which
-runs `signoff run signoff/burrid.toml`; 8 cores, 31 minutes) on the commit before the one that carries
-this table, whose only other change is a finer time step on a transient that stopped (see
-`tcl/top_bench.tcl`, run_sim). The bench and corner of each figure are named; "2 seeds" and the like are
-the row's mismatch samples. Limits are the specification's.
+runs `signoff run signoff/burrid.toml`; 8 cores, 32 minutes; verdict SIGNOFF OPEN, every failure on the
+pending list) on commit 8d99913; the commit that carries this table changes only documents and the wording
+of a reason in `signoff/pending`. The bench
+and corner of each figure are named; "2 seeds" and the like are the row's mismatch samples. Limits are
+the specification's.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
@@ -55,14 +56,14 @@ the row's mismatch samples. Limits are the specification's.
 | project: sleep_vddd | at most 150 nA | 22.3 nA at VDDD 1.08 and 1.32 V | sleep, ff_hot | met |
 | project: arrays_node_a, arrays_node_b | 150 to 450 mV | lowest 206.2 and 207.7 mV | arrays, tt, 40 seeds | met |
 | project: arrays_dv_max | at most 60 mV | 19.6 mV | arrays, tt, 40 seeds | met |
-| project: function_ss_cold_vddd (+ judged) | 0 wrong, at least 8 judged | seed 1: 0 wrong of 13; seed 2 stopped on "timestep too small" | top, ss_cold, VDDD 1.32 V | not measured in that run; the rerun with a finer step is in the next CI run |
+| project: function_ss_cold_vddd (+ judged) | 0 wrong, at least 8 judged | 0 wrong of 13 and of 14 judged | top, ss_cold, VDDD 1.32 V, 2 seeds (seed 2: one trim evaluation run again with a 50 ns largest step) | met |
 
-Run times per run (design review R10; the architecture's budgets in brackets). top about 13 min in CI
-with 8 runs side by side (trim 4.6 min, 16 challenges 8.4 min; about 12 min alone) [3 min]; trim about
+Run times per run (design review R10; the architecture's budgets in brackets). top 12.5 to 14 min in CI
+with 8 runs side by side (trim 4.5 to 5.6 min, 16 challenges 7.5 to 9 min; about 12 min alone) [3 min]; trim about
 110 s in CI [30 s]; arrays about 9 s with two side by side [5 s]; trim_span 8 s, 20 s at ff_hot [10 s];
 noise 8 s [10 s]; wake 25 s [30 s]; sleep about 10 s [1 min]. The deck benches' times are from
 `signoff sim` runs while designing; the top and trim times are from their own wall clocks (trim_s,
-run_s) in the CI run. The whole CI run: 31 min on 8 cores, 164 CPU-minutes. The top, trim and arrays
+run_s) in the CI run. The whole CI run: 32 min on 8 cores, 175 CPU-minutes. The top, trim and arrays
 benches are over budget; they are listed in `signoff/pending`.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each

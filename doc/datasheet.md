@@ -56,6 +56,14 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 | out_latch | threshold inverters, NAND SR latch cleared in sleep, buffer | 1.3-1.5 ns tt, 1.9-2.3 ns ss_cold; 0.7 nA held at ff 70 C (hand, `doc/notes/trim_dac.md`) |
 | lvl_shift | VDDD inverters, cross-coupled PMOS 0.15/1 over NMOS 0.3/0.13, VDDA output inverters | 0.75-2.2 nA each asleep at ff_hot (below) |
 
+## Supply current while answering challenges
+
+Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, CI run,
+2 seeds each, schematic): 7.53 to 7.57 uA at tt (limit 11 uA at tt), 4.80 to 4.81 uA at ss_cold, 5.52 uA
+at ss_hot, 37.6 to 37.9 uA at ff_hot. The specification limits it at tt only. The ff_hot figure is not yet split
+by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast process and heat, are
+the likely part, which is not measured here.
+
 ## Sleep current by block (ff_hot, 1.32 V, 70 C, SLEEP high, schematic)
 
 Run: a copy of the sleep bench's deck (`signoff sim ... sleep --corner ff_hot --samples 0`) with a 0 V
@@ -73,6 +81,17 @@ source in each block's VDDA lead, average from 4 to 6 us (hand, not kept). The s
 | trim DAC | 0.17 |
 | input switches | 0.11 |
 | **sum** | **22.3** |
+
+## The macro answering challenges
+
+![dV and decisions](plots/top_dv_tt_seed1.png)
+
+Top bench at tt, seed 1, from the CI run that the README's table names (schematic, the controller in
+Icarus through d_cosim): V(node A) - V(node B) over the 16 challenges after the trim (code 34), and each
+challenge's seven decisions, placed where the latch took them. All 13 judged challenges (|dV| over 1.5 mV)
+answer with the sign of dV. The dark bars at each challenge's comparisons are the latch's kickback on the
+nodes (several mV; `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from that run's folder
+(generated file; matplotlib, not used by CI); the first microsecond is clipped.
 
 ## Figures of the specification and the benches
 
