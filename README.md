@@ -78,7 +78,7 @@ SG13G2 kit under `$PDK_ROOT` and the `signoff` command on PATH), from the reposi
     .ci/setup && make answer     # the main job: the macro trims itself and answers 16 challenges at typical
     .ci/run                      # the tests: builds everything, runs make test and signoff run, prints pending
 
-`.ci/setup` installs the Debian packages that the build and tests use (tcl, make, rsync) when they are
+`.ci/setup` installs the Debian packages that the build and tests use (tcl, make) when they are
 missing, and stops with a message when a tool that comes with the machine is not there. `make answer`
 builds the controller's Icarus image and runs the top bench at tt on the two mismatch seeds of the
 function rows (two dies, side by side, about 12 minutes): for each it prints the trim code, each
