@@ -34,8 +34,8 @@ challenge switches at VDDD level from the controller's kit buffers.
 Every figure below is from hand-written SPICE of the blocks ("schematic"); nothing is extracted and
 there is no model yet. All come from one run of CI (`.ci/run` on a clean clone with an empty HOME, which
 runs `signoff run signoff/burrid.toml`; 8 cores, 32 minutes; verdict SIGNOFF OPEN, every failure on the
-pending list) on commit 8d99913; the commit that carries this table changes only documents and the wording
-of a reason in `signoff/pending`. The bench
+pending list) on commit 8d99913; the later commits change only documents, the wording of a reason in
+`signoff/pending`, and `.ci/setup` (an unused package dropped from its list). The bench
 and corner of each figure are named; "2 seeds" and the like are the row's mismatch samples. Limits are
 the specification's.
 
