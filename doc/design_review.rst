@@ -44,7 +44,7 @@ are in the README's table of results.
      - ``tb/noise.sp``: output noise at the preamplifier's differential output with the latch as load,
        1 Hz to 10 GHz, over the low-frequency gain; the part below 1 MHz apart (vn_slow_mv); the latch's
        noise a stated estimate added in quadrature; the sparse solver; one rhigh load's own output density
-       printed (load_1k_nv, not 0). Row noise at ss_hot on the schematic; pending until the core is
+       printed (load_1k_nv) and held above 0 by the project row noise_rhigh_shows. Row noise at ss_hot on the schematic; pending until the core is
        extracted.
    * - R5
      - Wake at ss_cold did not close, and the wake bench could pass without testing.

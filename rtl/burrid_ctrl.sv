@@ -80,18 +80,11 @@ module burrid_ctrl (
         else           run_sync <= {run_sync[0], 1'b1};
     assign run = run_sync[1];
 
-    // ---- challenge check: exactly four ones in each half ----
+    // ---- ones in a word: the challenge check (exactly four ones in each half) and the majority ----
     function automatic logic [5:0] ones32(input logic [31:0] v);
         logic [5:0] n;
         n = '0;
         for (int i = 0; i < 32; i++) n = n + {5'b0, v[i]};
-        return n;
-    endfunction
-
-    function automatic logic [2:0] ones7(input logic [6:0] v);
-        logic [2:0] n;
-        n = '0;
-        for (int i = 0; i < 7; i++) n = n + {2'b0, v[i]};
         return n;
     endfunction
 
@@ -179,7 +172,7 @@ module burrid_ctrl (
                 err    <= 1'b1;
             end
             if (fin)
-                resp <= (ones7(votes) >= 3'(NMaj));
+                resp <= (ones32({25'b0, votes}) >= 6'(NMaj));
         end
 
 endmodule

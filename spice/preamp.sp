@@ -1,6 +1,7 @@
 * preamp: PMOS-input differential preamplifier with rhigh loads to VSSA. A PMOS pair suits the arrays' low
 * common mode (about VDD/4); it also keeps the latch's kickback away from the high-impedance array nodes.
-* op - on = A (inp - inn), A about 6 at tt.
+* op - on = A (inp - inn); A is 4.5 at tt, 6.2 at ss 0 C and 2.7 at ff 70 C (target about 6 at tt;
+* doc/notes/preamp_gain.md).
 * Ports: vssa, tm (tail current in), inp, inn, op, on (outputs; op rises when inp rises)
 .subckt preamp vssa tm inp inn op on
 * Pair: 20u x 1u, ng=4 = 20 um2 a side (target at least 10 um2): threshold sigma 2.2 mV um / sqrt(20 um2) =
@@ -11,8 +12,8 @@
 xmp on inp tm tm sg13_lv_pmos w=20u l=1u ng=4
 xmn op inn tm tm sg13_lv_pmos w=20u l=1u ng=4
 * Loads: rhigh, 1.4u wide and 167u long, about 175 kOhm at tt and 234 um2 (target at least 200 um2, so that the
-* loads' mismatch stays near 0.2 mV at the input). Each carries (I_m + I_t)/2 = 1.75 uA: output common mode near
-* 0.33 V at tt and under 0.42 V at ss 0 C with rhigh at its worst case (the latch's headroom, design review R2).
+* loads' mismatch stays near 0.2 mV at the input). Each carries (I_m + I_t)/2 = 1.75 uA: output common mode 0.30 V
+* at tt and 0.40 V, under 0.42 V, at ss 0 C with rhigh at its worst case (the latch's headroom, design review R2).
 xrp on vssa vssa rhigh w=1.4u l=167u
 xrn op vssa vssa rhigh w=1.4u l=167u
 .ends preamp

@@ -2,8 +2,9 @@
 * unit as the bias diode's four), so each ratio is a count of units.
 * Ports: vdda, pbias (gate line), tm (main tail, to the preamplifier's pair), ttrim (trim tail, to trim_pair)
 .subckt tail vdda pbias tm ttrim
-* Main tail I_m: 8 units = 2 uA, 1 uA a side, so the pair's gm is about 29 uS at tt and the gain near 6 with
-* about 190 kOhm loads.
+* Main tail I_m: 8 units = 2 uA, 1 uA a side for the preamplifier's pair: with its 175 kOhm loads the gain is
+* 4.5 at tt (target about 6; doc/notes/preamp_gain.md), and the tail stays within the 3 uA of the supply budget
+* with the trim tail.
 xm0 tm pbias vdda vdda sg13_lv_pmos w=2u l=2u
 xm1 tm pbias vdda vdda sg13_lv_pmos w=2u l=2u
 xm2 tm pbias vdda vdda sg13_lv_pmos w=2u l=2u

@@ -72,7 +72,13 @@ while j < 3
   alter vt5 dc = $&b5
   dc vip -0.12 0.12 0.0005
   let vod = v(xcmp.op) - v(xcmp.on)
+  * a meas that finds no crossing leaves vx as it was: set it out of range first, and stop on it
+  let vx = 1
   meas dc vx when vod=0
+  if abs(vx) > 0.12
+    echo trim_span: no balance point within the sweep at code $&c
+    quit 1
+  end
   let vf[j] = -vx
   let j = j + 1
 end

@@ -16,17 +16,15 @@ set root [pwd]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl top_judge.tcl]
 source [file join $root tcl challenges.tcl]
+source [file join $root tcl bench_env.tcl]
 
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_CORNER} {
-    if {![info exists ::env($var)] || $::env($var) eq ""} { error "top_bench: $var is not set (run it through signoff)" }
-}
+bench::require_env top_bench {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_CORNER}
 set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set vddd $::env(SIGNOFF_VDDD)
 set vvp [file join $root build rtl burrid_digital.vvp]
 if {![file exists $vvp]} { error "top_bench: $vvp is missing: run make rtl" }
-set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-if {![file exists $stdcells]} { error "top_bench: the kit's standard cells are missing: $stdcells" }
+set stdcells [bench::stdcells top_bench]
 # ngspice lowers the case of a path in sim_args: link the image into the run folder under a plain name
 file delete [file join $dir burrid_digital.vvp]
 file link -symbolic [file join $dir burrid_digital.vvp] $vvp
@@ -38,19 +36,9 @@ proc circuit {} {
     global root vdd vddd stdcells
     set sel {}
     for {set k 0} {$k < 64} {incr k} { lappend sel sel$k }
-    set c "* top bench circuit
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.include $stdcells
-.include $root/spice/puf_array.sp
-.include $root/spice/comparator.sp
-.include $root/spice/burrid.sp
-.param vddd=$vddd
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-* bench reference: 1 uA out of IREF into a sink
-iref iref 0 1u
-* the controller's 10 MHz clock, made in the digital domain (d_osc): the clock reaches only the logic,
+    set c [bench::preamble "top bench circuit" $stdcells \
+        [list $root/spice/puf_array.sp $root/spice/comparator.sp $root/spice/burrid.sp] {} $vddd]
+    append c "* the controller's 10 MHz clock, made in the digital domain (d_osc): the clock reaches only the logic,
 * which runs in Icarus, so it needs no analog node; an analog clock source put a breakpoint on every edge
 * and tripled the run time. The analog blocks see the clock only through CMP_CLK and SEL, which leave the
 * controller through the kit's buffers with real edges.

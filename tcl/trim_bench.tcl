@@ -16,27 +16,16 @@
 set root [pwd]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl challenges.tcl]
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
-    if {![info exists ::env($var)] || $::env($var) eq ""} { error "trim_bench: $var is not set (run it through signoff)" }
-}
+source [file join $root tcl bench_env.tcl]
+bench::require_env trim_bench {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD}
 set dir $::env(SIGNOFF_DIR)
-set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-if {![file exists $stdcells]} { error "trim_bench: the kit's standard cells are missing: $stdcells" }
+set stdcells [bench::stdcells trim_bench]
 set chal [lindex [challenges::read [file join $root tests cases challenges.txt]] 0]
 lassign [challenges::cells $chal] acells bcells
 
-set c "* trim bench circuit
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.include $stdcells
-.include $root/spice/puf_array.sp
-.include $root/spice/comparator.sp
-.include params.sp
-.param vddd=$::env(SIGNOFF_VDDD)
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref iref 0 1u
-* logic levels from sources through the kit's buffers on VDDD, then the macro's level shifters
+set c [bench::preamble "trim bench circuit" $stdcells \
+    [list $root/spice/puf_array.sp $root/spice/comparator.sp] {params.sp} $::env(SIGNOFF_VDDD)]
+append c "* logic levels from sources through the kit's buffers on VDDD, then the macro's level shifters
 "
 foreach {pin value} {slp 0 cal {vddd*pcal} t0 {vddd*pt0} t1 {vddd*pt1} t2 {vddd*pt2} t3 {vddd*pt3} t4 {vddd*pt4} t5 {vddd*pt5}} {
     append c "vp_$pin p_$pin 0 {$value}\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\nxls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
