@@ -32,19 +32,20 @@ challenge switches at VDDD level from the controller's kit buffers.
 ## Results
 
 Every figure below is from hand-written SPICE of the blocks ("schematic"); nothing is extracted and
-there is no model yet. All come from one run of CI (`.ci/run` on a clean clone with an empty HOME, which
-runs `signoff run signoff/burrid.toml`; 8 cores, 32 minutes; verdict SIGNOFF OPEN, every failure on the
-pending list) on commit 8d99913; the later commits change only documents, the wording of a reason in
-`signoff/pending`, and `.ci/setup` (an unused package dropped from its list). The bench
+there is no model yet. All come from one run of CI (`git clone . /tmp/x && cd /tmp/x && bash .ci/run` with an
+empty HOME, which runs `signoff run signoff/burrid.toml`; 8 cores, 32 minutes, 178 CPU-minutes; exit 0,
+verdict SIGNOFF OPEN, every failure on the pending list; the lock check was N/A there, as the clone has no
+lock beside it, and passed in the earlier CI run from a clone beside it) on commit 5436447; the commit that
+carries this table changes only documents and the wording of reasons in `signoff/pending`. The bench
 and corner of each figure are named; "2 seeds" and the like are the row's mismatch samples. Limits are
 the specification's.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
-| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.78 to +0.78 mV | trim, tt, 20 seeds | met on the schematic; the row is for the extracted core, not drawn yet |
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.70 to +0.77 mV | trim, tt, 20 seeds | met on the schematic; the row is for the extracted core, not drawn yet |
 | noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.394 mV rms (preamp 0.375, latch estimate 0.119; below 1 MHz 0.166) | noise, ss_hot | met on the schematic; extracted core not drawn yet |
 | array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV | arrays, tt, 40 seeds | met |
-| idd_active (top.idd_ua) | at most 11 uA | 7.53 to 7.57 uA | top, tt, 2 seeds | met |
+| idd_active (top.idd_ua) | at most 11 uA | 7.54 to 7.57 uA | top, tt, 2 seeds | met |
 | idd_sleep (sleep.idd_na) | at most 150 nA | 22.3 nA | sleep, ff_hot | met |
 | function_tt, function_tt_judged (top.wrong_bits, top.judged_bits) | 0 wrong, at least 8 judged | 0 wrong of 13 and of 14 judged | top, tt, 2 seeds | met |
 | function, function_judged | the same at every corner | 0 wrong; 13 to 14 judged | top, tt ss_hot ss_cold ff_hot, 2 seeds each | met |
@@ -56,14 +57,17 @@ the specification's.
 | project: sleep_vddd | at most 150 nA | 22.3 nA at VDDD 1.08 and 1.32 V | sleep, ff_hot | met |
 | project: arrays_node_a, arrays_node_b | 150 to 450 mV | lowest 206.2 and 207.7 mV | arrays, tt, 40 seeds | met |
 | project: arrays_dv_max | at most 60 mV | 19.6 mV | arrays, tt, 40 seeds | met |
-| project: function_ss_cold_vddd (+ judged) | 0 wrong, at least 8 judged | 0 wrong of 13 and of 14 judged | top, ss_cold, VDDD 1.32 V, 2 seeds (seed 2: one trim evaluation run again with a 50 ns largest step) | met |
+| project: function_ss_cold_vddd (+ judged) | 0 wrong, at least 8 judged | 0 wrong of 13 and of 14 judged | top, ss_cold, VDDD 1.32 V, 2 seeds | met |
+| project: noise_rhigh_shows (noise.load_1k_nv) | at least 1 nV/rtHz | 66.2 nV/rtHz (one rhigh load's share of the output density at 1 kHz) | noise, ss_hot | met |
 
-Run times per run (design review R10; the architecture's budgets in brackets). top 12.5 to 14 min in CI
-with 8 runs side by side (trim 4.5 to 5.6 min, 16 challenges 7.5 to 9 min; about 12 min alone) [3 min]; trim about
-110 s in CI [30 s]; arrays about 9 s with two side by side [5 s]; trim_span 8 s, 20 s at ff_hot [10 s];
+Run times per run (design review R10; the architecture's budgets in brackets). top 12 to 14 min in CI
+with 8 runs side by side (trim 4.6 to 5.4 min, 16 challenges 7.6 to 8.9 min; about 12 min alone) [3 min];
+trim 105 to 129 s in CI [30 s]; arrays about 9 s with two side by side [5 s]; trim_span 8 s, 20 s at ff_hot [10 s];
 noise 8 s [10 s]; wake 25 s [30 s]; sleep about 10 s [1 min]. The deck benches' times are from
 `signoff sim` runs while designing; the top and trim times are from their own wall clocks (trim_s,
-run_s) in the CI run. The whole CI run: 32 min on 8 cores, 175 CPU-minutes. The top, trim and arrays
+run_s) in the CI run. In that run the top bench ran two transients again with a finer step (ss_cold seed
+1, one trim evaluation, at 50 ns and then 25 ns: sim_retries = 2). The whole CI run: 32 min on 8 cores,
+178 CPU-minutes. The top, trim and arrays
 benches are over budget; they are listed in `signoff/pending`.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each

@@ -59,7 +59,7 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 ## Supply current while answering challenges
 
 Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, CI run,
-2 seeds each, schematic): 7.53 to 7.57 uA at tt (limit 11 uA at tt), 4.80 to 4.81 uA at ss_cold, 5.52 uA
+2 seeds each, schematic; the CI run that the README names): 7.54 to 7.57 uA at tt (limit 11 uA at tt), 4.80 to 4.81 uA at ss_cold, 5.52 uA
 at ss_hot, 37.6 to 37.9 uA at ff_hot. The specification limits it at tt only. The ff_hot figure is not yet split
 by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast process and heat, are
 the likely part, which is not measured here.
@@ -86,8 +86,9 @@ source in each block's VDDA lead, average from 4 to 6 us (hand, not kept). The s
 
 ![dV and decisions](plots/top_dv_tt_seed1.png)
 
-Top bench at tt, seed 1, from the CI run that the README's table names (schematic, the controller in
-Icarus through d_cosim): V(node A) - V(node B) over the 16 challenges after the trim (code 34), and each
+Top bench at tt, seed 1, from the CI run of commit 8d99913 (a clean clone, `.ci/run`; schematic, the
+controller in Icarus through d_cosim; the later CI run that the README's table names gave the same trim
+code and counts at tt): V(node A) - V(node B) over the 16 challenges after the trim (code 34), and each
 challenge's seven decisions, placed where the latch took them. All 13 judged challenges (|dV| over 1.5 mV)
 answer with the sign of dV. The dark bars at each challenge's comparisons are the latch's kickback on the
 nodes (several mV; `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from that run's folder

@@ -27,4 +27,5 @@ ngspice to catch up after a rejected step, and CMP is sampled 100 ns after the l
 **Timestep too small.** One trim evaluation at ss_cold with VDDD 1.32 V stopped at the end of a comparison
 (first CI run). The same deck ran through with a 50 ns largest step, or with other gmin and charge
 tolerances. Fix: the top bench runs such a transient again with the largest step halved, up to twice, and
-counts it (sim_retries = 1 in that run of the final CI; 0 elsewhere).
+counts it. In the CI run that the README names it ran one trim evaluation at ss_cold (seed 1) again twice,
+at 50 ns and then 25 ns (sim_retries = 2); no other run needed it.
