@@ -1,19 +1,22 @@
-* preamp: PMOS-input differential preamplifier with rhigh loads to VSSA. A PMOS pair suits the arrays' low
-* common mode (about VDD/4); it also keeps the latch's kickback away from the high-impedance array nodes.
-* op - on = A (inp - inn); A is 4.5 at tt, 6.2 at ss 0 C and 2.7 at ff 70 C (target about 6 at tt;
-* doc/notes/preamp_gain.md).
-* Ports: vssa, tm (tail current in), inp, inn, op, on (outputs; op rises when inp rises)
-.subckt preamp vssa tm inp inn op on
-* Pair: 20u x 1u, ng=4 = 20 um2 a side (target at least 10 um2): threshold sigma 2.2 mV um / sqrt(20 um2) =
-* 0.49 mV per device, about 0.7 mV for the pair, the offset budget's main part. W/L 20 at 1 uA a side keeps it in
-* weak inversion (gm/I near 1/(n Ut)), for the gain of about 6 with these loads; a first cut at 10u x 1u gave
-* too little gain (doc/notes/preamp_gain.md). Body tied to the common source: no body effect, more headroom
-* above the 0.2-0.3 V input, and a shared well for both devices.
-xmp on inp tm tm sg13_lv_pmos w=20u l=1u ng=4
-xmn op inn tm tm sg13_lv_pmos w=20u l=1u ng=4
-* Loads: rhigh, 1.4u wide and 167u long, about 175 kOhm at tt and 234 um2 (target at least 200 um2, so that the
-* loads' mismatch stays near 0.2 mV at the input). Each carries (I_m + I_t)/2 = 1.75 uA: output common mode 0.30 V
-* at tt and 0.40 V, under 0.42 V, at ss 0 C with rhigh at its worst case (the latch's headroom, design review R2).
-xrp on vssa vssa rhigh w=1.4u l=167u
-xrn op vssa vssa rhigh w=1.4u l=167u
+*------------------------------------------------------------------------------
+* preamp.sp  two-stage PMOS preamplifier with rhigh loads
+*------------------------------------------------------------------------------
+* op - on rises with inp - inn; the trim pair joins at the first stage's outputs (o1p, o1n)
+.subckt preamp vssa tm tm2 inp inn o1p o1n op on
+
+* first stage
+xm1n  o1n  inp  tm   tm    sg13_lv_pmos w=40u l=1u ng=8   $ 40 um2: 0.35 mV sigma a device; W/L 40 holds weak inversion at 1 uA
+xm1p  o1p  inn  tm   tm    sg13_lv_pmos w=40u l=1u ng=8
+xr1n  o1n  vssa vssa rhigh w=1.4u l=167u                 $ 175 kOhm: output common mode under 0.42 V at ss 0 C
+xr1p  o1p  vssa vssa rhigh w=1.4u l=167u
+
+* second stage
+* The second stage divides the latch's own offset, and its drift with supply and temperature, by a
+* further gain of about 6 (the first stage alone gave the latch 2 to 3 mV at 70 C and 1.32 V).
+xm2n  on   o1p  tm2  tm2   sg13_lv_pmos w=40u l=1u ng=8   $ same device as the first stage; its offset is divided by the first gain
+xm2p  op   o1n  tm2  tm2   sg13_lv_pmos w=40u l=1u ng=8
+xr2na on   mn   vssa rhigh w=1u l=150u                   $ two 150 um halves, 440 kOhm: output common mode near 0.22 V, gain about 6
+xr2nb mn   vssa vssa rhigh w=1u l=150u
+xr2pa op   mp   vssa rhigh w=1u l=150u
+xr2pb mp   vssa vssa rhigh w=1u l=150u
 .ends preamp

@@ -131,8 +131,8 @@ print gain vn_preamp_mv vn_slow_mv vn_latch_mv vn_in_mv
 * the rhigh loads' own output noise at 1 kHz, to show that the kit's resistor makes noise here (R4); beside
 * it one input device's share and the total, all in nV/sqrt(Hz) at the differential output
 noise v(xcmp.op, xcmp.on) vac dec 1 1k 1k 1
-let load_1k_nv = 1e9 * onoise_n.xcmp.xpre.xrp.nr1
-let pair_1k_nv = 1e9 * onoise_n.xcmp.xpre.xmp.nsg13_lv_pmos
+let load_1k_nv = 1e9 * onoise_n.xcmp.xpre.xr1n.nr1
+let pair_1k_nv = 1e9 * onoise_n.xcmp.xpre.xm1n.nsg13_lv_pmos
 let total_1k_nv = 1e9 * onoise_spectrum
 print load_1k_nv pair_1k_nv total_1k_nv
 .endc

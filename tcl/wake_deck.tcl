@@ -32,6 +32,9 @@ puts $out "* wake: start-up from a long sleep (schematic transistors)
 puts $out {.include $ROOT/spice/puf_array.sp
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/burrid.sp
+* The sleep state's operating point did not converge at ss 1.08 V 0 C once the preamplifier had its second
+* stage (every tail off, pA currents): 1 TOhm from each node to ground lets it converge.
+.option rshunt=1e12
 .param tsl=200n tst=500n tas=1.6u
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

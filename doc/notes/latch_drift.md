@@ -1,0 +1,36 @@
+# The latch's offset returned after trim at other supplies and temperatures
+
+**Seen:** the first cut's strong-arm latch sat behind one preamplifier stage of gain 4.4 (tt). Its
+offset, referred to the input, is trimmed out at 1.2 V 27 C with the rest, but its weight at the input
+changes with the preamplifier's gain (rhigh at -2300 ppm/K, n Ut rising with temperature) and with the
+latch's own regeneration, so part of it comes back at 70 C 1.32 V and at 0 C 1.08 V.
+
+**How it was measured:** a sensitivity deck outside the project (kit models, tt, no mismatch, one thread):
+bias, tail, preamplifier and trim pair of the size under test, the latch clocked through the kit's buffer
+and the project's level shifter, inputs at a quarter of the supply through 1 MOhm each side. A 10 mV source
+in series with one gate of the latch (input pair, cross-coupled PMOS, cross-coupled NMOS) moves the input
+that flips the latch, found by a 14-step bisection from a fresh operating point each time. The weight is
+that move over 10 mV. The device sigma is the architecture's threshold mismatch (NMOS 3.9 mV um, PMOS
+2.2 mV um, over the square root of the gate area).
+
+Weights (input mV per latch mV) at 1.2 V 27 C and at 1.32 V 70 C:
+
+| attempt | latch sizes (input pair, PMOS cross, NMOS cross) | input pair | PMOS cross | NMOS cross | drift sigma at 1.32 V 70 C |
+|---|---|---|---|---|---|
+| first cut, one stage | 8/0.5, 1/0.13, 0.5/0.13 | 0.227, 0.283 | 0.054, 0.084 | 0.014, 0.027 | 0.39 mV |
+| 1: one stage, larger cross pair | 16/0.5, 2/0.13, 1/0.13 | 0.204, 0.255 | 0.065, 0.100 | 0.012, 0.024 | 0.29 mV |
+| 2: one stage, long-channel cross pair | 16/0.5, 2/1, 0.5/0.13 | 0.204, 0.254 | 0.059, 0.000 | 0.275, 0.719 | 1.0 mV |
+| 3: two stages (second gain about 6) | 16/0.5, 4/0.13, 1/0.13 | 0.035, 0.066 | 0.008, 0.018 | 0.004, 0.012 | 0.13 mV |
+
+The drift sigma is the square root of twice the sum over the three device kinds of (change of weight x
+device sigma) squared: the latch's part only, for one die. A longer channel in either cross-coupled pair
+slows it against the input pair and raised the NMOS pair's weight by a factor of 20 (attempt 2), so those
+devices stay short.
+
+**Fix:** a second preamplifier stage (spice/preamp.sp) of the same PMOS pair with 440 kOhm rhigh loads,
+fed by 1 uA from four more tail units. The latch then sees a gain of 22 at tt (14 at 1.32 V 70 C), and its
+devices are larger (input pair 8 um2). The remaining latch drift, 0.13 mV sigma in this deck, is still
+more than the architecture's 0.25 mV for the worst of 40 dies allows together with the other terms; the
+drift bench measures the whole comparator on mismatch seeds and decides.
+
+**Cost:** 1 uA more supply current at tt, 4 tail units, a second pair and two loads to draw.
