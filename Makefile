@@ -7,9 +7,10 @@
 #   make budget       the reliability budget calculation (tcl/budget.tcl)
 #   make challenges   regenerate tests/cases/challenges.txt
 #   make arrays-deck  regenerate tb/arrays.sp from the challenges (wake-deck: tb/wake.sp; trim-dac: the DAC)
+#   make layout       the comparator core's GDS in build/layout/ from layout/core.tcl (Magic, batch)
 
-.PHONY: all test check answer arrays-deck wake-deck trim-dac
-all: rtl tb/arrays.sp tb/wake.sp spice/trim_dac.sp
+.PHONY: all test check answer arrays-deck wake-deck trim-dac layout
+all: rtl tb/arrays.sp tb/wake.sp spice/trim_dac.sp layout
 
 include rtl/Makefile.inc
 include tcl/Makefile.inc
@@ -28,6 +29,16 @@ wake-deck: tb/wake.sp
 trim-dac: spice/trim_dac.sp
 
 test: test-tcl test-rtl
+
+# The script is quick, so the layout is always redrawn; old GDS go first so that a failed run leaves none.
+MAGIC       ?= magic
+MAGIC_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS  := $(patsubst %,build/layout/%.gds,tail preamp trim_pair latch)
+layout:
+	rm -f $(LAYOUT_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/preamp.gds
+	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "layout: $$f was not written"; exit 1; }; done
 
 # signoff exits 1 on SIGNOFF FAIL (and 2 on a configuration it can't read): make stops there. The pending
 # list is printed either way.

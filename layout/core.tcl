@@ -1,0 +1,559 @@
+#------------------------------------------------------------------------------
+# core.tcl  comparator core layout: tail, preamp, trim pair, latch
+#------------------------------------------------------------------------------
+
+# Sizes (um); w is the total width, ng the fingers
+set tail_w      2.0    ;# one unit
+set tail_l      2.0
+set tail_main   8
+set tail_trim   6
+set pair_w      40.0
+set pair_l      1.0
+set pair_ng     8
+set load_w      1.4
+set load_l      167.0
+set load_seg    4      ;# series segments a load
+set cap_w       8.0
+set cap_l       8.0
+set trim_w      32.0
+set trim_l      2.0
+set trim_ng     4
+set lt_tail_w   2.0
+set lt_tail_l   0.13
+set lt_in_w     16.0
+set lt_in_l     0.5
+set lt_in_ng    2
+set lt_xp_w     2.0
+set lt_xp_l     1.0
+set lt_xn_w     1.0
+set lt_xn_l     0.5
+set lt_rst_w    0.5
+set lt_rst_l    0.13
+
+# Net of the trim pair's reference gate
+set trim_ref_gate vmid
+
+set out_dir build/layout
+file mkdir $out_dir
+
+#------------------------------------------------------------------------------
+# Drawing helpers
+#------------------------------------------------------------------------------
+
+set rail_w   0.3
+set pitch    0.6
+
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc setbox {x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Centre on the 5 nm grid first, so that the cut keeps its full size
+proc cut {kind x y {size 0.2}} {
+    set h [expr {round($size * 100)}]
+    set ix [expr {round($x * 200)}]
+    set iy [expr {round($y * 200)}]
+    box values [expr {($ix - $h) / 200.0}]um [expr {($iy - $h) / 200.0}]um \
+        [expr {($ix + $h) / 200.0}]um [expr {($iy + $h) / 200.0}]um
+    kit_draw ${kind}_draw
+}
+
+# The kit's via procedures read the box in internal units
+proc kit_draw {args} {
+    set saved [units]
+    units internal
+    sg13g2::[lindex $args 0] {*}[lrange $args 1 end]
+    units {*}$saved
+}
+
+proc place {device x y args} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    getcell $cell child 0 0 parent [snap $x] [snap $y]
+    return $cell
+}
+
+# Rails are M3, one net each, in x from x0 to x1
+proc rail {net y x0 x1} {
+    global rails
+    lappend rails [list $net $y $x0 $x1]
+}
+
+proc new_cell {name} {
+    global rails vias
+    cellname create $name
+    load $name
+    set rails {}
+    set vias {}
+}
+
+# Via2 on an M2 column, kept until the rails are drawn
+proc via2_at {x y} {
+    global vias
+    lappend vias [list $x $y]
+}
+
+#------------------------------------------------------------------------------
+# MOS row: one kit device of several fingers, every finger's gate net and
+# every contact column's net given. Source and drain rails run under the
+# row, gate rails over it.
+#------------------------------------------------------------------------------
+
+proc mos_row {device x y w l gates columns {sd_level 0} {g_level 0} {sd_y ""} {g_y ""}} {
+    global pitch
+    set nf [llength $gates]
+    if {[llength $columns] != $nf + 1} {
+        error "mos_row: $nf gates need [expr {$nf + 1}] columns"
+    }
+    # One gate net: the kit joins the pads, whose single pads crowd at short
+    # l. Narrow rows: the gate via goes 0.4 um up on M1, clear of the drain
+    # and source M2, which the kit's own gate via is not.
+    set joined [expr {$nf > 1 && [llength [lsort -unique $gates]] == 1}]
+    set narrow [expr {$w < 0.8}]
+    place $device $x $y w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
+        gate_ring 0 conn_gates $joined viasrc 100 viadrn 100 \
+        viagate [expr {$narrow ? 0 : 100}] doports 0
+
+    set p [expr {$l + 0.38}]
+    set cdw [expr {$w - 0.14}]
+    if {$l < 0.42 && $w >= 0.58} {
+        set cvw [expr {$cdw - 0.22}]
+    } else {
+        set cvw [expr {$cdw - 0.01}]
+    }
+    set stripe_bottom [expr {$y - ($cvw + 0.09) / 2.0}]
+    set pad_y [expr {$y + $w / 2.0 + 0.22}]
+
+    # source and drain rails under the row
+    set sd_nets [lsort -unique $columns]
+    if {$sd_y eq ""} {set sd_y [expr {$y - $w / 2.0 - 0.55}]}
+    set y_rail [expr {$sd_y - $sd_level * $pitch}]
+    set k 0
+    foreach net $sd_nets {
+        set ry($net) [expr {$y_rail - $k * $pitch}]
+        incr k
+    }
+    set x_first [expr {$x - $nf / 2.0 * $p}]
+    set x_last  [expr {$x + $nf / 2.0 * $p}]
+    foreach net $sd_nets {
+        rail $net $ry($net) [expr {$x_first - 0.3}] [expr {$x_last + 0.3}]
+    }
+    set c 0
+    foreach net $columns {
+        set cx [expr {$x_first + $c * $p}]
+        rect m2 [expr {$cx - 0.1}] [expr {$ry($net) - 0.145}] \
+            [expr {$cx + 0.1}] [expr {$stripe_bottom + 0.1}]
+        via2_at $cx $ry($net)
+        incr c
+    }
+
+    # gate rails over the row
+    set g_nets [lsort -unique $gates]
+    if {$g_y eq ""} {set g_y [expr {$pad_y + 0.55}]}
+    set k $g_level
+    foreach net $g_nets {
+        set gy($net) [expr {$g_y + $k * $pitch}]
+        rail $net $gy($net) [expr {$x_first - 0.3}] [expr {$x_last + 0.3}]
+        incr k
+    }
+    set i 0
+    foreach net $gates {
+        set gx [expr {$x_first + ($i + 0.5) * $p}]
+        set m2_y [expr {$pad_y - 0.1}]
+        if {$narrow} {
+            set m2_y [expr {$pad_y + 0.4}]
+            rect m1 [expr {$gx - 0.1}] [expr {$pad_y - 0.1}] [expr {$gx + 0.1}] $m2_y
+            cut via1 $gx $m2_y
+        }
+        rect m2 [expr {$gx - 0.1}] $m2_y [expr {$gx + 0.1}] [expr {$gy($net) + 0.145}]
+        via2_at $gx $gy($net)
+        incr i
+    }
+    set bottom [expr {$y_rail - ([llength $sd_nets] - 1) * $pitch - 0.3}]
+    set top [expr {$gy([lindex $g_nets end]) + 0.3}]
+    return [list [expr {$x_first - 0.5}] $bottom [expr {$x_last + 0.5}] $top]
+}
+
+#------------------------------------------------------------------------------
+# Taps: a 1 um strip of n+ (in a well) or p+ diffusion, on an M3 rail
+#------------------------------------------------------------------------------
+
+proc tap {kind net x0 x1 y} {
+    if {$kind eq "n"} {
+        set diff nsd
+        set cont nsc
+    } else {
+        set diff psd
+        set cont psc
+    }
+    rect $diff $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
+    rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.3}] [expr {$x1 - 0.2}] [expr {$y + 0.3}]
+    rect m1 [expr {$x0 + 0.15}] [expr {$y - 0.35}] [expr {$x1 - 0.15}] [expr {$y + 0.35}]
+    set xm [expr {($x0 + $x1) / 2.0}]
+    setbox [expr {$x0 + 0.3}] [expr {$y - 0.1}] [expr {$xm - 0.2}] [expr {$y + 0.1}]
+    kit_draw via1_draw horz
+    rect m2 [expr {$x0 + 0.3}] [expr {$y - 0.145}] [expr {$x1 - 0.3}] [expr {$y + 0.145}]
+    for {set x [expr {$xm + 0.4}]} {$x < $x1 - 0.4} {set x [expr {$x + 1.0}]} {
+        via2_at $x $y
+    }
+    rail $net $y [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]
+}
+
+#------------------------------------------------------------------------------
+# Wiring: rails of the wide nets run to a strap column each, right of the
+# devices; an M4 strap with via3 joins every rail of its net.
+#------------------------------------------------------------------------------
+
+proc finish {wide x_strap {pins {}}} {
+    global rails vias rail_w
+    set h [expr {$rail_w / 2.0}]
+    set k 0
+    foreach net $wide {
+        set sx($net) [expr {$x_strap + $k * 0.8}]
+        incr k
+    }
+    set drawn {}
+    foreach r $rails {
+        lassign $r net y x0 x1
+        if {[info exists sx($net)]} {
+            set x1 [expr {max($x1, $sx($net) + 0.3)}]
+            lappend ys($net) $y
+        }
+        rect m3 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+        lappend drawn [list $net $y $x0 $x1]
+    }
+    foreach v $vias {
+        cut via2 {*}$v
+    }
+    foreach net $wide {
+        if {![info exists ys($net)]} {
+            error "finish: net $net has no rail"
+        }
+        set lo [tcl::mathfunc::min {*}$ys($net)]
+        set hi [tcl::mathfunc::max {*}$ys($net)]
+        if {[llength $ys($net)] > 1} {
+            rect m4 [expr {$sx($net) - 0.15}] [expr {$lo - 0.145}] \
+                [expr {$sx($net) + 0.15}] [expr {$hi + 0.145}]
+            foreach y $ys($net) {
+                cut via3 $sx($net) $y
+            }
+        }
+    }
+
+    # port labels on the first rail of each port net
+    set index 1
+    foreach net $pins {
+        set found 0
+        foreach r $drawn {
+            lassign $r n y x0 x1
+            if {$n eq $net} {
+                setbox $x0 [expr {$y - $h}] [expr {$x0 + 0.3}] [expr {$y + $h}]
+                label $net c m3
+                port make $index
+                incr index
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "finish: port $net has no rail"
+        }
+    }
+}
+
+proc well {x0 y0 x1 y1} {
+    rect nwell $x0 $y0 $x1 $y1
+}
+
+proc write_cell {name} {
+    global out_dir
+    load $name
+    select top cell
+    gds write $out_dir/$name.gds
+}
+
+#------------------------------------------------------------------------------
+# Matched pair: two devices in units of two fingers that share a drain,
+# ABBA repeated, a shorted dummy finger at each end on the common source
+#------------------------------------------------------------------------------
+
+proc pair_row {x y w l ng source gate_a drain_a gate_b drain_b} {
+    set gates   [list $source]
+    set columns [list $source $source]
+    for {set u 0} {$u < $ng} {incr u} {
+        if {[lsearch {0 3} [expr {$u % 4}]] >= 0} {
+            lappend gates $gate_a $gate_a
+            lappend columns $drain_a $source
+        } else {
+            lappend gates $gate_b $gate_b
+            lappend columns $drain_b $source
+        }
+    }
+    lappend gates $source
+    lappend columns $source
+    return [mos_row sg13_lv_pmos $x $y [expr {$w / $ng}] $l $gates $columns]
+}
+
+#------------------------------------------------------------------------------
+# Loads: rhigh segments side by side, ABBA repeated, each load a series chain
+# joined on M3 at alternate ends; a shorted dummy at each end on vssa
+#------------------------------------------------------------------------------
+
+proc load_array {x y w l seg out_a out_b} {
+    global pitch
+    set nx [expr {2 * $seg + 2}]
+    set ls [expr {$l / $seg}]
+    place rhigh $x $y w $w l $ls nx $nx m 1 guard 0 bar 0 doports 0
+    set rp [expr {$w + 0.48}]
+
+    # nets at each end of every column
+    set order(a) {}
+    set order(b) {}
+    for {set i 0} {$i < 2 * $seg} {incr i} {
+        if {[lsearch {0 3} [expr {$i % 4}]] >= 0} {
+            lappend order(a) [expr {$i + 1}]
+        } else {
+            lappend order(b) [expr {$i + 1}]
+        }
+    }
+    foreach end {top bottom} {
+        set at($end) [dict create]
+        dict lappend at($end) vssa 0 [expr {$nx - 1}]
+    }
+    foreach side {a b} out [list $out_a $out_b] {
+        set cols $order($side)
+        dict lappend at(top) $out [lindex $cols 0]
+        for {set j 1} {$j < $seg} {incr j} {
+            set end [expr {$j % 2 ? "bottom" : "top"}]
+            dict lappend at($end) link_${side}$j [lindex $cols [expr {$j - 1}]] [lindex $cols $j]
+        }
+        set end [expr {$seg % 2 ? "bottom" : "top"}]
+        dict lappend at($end) vssa [lindex $cols end]
+    }
+
+    # a level for each net, nets that leave the array running to the right
+    set tc [expr {$l / 2.0 / $seg + 0.28}]
+    foreach end {top bottom} sign {1 -1} {
+        set spans {}
+        dict for {net cols} $at($end) {
+            set lo [tcl::mathfunc::min {*}$cols]
+            set hi [tcl::mathfunc::max {*}$cols]
+            if {![string match link_* $net]} {set hi 1000}
+            lappend spans [list $net $lo $hi]
+        }
+        set ends {}
+        foreach s [lsort -integer -index 1 $spans] {
+            lassign $s net lo hi
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] >= $lo} {incr k}
+            if {$k == [llength $ends]} {lappend ends $hi} else {lset ends $k $hi}
+            set ry [expr {$y + $sign * ($tc + 0.7 + $k * $pitch)}]
+            set cols [dict get $at($end) $net]
+            set x0 [expr {$x + ([tcl::mathfunc::min {*}$cols] - ($nx - 1) / 2.0) * $rp - 0.3}]
+            set x1 [expr {$x + ([tcl::mathfunc::max {*}$cols] - ($nx - 1) / 2.0) * $rp + 0.3}]
+            rail $net $ry $x0 $x1
+            foreach c $cols {
+                set cx [expr {$x + ($c - ($nx - 1) / 2.0) * $rp}]
+                set ty [expr {$y + $sign * $tc}]
+                rect m2 [expr {$cx - 0.1}] [expr {min($ty, $ry) - 0.145}] \
+                    [expr {$cx + 0.1}] [expr {max($ty, $ry) + 0.145}]
+                via2_at $cx $ry
+            }
+        }
+        set levels($end) [llength $ends]
+    }
+    set half [expr {($nx - 1) / 2.0 * $rp + $w / 2.0}]
+    return [list [expr {$x - $half}] \
+        [expr {$y - $tc - 0.7 - ($levels(bottom) - 1) * $pitch - 0.3}] \
+        [expr {$x + $half}] [expr {$y + $tc + 0.7 + ($levels(top) - 1) * $pitch + 0.3}]]
+}
+
+#------------------------------------------------------------------------------
+# MIM capacitor: top plate (TopMetal1) climbs down to an M3 rail on the
+# right, bottom plate (Metal5) drops to an M3 rail 2 um lower
+#------------------------------------------------------------------------------
+
+proc mim {x y w l top bottom} {
+    place cap_cmim $x $y w $w l $l doports 0
+    set xe [expr {$x + $w / 2.0}]
+    set xl [expr {$xe + 3.0}]
+    rect m6 [expr {$xe - 1.5}] [expr {$y - 0.9}] [expr {$xl + 0.9}] [expr {$y + 0.9}]
+    rect m5 [expr {$xl - 0.5}] [expr {$y - 0.5}] [expr {$xl + 1.5}] [expr {$y + 0.5}]
+    cut via5 $xl $y 0.62
+    cut via4 [expr {$xl + 1.1}] $y
+    rect m4 [expr {$xl + 0.9}] [expr {$y - 0.15}] [expr {$xl + 2.3}] [expr {$y + 0.15}]
+    cut via3 [expr {$xl + 2.1}] $y
+    rail $top $y [expr {$xl + 1.9}] [expr {$xl + 2.4}]
+
+    set xb [expr {$x - $w / 2.0 - 0.3}]
+    set yb [expr {$y - $l / 2.0 + 0.5}]
+    cut via4 $xb $yb
+    rect m4 [expr {$xb - 0.15}] [expr {$yb - 2.5}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    cut via3 $xb [expr {$yb - 2.3}]
+    rail $bottom [expr {$yb - 2.3}] [expr {$xb - 0.3}] [expr {$xb + 0.3}]
+}
+
+#------------------------------------------------------------------------------
+# tail
+#------------------------------------------------------------------------------
+
+# Units in pairs that share a drain, main and trim pairs alternating, the
+# pattern a palindrome so that both groups share one centroid
+proc tail_pattern {main trim} {
+    set m [expr {$main / 2}]
+    set t [expr {$trim / 2}]
+    if {$m != $t + 1} {
+        error "tail_pattern: needs one main pair more than trim pairs"
+    }
+    set units {}
+    for {set i 0} {$i < $m + $t} {incr i} {
+        lappend units [expr {$i % 2 ? "ttrim" : "tm"}]
+    }
+    return $units
+}
+
+proc draw_tail {} {
+    global tail_w tail_l tail_main tail_trim
+    new_cell tail
+    set gates   {vdda}
+    set columns {vdda vdda}
+    foreach net [tail_pattern $tail_main $tail_trim] {
+        lappend gates pbias pbias
+        lappend columns $net vdda
+    }
+    lappend gates vdda
+    lappend columns vdda
+    lassign [mos_row sg13_lv_pmos 0 0 $tail_w $tail_l $gates $columns] xl yb xr yt
+    tap n vdda $xl $xr [expr {$yt + 0.8}]
+    well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
+    finish {vdda tm ttrim pbias} [expr {$xr + 0.8}] {vdda pbias tm ttrim}
+    write_cell tail
+}
+
+#------------------------------------------------------------------------------
+# preamp
+#------------------------------------------------------------------------------
+
+proc draw_preamp {} {
+    global pair_w pair_l pair_ng load_w load_l load_seg cap_w cap_l
+    new_cell preamp
+    lassign [pair_row 0 0 $pair_w $pair_l $pair_ng tm inp on inn op] xl yb xr yt
+    tap n tm $xl $xr [expr {$yt + 0.8}]
+    well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
+
+    set ry [expr {$yb - 2.0 - $load_l / $load_seg / 2.0 - 4.0}]
+    lassign [load_array 0 $ry $load_w $load_l $load_seg op on] rxl ryb rxr ryt
+    set ry [expr {$ryt - $yb + 0.0}]
+
+    set cx [expr {$rxr + 3.0 + $cap_w / 2.0}]
+    set cy [expr {$yb - 3.0 - $cap_l / 2.0}]
+    mim $cx $cy $cap_w $cap_l op vssa
+    mim $cx [expr {$cy - $cap_l - 6.0}] $cap_w $cap_l on vssa
+
+    set left [expr {min($xl, $rxl) - 0.5}]
+    tap p vssa $left [expr {$cx + $cap_w / 2.0 + 6.0}] [expr {$ryb - 1.2}]
+    finish {vssa tm op on inp inn} [expr {$cx + $cap_w / 2.0 + 6.5}] {vssa tm inp inn op on}
+    write_cell preamp
+}
+
+#------------------------------------------------------------------------------
+# trim_pair
+#------------------------------------------------------------------------------
+
+proc draw_trim_pair {} {
+    global trim_w trim_l trim_ng trim_ref_gate
+    new_cell trim_pair
+    lassign [pair_row 0 0 $trim_w $trim_l $trim_ng ttrim vtrim on $trim_ref_gate op] xl yb xr yt
+    tap n ttrim $xl $xr [expr {$yt + 0.8}]
+    well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
+    finish {ttrim vtrim vmid op on} [expr {$xr + 0.8}] {ttrim vtrim vmid op on}
+    write_cell trim_pair
+}
+
+#------------------------------------------------------------------------------
+# latch
+#------------------------------------------------------------------------------
+
+# Rail levels of a band of rows side by side: its source and drain rails
+# start under the widest row, its gate rails over it
+proc band_rails {y w} {
+    return [list [expr {$y - $w / 2.0 - 0.55}] [expr {$y + $w / 2.0 + 0.77}]]
+}
+
+proc draw_latch {} {
+    global lt_tail_w lt_tail_l lt_in_w lt_in_l lt_in_ng lt_xp_w lt_xp_l
+    global lt_xn_w lt_xn_l lt_rst_w lt_rst_l pitch
+    new_cell latch
+
+    # clocked tail between the cross-coupled PMOS, VDDA well
+    set ya 0.0
+    set wa [expr {max($lt_tail_w, $lt_xp_w)}]
+    lassign [band_rails $ya $wa] sd g
+    set xa 3.0
+    set r1 [mos_row sg13_lv_pmos [expr {-$xa}] $ya $lt_xp_w $lt_xp_l {outn} {d1 outp} 2 1 $sd $g]
+    set r2 [mos_row sg13_lv_pmos 0 $ya $lt_tail_w $lt_tail_l {clkb} {vdda ntail} 0 0 $sd $g]
+    set r3 [mos_row sg13_lv_pmos $xa $ya $lt_xp_w $lt_xp_l {outp} {outn d2} 4 2 $sd $g]
+    set xl [expr {[lindex $r1 0] - 0.5}]
+    set xr [expr {[lindex $r3 2] + 0.5}]
+    set top_a [expr {$g + 2 * $pitch + 0.3}]
+    set bottom_a [expr {$sd - 5 * $pitch - 0.3}]
+    tap n vdda $xl $xr [expr {$top_a + 0.8}]
+    well [expr {$xl - 0.5}] [expr {$bottom_a - 0.3}] [expr {$xr + 0.5}] [expr {$top_a + 1.8}]
+
+    # input pair, A B | B A, own well on ntail
+    set wb [expr {$lt_in_w / $lt_in_ng}]
+    set yb [expr {$bottom_a - 3.0 - 3 * $pitch - 1.8 - $wb / 2.0 - 0.77}]
+    lassign [band_rails $yb $wb] sd g
+    set xb 1.5
+    set half [expr {$lt_in_ng / 2}]
+    set ga {}
+    set gb {}
+    for {set i 0} {$i < $half} {incr i} {
+        lappend ga gp
+        lappend gb gn
+    }
+    set pa [mos_row sg13_lv_pmos [expr {-$xb}] $yb $wb $lt_in_l [concat $ga $gb] {d1 ntail d2} 0 0 $sd $g]
+    set pb [mos_row sg13_lv_pmos $xb $yb $wb $lt_in_l [concat $gb $ga] {d2 ntail d1} 3 2 $sd $g]
+    set top_b [expr {$g + 3 * $pitch + 0.3}]
+    set bottom_b [expr {$sd - 5 * $pitch - 0.3}]
+    set xl [expr {min($xl, [lindex $pa 0] - 0.5)}]
+    set xr [expr {max($xr, [lindex $pb 2] + 0.5)}]
+    tap n ntail [expr {[lindex $pa 0] - 0.5}] [expr {[lindex $pb 2] + 0.5}] [expr {$top_b + 0.8}]
+    well [expr {[lindex $pa 0] - 1.0}] [expr {$bottom_b - 0.3}] \
+        [expr {[lindex $pb 2] + 1.0}] [expr {$top_b + 1.8}]
+
+    # cross-coupled NMOS between the resets, on the substrate
+    set wc [expr {max($lt_xn_w, $lt_rst_w)}]
+    set yc [expr {$bottom_b - 2.5 - 2 * $pitch - $wc / 2.0 - 0.77}]
+    lassign [band_rails $yc $wc] sd g
+    set xc 3.0
+    set n1 [mos_row sg13_lv_nmos [expr {-$xc}] $yc $lt_rst_w $lt_rst_l {clkb clkb} {outp vssa outn} 3 2 $sd $g]
+    set n2 [mos_row sg13_lv_nmos 0 $yc $lt_xn_w $lt_xn_l {outn outp} {outp vssa outn} 0 0 $sd $g]
+    set n3 [mos_row sg13_lv_nmos $xc $yc $lt_rst_w $lt_rst_l {clkb clkb} {d1 vssa d2} 6 2 $sd $g]
+    set bottom_c [expr {$sd - 8 * $pitch - 0.3}]
+    set xl [expr {min($xl, [lindex $n1 0] - 0.5)}]
+    set xr [expr {max($xr, [lindex $n3 2] + 0.5)}]
+    tap p vssa $xl $xr [expr {$bottom_c - 0.8}]
+
+    finish {vdda vssa clkb ntail d1 d2 outp outn gp gn} [expr {$xr + 1.0}] \
+        {vdda vssa clkb gp gn outp outn}
+    write_cell latch
+}
+
+if {[catch {
+    draw_tail
+    draw_preamp
+    draw_trim_pair
+    draw_latch
+} message]} {
+    puts stderr "core.tcl: $message"
+    exit 1
+}
+quit -noprompt
