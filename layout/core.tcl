@@ -131,53 +131,72 @@ proc mos_row {device x y w l gates columns {sd_level 0} {g_level 0} {sd_y ""} {g
     set stripe_bottom [expr {$y - ($cvw + 0.09) / 2.0}]
     set pad_y [expr {$y + $w / 2.0 + 0.22}]
 
-    # source and drain rails under the row
-    set sd_nets [lsort -unique $columns]
-    if {$sd_y eq ""} {set sd_y [expr {$y - $w / 2.0 - 0.55}]}
-    set y_rail [expr {$sd_y - $sd_level * $pitch}]
-    set k 0
-    foreach net $sd_nets {
-        set ry($net) [expr {$y_rail - $k * $pitch}]
-        incr k
-    }
+    # source and drain rails under the row, each as long as its columns; a
+    # level is a number (the first level, nets in order) or a list of net
+    # and level
     set x_first [expr {$x - $nf / 2.0 * $p}]
     set x_last  [expr {$x + $nf / 2.0 * $p}]
-    foreach net $sd_nets {
-        rail $net $ry($net) [expr {$x_first - 0.3}] [expr {$x_last + 0.3}]
+    if {$sd_y eq ""} {set sd_y [expr {$y - $w / 2.0 - 0.55}]}
+    set k 0
+    foreach net [lsort -unique $columns] {
+        if {[llength $sd_level] > 1} {
+            set ry($net) [expr {$sd_y - [dict get $sd_level $net] * $pitch}]
+        } else {
+            set ry($net) [expr {$sd_y - ($sd_level + $k) * $pitch}]
+        }
+        incr k
     }
     set c 0
     foreach net $columns {
         set cx [expr {$x_first + $c * $p}]
+        lappend cxs($net) $cx
         rect m2 [expr {$cx - 0.1}] [expr {$ry($net) - 0.145}] \
             [expr {$cx + 0.1}] [expr {$stripe_bottom + 0.1}]
         via2_at $cx $ry($net)
         incr c
     }
+    foreach net [array names cxs] {
+        rail $net $ry($net) [expr {[tcl::mathfunc::min {*}$cxs($net)] - 0.3}] \
+            [expr {[tcl::mathfunc::max {*}$cxs($net)] + 0.3}]
+    }
+    set sd_bottom [expr {[tcl::mathfunc::min {*}[dict values [array get ry]]] - 0.3}]
 
     # gate rails over the row
-    set g_nets [lsort -unique $gates]
     if {$g_y eq ""} {set g_y [expr {$pad_y + 0.55}]}
-    set k $g_level
-    foreach net $g_nets {
-        set gy($net) [expr {$g_y + $k * $pitch}]
-        rail $net $gy($net) [expr {$x_first - 0.3}] [expr {$x_last + 0.3}]
+    set k 0
+    foreach net [lsort -unique $gates] {
+        if {[llength $g_level] > 1} {
+            set gy($net) [expr {$g_y + [dict get $g_level $net] * $pitch}]
+        } else {
+            set gy($net) [expr {$g_y + ($g_level + $k) * $pitch}]
+        }
         incr k
+    }
+    set i 0
+    foreach net $gates {
+        lappend gxs($net) [expr {$x_first + ($i + 0.5) * $p}]
+        incr i
+    }
+    foreach net [array names gxs] {
+        rail $net $gy($net) [expr {[tcl::mathfunc::min {*}$gxs($net)] - 0.3}] \
+            [expr {[tcl::mathfunc::max {*}$gxs($net)] + 0.3}]
     }
     set i 0
     foreach net $gates {
         set gx [expr {$x_first + ($i + 0.5) * $p}]
         set m2_y [expr {$pad_y - 0.1}]
+        set m2_top [expr {$gy($net) + 0.145}]
         if {$narrow} {
             set m2_y [expr {$pad_y + 0.4}]
             rect m1 [expr {$gx - 0.1}] [expr {$pad_y - 0.1}] [expr {$gx + 0.1}] $m2_y
             cut via1 $gx $m2_y
         }
-        rect m2 [expr {$gx - 0.1}] $m2_y [expr {$gx + 0.1}] [expr {$gy($net) + 0.145}]
+        rect m2 [expr {$gx - 0.1}] $m2_y [expr {$gx + 0.1}] $m2_top
         via2_at $gx $gy($net)
         incr i
     }
-    set bottom [expr {$y_rail - ([llength $sd_nets] - 1) * $pitch - 0.3}]
-    set top [expr {$gy([lindex $g_nets end]) + 0.3}]
+    set bottom $sd_bottom
+    set top [expr {[tcl::mathfunc::max {*}[dict values [array get gy]]] + 0.3}]
     return [list [expr {$x_first - 0.5}] $bottom [expr {$x_last + 0.5}] $top]
 }
 
@@ -265,6 +284,119 @@ proc finish {wide x_strap {pins {}}} {
         if {!$found} {
             error "finish: port $net has no rail"
         }
+    }
+}
+
+#------------------------------------------------------------------------------
+# Mirror wiring: every net has a strap on each side, the partners of a
+# group at equal distances. A rail in one half runs to its own side, a rail
+# across the middle to both; a tie rail under the cell joins the two straps
+# of a net that has no rail across.
+#------------------------------------------------------------------------------
+
+proc finish_mirror {groups pins} {
+    global rails vias rail_w pitch
+    set h [expr {$rail_w / 2.0}]
+    set xs {}
+    set ys {}
+    foreach r $rails {
+        lappend xs [lindex $r 2] [lindex $r 3]
+        lappend ys [lindex $r 1]
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+    # a pair takes two slots a side, each net the inner one on its own side
+    set k 0
+    foreach group $groups {
+        lassign $group first second
+        set sx($first,L) [expr {$left - $k * 0.8}]
+        set sx($first,R) [expr {$right + ($k + [llength $group] - 1) * 0.8}]
+        if {$second ne ""} {
+            set sx($second,R) [expr {$right + $k * 0.8}]
+            set sx($second,L) [expr {$left - ($k + 1) * 0.8}]
+        }
+        incr k [llength $group]
+    }
+
+    set placed {}
+    foreach r $rails {
+        lassign $r net y x0 x1
+        if {[info exists sx($net,L)]} {
+            if {$x1 <= 0.001} {
+                set sides L
+            } elseif {$x0 >= -0.001} {
+                set sides R
+            } else {
+                set sides {L R}
+                set across($net) 1
+            }
+            foreach side $sides {
+                lappend sy($net,$side) $y
+            }
+            if {"L" in $sides} {set x0 [expr {$sx($net,L) - 0.3}]}
+            if {"R" in $sides} {set x1 [expr {$sx($net,R) + 0.3}]}
+        }
+        lappend placed [list $net $y $x0 $x1]
+    }
+    # Tie order: the first nets of the pairs, then the second nets in
+    # reverse, so that each tie's neighbours are the mirror of its partner's
+    set firsts {}
+    set seconds {}
+    foreach group $groups {
+        lassign $group first second
+        lappend firsts $first
+        if {$second ne ""} {set seconds [linsert $seconds 0 $second]}
+    }
+    # A shield rail of the first common net above and below the ties gives
+    # the outer two the same surroundings.
+    set shield [lindex $groups 0]
+    set step [expr {$pitch + 0.3}]
+    set tie [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]
+    set ties {}
+    foreach net [concat $firsts $seconds] {
+        if {[info exists sy($net,L)] && [info exists sy($net,R)] && ![info exists across($net)]} {
+            lappend ties $net
+        }
+    }
+    if {[llength $ties] > 0} {
+        set ties [concat [list $shield] $ties [list $shield]]
+    }
+    foreach net $ties {
+        lappend placed [list $net $tie [expr {$sx($net,L) - 0.3}] [expr {$sx($net,R) + 0.3}]]
+        lappend sy($net,L) $tie
+        lappend sy($net,R) $tie
+        set tie [expr {$tie - $step}]
+    }
+
+    foreach r $placed {
+        lassign $r net y x0 x1
+        rect m3 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+    }
+    foreach v $vias {
+        cut via2 {*}$v
+    }
+    foreach key [array names sy] {
+        lassign [split $key ,] net side
+        set lo [tcl::mathfunc::min {*}$sy($key)]
+        set hi [tcl::mathfunc::max {*}$sy($key)]
+        set x $sx($net,$side)
+        rect m4 [expr {$x - 0.15}] [expr {$lo - 0.145}] [expr {$x + 0.15}] [expr {$hi + 0.145}]
+        foreach y $sy($key) {
+            cut via3 $x $y
+        }
+    }
+
+    set index 1
+    foreach net $pins {
+        set r [lsearch -inline -index 0 $placed $net]
+        if {$r eq ""} {
+            error "finish_mirror: port $net has no rail"
+        }
+        lassign $r n y x0 x1
+        setbox $x0 [expr {$y - $h}] [expr {$x0 + 0.3}] [expr {$y + $h}]
+        label $net c m3
+        port make $index
+        incr index
     }
 }
 
@@ -492,57 +624,57 @@ proc draw_latch {} {
     global lt_xn_w lt_xn_l lt_rst_w lt_rst_l pitch
     new_cell latch
 
-    # clocked tail between the cross-coupled PMOS, VDDA well
+    # Mirror image about x = 0, the p side on the left. Clocked tail in two
+    # fingers between the cross-coupled PMOS, VDDA well.
     set ya 0.0
-    set wa [expr {max($lt_tail_w, $lt_xp_w)}]
-    lassign [band_rails $ya $wa] sd g
+    set wt [expr {$lt_tail_w / 2.0}]
+    lassign [band_rails $ya [expr {max($wt, $lt_xp_w)}]] sd g
     set xa 3.0
-    set r1 [mos_row sg13_lv_pmos [expr {-$xa}] $ya $lt_xp_w $lt_xp_l {outn} {d1 outp} 2 1 $sd $g]
-    set r2 [mos_row sg13_lv_pmos 0 $ya $lt_tail_w $lt_tail_l {clkb} {vdda ntail} 0 0 $sd $g]
-    set r3 [mos_row sg13_lv_pmos $xa $ya $lt_xp_w $lt_xp_l {outp} {outn d2} 4 2 $sd $g]
+    set levels {ntail 0 vdda 1 outp 2 outn 2 d1 3 d2 3}
+    set gates {clkb 0 outn 1 outp 1}
+    set r1 [mos_row sg13_lv_pmos [expr {-$xa}] $ya $lt_xp_w $lt_xp_l {outn} {d1 outp} $levels $gates $sd $g]
+    mos_row sg13_lv_pmos 0 $ya $wt $lt_tail_l {clkb clkb} {vdda ntail vdda} $levels $gates $sd $g
+    set r3 [mos_row sg13_lv_pmos $xa $ya $lt_xp_w $lt_xp_l {outp} {outn d2} $levels $gates $sd $g]
     set xl [expr {[lindex $r1 0] - 0.5}]
     set xr [expr {[lindex $r3 2] + 0.5}]
-    set top_a [expr {$g + 2 * $pitch + 0.3}]
-    set bottom_a [expr {$sd - 5 * $pitch - 0.3}]
+    set top_a [expr {$g + $pitch + 0.3}]
+    set bottom_a [expr {$sd - 3 * $pitch - 0.3}]
     tap n vdda $xl $xr [expr {$top_a + 0.8}]
     well [expr {$xl - 0.5}] [expr {$bottom_a - 0.3}] [expr {$xr + 0.5}] [expr {$top_a + 1.8}]
 
-    # input pair, A B | B A, own well on ntail
+    # input pair, a finger of each side in each row, crossed: own well on ntail
     set wb [expr {$lt_in_w / $lt_in_ng}]
-    set yb [expr {$bottom_a - 3.0 - 3 * $pitch - 1.8 - $wb / 2.0 - 0.77}]
-    lassign [band_rails $yb $wb] sd g
-    set xb 1.5
-    set half [expr {$lt_in_ng / 2}]
-    set ga {}
-    set gb {}
-    for {set i 0} {$i < $half} {incr i} {
-        lappend ga gp
-        lappend gb gn
+    set levels {ntail 0 d1 1 d2 1}
+    set gates {gp 0 gn 0}
+    set y1 [expr {$bottom_a - 3.0 - 1.8 - $wb / 2.0 - 0.77}]
+    set y2 [expr {$y1 - $wb - 0.55 - 2 * $pitch - 1.3 - 0.77}]
+    for {set i 0} {$i < $lt_in_ng / 2} {incr i} {
+        set yi [expr {$y1 + $i * 2 * ($y2 - $y1)}]
+        set p1 [mos_row sg13_lv_pmos 0 $yi $wb $lt_in_l {gp gn} {d1 ntail d2} $levels $gates]
+        set yi [expr {$y2 + $i * 2 * ($y2 - $y1)}]
+        set p2 [mos_row sg13_lv_pmos 0 $yi $wb $lt_in_l {gn gp} {d2 ntail d1} $levels $gates]
     }
-    set pa [mos_row sg13_lv_pmos [expr {-$xb}] $yb $wb $lt_in_l [concat $ga $gb] {d1 ntail d2} 0 0 $sd $g]
-    set pb [mos_row sg13_lv_pmos $xb $yb $wb $lt_in_l [concat $gb $ga] {d2 ntail d1} 3 2 $sd $g]
-    set top_b [expr {$g + 3 * $pitch + 0.3}]
-    set bottom_b [expr {$sd - 5 * $pitch - 0.3}]
-    set xl [expr {min($xl, [lindex $pa 0] - 0.5)}]
-    set xr [expr {max($xr, [lindex $pb 2] + 0.5)}]
-    tap n ntail [expr {[lindex $pa 0] - 0.5}] [expr {[lindex $pb 2] + 0.5}] [expr {$top_b + 0.8}]
-    well [expr {[lindex $pa 0] - 1.0}] [expr {$bottom_b - 0.3}] \
-        [expr {[lindex $pb 2] + 1.0}] [expr {$top_b + 1.8}]
+    set top_b [expr {$y1 + $wb / 2.0 + 0.77 + 0.3}]
+    set bottom_b [expr {[lindex $p2 1] - 1.3}]
+    tap n ntail [expr {[lindex $p1 0] - 0.5}] [expr {[lindex $p1 2] + 0.5}] [expr {$top_b + 0.8}]
+    tap n ntail [expr {[lindex $p1 0] - 0.5}] [expr {[lindex $p1 2] + 0.5}] [expr {$bottom_b + 0.5}]
+    well [expr {[lindex $p1 0] - 1.0}] [expr {$bottom_b - 0.3}] \
+        [expr {[lindex $p1 2] + 1.0}] [expr {$top_b + 1.8}]
 
-    # cross-coupled NMOS between the resets, on the substrate
-    set wc [expr {max($lt_xn_w, $lt_rst_w)}]
-    set yc [expr {$bottom_b - 2.5 - 2 * $pitch - $wc / 2.0 - 0.77}]
-    lassign [band_rails $yc $wc] sd g
-    set xc 3.0
-    set n1 [mos_row sg13_lv_nmos [expr {-$xc}] $yc $lt_rst_w $lt_rst_l {clkb clkb} {outp vssa outn} 3 2 $sd $g]
-    set n2 [mos_row sg13_lv_nmos 0 $yc $lt_xn_w $lt_xn_l {outn outp} {outp vssa outn} 0 0 $sd $g]
-    set n3 [mos_row sg13_lv_nmos $xc $yc $lt_rst_w $lt_rst_l {clkb clkb} {d1 vssa d2} 6 2 $sd $g]
-    set bottom_c [expr {$sd - 8 * $pitch - 0.3}]
-    set xl [expr {min($xl, [lindex $n1 0] - 0.5)}]
-    set xr [expr {max($xr, [lindex $n3 2] + 0.5)}]
-    tap p vssa $xl $xr [expr {$bottom_c - 0.8}]
+    # cross-coupled NMOS over the resets, on the substrate
+    set levels {vssa 0 outp 1 outn 1 d1 1 d2 1}
+    set gates {outn 0 outp 0 clkb 0}
+    set yc [expr {$bottom_b - 2.5 - $lt_xn_w / 2.0 - 0.77}]
+    set n1 [mos_row sg13_lv_nmos 0 $yc $lt_xn_w $lt_xn_l {outn outp} {outp vssa outn} $levels $gates]
+    # the resets' gate rails one level up, so that their gate M2 has its area
+    set gates {clkb 1}
+    set yc [expr {[lindex $n1 1] - 1.1 - $lt_rst_w / 2.0 - 0.77}]
+    set n2 [mos_row sg13_lv_nmos 0 $yc $lt_rst_w $lt_rst_l {clkb clkb} {outp vssa outn} $levels $gates]
+    set yc [expr {[lindex $n2 1] - 1.1 - $lt_rst_w / 2.0 - 0.77}]
+    set n3 [mos_row sg13_lv_nmos 0 $yc $lt_rst_w $lt_rst_l {clkb clkb} {d1 vssa d2} $levels $gates]
+    tap p vssa $xl $xr [expr {[lindex $n3 1] - 0.8}]
 
-    finish {vdda vssa clkb ntail d1 d2 outp outn gp gn} [expr {$xr + 1.0}] \
+    finish_mirror {vssa vdda clkb ntail {outp outn} {d1 d2} {gp gn}} \
         {vdda vssa clkb gp gn outp outn}
     write_cell latch
 }
