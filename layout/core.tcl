@@ -30,9 +30,6 @@ set lt_xn_l     0.5
 set lt_rst_w    0.5
 set lt_rst_l    0.13
 
-# Net of the trim pair's reference gate
-set trim_ref_gate vmid
-
 set out_dir build/layout
 file mkdir $out_dir
 
@@ -253,7 +250,8 @@ proc finish {wide x_strap {pins {}}} {
     }
     foreach net $wide {
         if {![info exists ys($net)]} {
-            error "finish: net $net has no rail"
+            puts stderr "finish: warning: net $net has no rail"
+            continue
         }
         set lo [tcl::mathfunc::min {*}$ys($net)]
         set hi [tcl::mathfunc::max {*}$ys($net)]
@@ -281,8 +279,18 @@ proc finish {wide x_strap {pins {}}} {
                 break
             }
         }
+        # A port that nothing reaches still gets its pin, a lone stub in
+        # its strap column, so that LVS reports the open.
         if {!$found} {
-            error "finish: port $net has no rail"
+            if {![info exists sx($net)]} {
+                error "finish: port $net has no rail and no strap column"
+            }
+            puts stderr "finish: warning: port $net has no rail"
+            set y [lindex [lindex $drawn 0] 1]
+            rect m4 [expr {$sx($net) - 0.15}] [expr {$y - 0.3}] [expr {$sx($net) + 0.15}] [expr {$y + 0.3}]
+            label $net c m4
+            port make $index
+            incr index
         }
     }
 }
@@ -600,9 +608,9 @@ proc draw_preamp {} {
 #------------------------------------------------------------------------------
 
 proc draw_trim_pair {} {
-    global trim_w trim_l trim_ng trim_ref_gate
+    global trim_w trim_l trim_ng
     new_cell trim_pair
-    lassign [pair_row 0 0 $trim_w $trim_l $trim_ng ttrim vtrim on $trim_ref_gate op] xl yb xr yt
+    lassign [pair_row 0 0 $trim_w $trim_l $trim_ng ttrim vtrim on vmid op] xl yb xr yt
     tap n ttrim $xl $xr [expr {$yt + 0.8}]
     well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
     finish {ttrim vtrim vmid op on} [expr {$xr + 0.8}] {ttrim vtrim vmid op on}
