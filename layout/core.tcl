@@ -425,6 +425,9 @@ proc write_cell {name} {
 #------------------------------------------------------------------------------
 
 proc pair_row {x y w l ng source gate_a drain_a gate_b drain_b} {
+    if {$ng % 4 != 0} {
+        error "pair_row: ng = $ng gives no whole ABBA pattern"
+    }
     set gates   [list $source]
     set columns [list $source $source]
     for {set u 0} {$u < $ng} {incr u} {
@@ -517,7 +520,7 @@ proc load_array {x y w l seg out_a out_b} {
 
 #------------------------------------------------------------------------------
 # MIM capacitor: top plate (TopMetal1) climbs down to an M3 rail on the
-# right, bottom plate (Metal5) drops to an M3 rail 2 um lower
+# right, bottom plate (Metal5) drops to an M3 rail below the plate
 #------------------------------------------------------------------------------
 
 proc mim {x y w l top bottom} {
@@ -590,7 +593,6 @@ proc draw_preamp {} {
 
     set ry [expr {$yb - 2.0 - $load_l / $load_seg / 2.0 - 4.0}]
     lassign [load_array 0 $ry $load_w $load_l $load_seg op on] rxl ryb rxr ryt
-    set ry [expr {$ryt - $yb + 0.0}]
 
     set cx [expr {$rxr + 3.0 + $cap_w / 2.0}]
     set cy [expr {$yb - 3.0 - $cap_l / 2.0}]
