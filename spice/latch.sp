@@ -24,8 +24,4 @@ xr1 outp  clkb vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xr2 outn  clkb vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xr3 d1    clkb vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
 xr4 d2    clkb vssa  vssa  sg13_lv_nmos w=0.5u l=0.13u
-
-* wire load estimate
-cwop outp vssa 2f
-cwon outn vssa 2f
 .ends latch
