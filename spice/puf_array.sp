@@ -1,23 +1,22 @@
-* puf_array: 32 puf_cell instances (each its own instance, so each draws its own mismatch) on one node,
-* and the array's PMOS sleep header.
-* Ports: vdda, vssa  analog supply
-*        slp         sleep, VDDA level from lvl_shift (high turns the header off)
-*        node        the array node
-*        s0..s31     challenge bits of this array, VDDD level
+*------------------------------------------------------------------------------
+* puf_array.sp  32 cells on one node with a sleep header
+*------------------------------------------------------------------------------
 .subckt puf_array vdda vssa slp node s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
-* Header: 32 cells draw 1.3 uA at tt and a few uA at ff 70 C; W/L = 40 keeps the drop near 1 mV (target under
-* 2 mV). L = 0.5u, longer than minimum, cuts its off current in sleep (the sleep row at ff 70 C).
-xhdr vpwr slp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
-xc0 vpwr node s0 vssa puf_cell
-xc1 vpwr node s1 vssa puf_cell
-xc2 vpwr node s2 vssa puf_cell
-xc3 vpwr node s3 vssa puf_cell
-xc4 vpwr node s4 vssa puf_cell
-xc5 vpwr node s5 vssa puf_cell
-xc6 vpwr node s6 vssa puf_cell
-xc7 vpwr node s7 vssa puf_cell
-xc8 vpwr node s8 vssa puf_cell
-xc9 vpwr node s9 vssa puf_cell
+
+* sleep header
+xhdr vpwr slp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4   $ W/L 40: about 1 mV drop at tt; L above minimum for its off current
+
+* cells, each its own instance so each draws its own mismatch
+xc0  vpwr node s0  vssa puf_cell
+xc1  vpwr node s1  vssa puf_cell
+xc2  vpwr node s2  vssa puf_cell
+xc3  vpwr node s3  vssa puf_cell
+xc4  vpwr node s4  vssa puf_cell
+xc5  vpwr node s5  vssa puf_cell
+xc6  vpwr node s6  vssa puf_cell
+xc7  vpwr node s7  vssa puf_cell
+xc8  vpwr node s8  vssa puf_cell
+xc9  vpwr node s9  vssa puf_cell
 xc10 vpwr node s10 vssa puf_cell
 xc11 vpwr node s11 vssa puf_cell
 xc12 vpwr node s12 vssa puf_cell
@@ -40,8 +39,8 @@ xc28 vpwr node s28 vssa puf_cell
 xc29 vpwr node s29 vssa puf_cell
 xc30 vpwr node s30 vssa puf_cell
 xc31 vpwr node s31 vssa puf_cell
-* wire load estimate: the node runs past 32 switches, about 60 um of Metal2
+
+* wire load estimate
 cwn node vssa 12f
-* wire load estimate: the headered supply rail of 32 cells
 cwp vpwr vssa 20f
 .ends puf_array
