@@ -57,9 +57,9 @@ puts $out "xarra vdda 0 slp nodea [join $a] puf_array"
 puts $out "xarrb vdda 0 slp nodeb [join $b] puf_array"
 puts $out {xcal vdda 0 nodea nodeb cal_a calb_a inp inn cal_sw
 xbias vdda 0 iref slp slpb pbias bias
-xtail vdda pbias tm ttrim tail
-xpre 0 tm inp inn op on preamp
-xtrim ttrim vmid vmid op on trim_pair
+xtail vdda pbias tm ttrim tm2 tail
+xpre 0 tm tm2 inp inn o1p o1n op on preamp
+xtrim ttrim vmid vmid o1p o1n trim_pair
 * mid-scale gate voltage for the trim pair: about VDDA * 309/1500, as the DAC's tap 64
 xrm1 vdda vmid 0 rhigh w=1u l=120u
 xrm2 vmid 0 0 rhigh w=1u l=31u}
