@@ -1,45 +1,7 @@
 `timescale 1ns/1ps
-// burrid_ctrl: the Burrid controller (VDDD domain).
-//
-// Behaviour of "Burrid: architecture", sections Pins and Operation, with design-review finding R6.
-//
-// Cycle count. E0 is the START edge: the rising CLK edge at which START = 1 is sampled and the
-// challenge is accepted. E(n) is the n-th rising edge after it; "cycle n" is the CLK period that
-// follows E(n). Register outputs change just after the edge named.
-//   E0              CHAL registered, VALID and ERR low, BUSY high, SEL = all ones (settle assist)
-//   E16             SEL = registered challenge (cycles 0..15 had all ones: 16 cycles)
-//   E128 + 2k       CMP_CLK high (evaluate), k = 0..6   (wait of 128 cycles = cycles 0..127)
-//   E129 + 2k       CMP_CLK low (reset); CMP sampled into cmp_q at this edge, which ends the
-//                   evaluate cycle
-//   E130 + 2k       vote k moves from cmp_q into the vote register (its second flop)
-//   E143            RESP = majority of the 7 votes, VALID high, BUSY low
-// So VALID rises on the 143rd rising edge after the START edge: 128 cycles of wait, 14 cycles of
-// comparisons (7 x evaluate + reset), and 1 cycle in which the last vote, moved into the vote
-// register at E142, is counted into RESP. SEL keeps the challenge during the comparisons and
-// after VALID (see the sel register below).
-//
-// START is a level sampled on every edge: it must be high for exactly one cycle. A second cycle
-// high is a START while BUSY and is refused.
-//
-// Reset domains.
-//   rst_ni  : RST_N through a two-flop synchroniser (asynchronous assertion, release on the second
-//             edge). Clears the registered challenge, ERR and RESP.
-//   run     : low at once while RST_N is low or SLEEP is high; released on the second edge after
-//             both are gone (two flops). Its low level clears, asynchronously, everything an
-//             evaluation holds: BUSY, VALID, the votes and their count, SEL (all switches open) and
-//             CMP_CLK (latch in reset). While run is low a START is refused as "in SLEEP".
-//   A START sampled at the same edge at which SLEEP rises may see run either way; the evaluation
-//   is cleared in both cases, only ERR may then take either value.
-//
-// CMP. It comes from the comparator's output SR latch, which takes the strong-arm decision early in
-// the evaluate cycle (target: within 30 ns at ss_cold) and holds it through the reset phase. The
-// sampling edge ends a whole 100 ns evaluate cycle, so in normal operation CMP has settled long
-// before it and setup and hold are met by construction. Should the latch fail to decide, cmp_q may
-// go metastable; it is read only one full cycle later, by the vote register, so cmp_q and the vote
-// register form a two-flop synchroniser for CMP anyway.
-//
-// Synthesisable: no latches, no initial blocks; every register has an asynchronous reset.
-// Checked here in Icarus by tb/digital/ctrl_tb.sv (see that file for what it covers).
+//------------------------------------------------------------------------------
+// burrid_ctrl.sv  challenge controller: settle, seven votes, majority
+//------------------------------------------------------------------------------
 
 module burrid_ctrl (
     input  logic        clk,
@@ -62,7 +24,11 @@ module burrid_ctrl (
     localparam int unsigned NMaj    = 4;                       // majority: 4 or more of 7
     localparam int unsigned NDone   = NWait + 2 * NVotes + 1;  // 143: edge at which VALID rises
 
-    // ---- reset synchroniser ----
+    //--------------------------------------------------------------------------
+    // Synchronisers
+    //--------------------------------------------------------------------------
+
+    // reset
     logic [1:0] rst_sync;
     logic       rst_ni;
     always_ff @(posedge clk or negedge rst_n)
@@ -70,7 +36,7 @@ module burrid_ctrl (
         else        rst_sync <= {rst_sync[0], 1'b1};
     assign rst_ni = rst_sync[1];
 
-    // ---- run synchroniser: SLEEP (or reset) clears at once, release after two flops ----
+    // run: SLEEP or reset clears at once, release after two flops
     logic       run_in_n;
     logic [1:0] run_sync;
     logic       run;
@@ -80,7 +46,9 @@ module burrid_ctrl (
         else           run_sync <= {run_sync[0], 1'b1};
     assign run = run_sync[1];
 
-    // ---- ones in a word: the challenge check (exactly four ones in each half) and the majority ----
+    //--------------------------------------------------------------------------
+    // Challenge check
+    //--------------------------------------------------------------------------
     function automatic logic [5:0] ones32(input logic [31:0] v);
         logic [5:0] n;
         n = '0;
@@ -93,7 +61,9 @@ module burrid_ctrl (
     assign accept  = start & chal_ok & ~busy & run;
     assign refuse  = start & ~accept;   // invalid challenge, BUSY, or in SLEEP / reset hold
 
-    // ---- evaluation state (cleared while run is low) ----
+    //--------------------------------------------------------------------------
+    // Evaluation
+    //--------------------------------------------------------------------------
     logic [7:0] cyc;       // edges since the START edge: cyc = n during cycle n
     logic [7:0] cyc_nx;
     logic       cmp_q;     // CMP sampled at the edge that ends an evaluate cycle
@@ -128,7 +98,7 @@ module burrid_ctrl (
             votes   <= '0;
             nvote   <= '0;
         end else if (refuse) begin
-            // Abandon any running evaluation; SEL stays as it was.
+            // abandon, SEL kept
             busy    <= 1'b0;
             valid   <= 1'b0;
             cmp_clk <= 1'b0;
@@ -153,12 +123,12 @@ module burrid_ctrl (
                 valid <= 1'b1;
             end
         end
-    // After VALID, SEL keeps the challenge: the nodes stay at the value the response was taken
-    // from, no switch toggles (no charge injection, no driver current) until the next START, and
-    // the cells draw the same current whether their switch is open or closed. Opening all
-    // switches would leave the array nodes floating.
+    // SEL keeps the challenge after VALID, because opening every switch would leave the array
+    // nodes floating and toggle the switches for nothing.
 
-    // ---- challenge, ERR and RESP (cleared by reset only) ----
+    //--------------------------------------------------------------------------
+    // Challenge, ERR and RESP, cleared by reset only
+    //--------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_ni)
         if (!rst_ni) begin
             chal_q <= '0;
