@@ -1,17 +1,7 @@
-# Burrid's fixed challenges: the generator of tests/cases/challenges.txt, and its reader.
-#
-#     tclsh tcl/challenges.tcl ?file?     (default tests/cases/challenges.txt; `make challenges`)
-#
-# A challenge is 64 bits: bits 31:0 close cells 0 to 31 of array A, bits 63:32 cells 0 to 31 of
-# array B, and it is valid only with exactly four ones in each half. The file holds 256 different
-# valid challenges, one a line as 16 lower-case hex digits with bit 63 first, after one comment
-# line. The first 16 serve the transistor top bench: each half of them is two permutations of the
-# 32 cells split into groups of four, so those 16 close every cell of both arrays exactly twice.
-# The other 240 are four cells a side drawn at random, repeats skipped.
-#
-# The draws come from the 32-bit xorshift below (shifts 13, 17, 5), not from Tcl's rand(), so the
-# file depends only on this script. Its seed is named "burr": the word of the name's ASCII bytes,
-# first byte most significant, 0x62757272.
+# ------------------------------------------------------------------------------
+# challenges.tcl  fixed challenge list: generator and reader
+# ------------------------------------------------------------------------------
+# usage: tclsh tcl/challenges.tcl ?file?   (default tests/cases/challenges.txt)
 
 package require Tcl 8.6
 package provide burrid_challenges 1.0

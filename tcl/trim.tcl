@@ -1,23 +1,6 @@
-# Burrid production trim: the search of the comparator's 6-bit trim code with CAL high, its final
-# check, and the trim record.
-#
-# CAL ties both comparator inputs to array node A, so the decision is RESP = (Vos + Kcal(c) > 0),
-# where Kcal(c) = K(c) - step/2: the trim correction K rises with the code, and CAL lowers it by half
-# a step (the DAC's VMID moves one tap of its 128-segment string). The largest code that still reads
-# RESP = 0 is therefore the code nearest to cancelling Vos: with CAL low it leaves a residual
-# r(c) = Vos + K(c) within +-step/2 (Burrid: architecture, section Operation; design review R1).
-#
-# The procedure does not know what evaluates. The caller's evaluator is a command prefix, called as
-# {*}$evaluate $code; it sets TRIM = code with CAL high and a valid challenge, gives its own START,
-# waits for VALID with a time-out, and returns a dict with keys resp, valid, err and timeout (each 0
-# or 1). Any read with valid != 1, err != 0, timeout != 0, a missing key or a resp other than 0 or 1
-# fails the die. An error raised by the evaluator itself (a crashed simulator, say) is passed on
-# unchanged: it does not start with "trim:", so a caller can tell a tool failure from a die failure.
-#
-# Die failures are errors whose message starts with "trim:" and whose -errorcode is
-#   {TRIM READ code}   a read that is not a valid decision (what failed is in the message)
-#   {TRIM RAIL code}   the search ended at code 0 or 63: the offset is beyond the span
-#   {TRIM CHECK code}  the final check and its fallback both failed
+# ------------------------------------------------------------------------------
+# trim.tcl  production trim search, check and record
+# ------------------------------------------------------------------------------
 
 package require Tcl 8.6
 package provide burrid_trim 1.0
