@@ -1,8 +1,6 @@
-* sleep: current into VDDA in sleep, less the reference current that leaves through IREF (schematic transistors)
-* The whole macro with SLEEP high from the start, as the controller leaves it: SEL low, CMP_CLK low. Every
-* logic input comes from the kit's buffers on VDDD ({vddd}, which the project's rows move apart from VDDA).
-* Taken from a transient (an operating point could leave latches undefined): the average over the last 2 us
-* of 6 us. Prints idd_na = I(VDDA) - I(IREF), and iref_na (the reference current, for the record).
+*------------------------------------------------------------------------------
+* sleep.sp  macro sleep current less IREF, from a transient
+*------------------------------------------------------------------------------
 .include $ROOT/spice/puf_array.sp
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/burrid.sp

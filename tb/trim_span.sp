@@ -1,10 +1,6 @@
-* trim_span: the input-referred trim span of codes 0 and 63 against mid-scale (schematic transistors)
-* The comparator's blocks (bias, tail, preamplifier, trim pair) with the trim DAC and its level shifters, the
-* inputs at a quarter of the supply through 1 MOhm (about the source resistance of four closed cells). For
-* each code a DC sweep of the differential input finds where the preamplifier's outputs cross: the input
-* that balances the comparator. K(c) - K(32) = -(vflip(c) - vflip(32)), since K adds to V(INP) - V(INN).
-* Prints k0_mv, k63_mv (each code's correction against mid-scale), and half_span_mv, the smaller of k63_mv and
-* -k0_mv: negative when the shifts do not have opposite signs (then the row fails).
+*------------------------------------------------------------------------------
+* trim_span.sp  trim correction of codes 0 and 63 against 32
+*------------------------------------------------------------------------------
 .include $ROOT/spice/comparator.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
