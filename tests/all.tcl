@@ -1,10 +1,7 @@
-# Runs every tests/*.test (tcltest), each in its own tclsh process so that one file's failure or
-# crash does not stop the others, and prints as its last line
-#     N passed, N failed
-# summed over the files. A file that cannot be sourced, exits non-zero or prints no tcltest total
-# counts as one failure. Exits 1 when anything failed or no test file was found.
-#
-#     tclsh tests/all.tcl ?tcltest options, passed to each file (e.g. -verbose bpe)?
+# ------------------------------------------------------------------------------
+# all.tcl  runs every tests/*.test in its own tclsh
+# ------------------------------------------------------------------------------
+# usage: tclsh tests/all.tcl ?tcltest options?
 
 package require Tcl 8.6
 

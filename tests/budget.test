@@ -1,4 +1,6 @@
-# Tests of the budget calculation's procedures (tcl/budget.tcl).
+# ------------------------------------------------------------------------------
+# budget.test  budget calculation procedures
+# ------------------------------------------------------------------------------
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,12 +1,9 @@
-# Tests of the production trim procedure (tcl/trim.tcl) against a stand-in comparator written here.
-#
-# The stand-in answers a CAL-high evaluation of code c as RESP = (Vos + Kcal(c) + n > 0), with
-#   linear law: K(c) = step (c - 32), Kcal(c) = K(c) - step/2, step 1.2 mV (span -38.4 to +37.2 mV);
-#   tanh law:   K(x) = A tanh(step (x - 32) / A), A = 40 mV (span about -29.8 to +29.2 mV, central
-#               step 1.2 mV), Kcal(c) = K(c - 1/2): CAL moves VMID one tap of the 128-segment string,
-#               half a code;
-# and n Gaussian, drawn afresh for every read from Tcl's rand() with a fixed seed. The residual
-# offset of a trimmed die is r(c) = Vos + K(c), with CAL low.
+# ------------------------------------------------------------------------------
+# trim.test  production trim against a stand-in comparator
+# ------------------------------------------------------------------------------
+# The stand-in reads RESP = (Vos + Kcal(c) + n > 0), linear (K = step (c - 32)) or tanh
+# (K = A tanh(step (c - 32) / A), A = 40 mV), with Kcal one half step lower and n Gaussian from a fixed
+# seed; step 1.2 mV.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
