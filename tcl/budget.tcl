@@ -1,53 +1,18 @@
-# Burrid reliability budget: a Monte-Carlo calculation from the block targets, not a simulation.
-#
-#     tclsh tcl/budget.tcl ?challenge file?      (default tests/cases/challenges.txt; `make budget`)
-#
-# It checks the design review's R3 on the intra_hd row's own statistic: the worst of 40 dies, each
-# the worst of 8 (V, T) points, each a count over the 256 fixed challenges (Burrid: architecture,
-# section Budgets that close the reliability chain). Statistics, all in mV:
-#
-#   die        64 cell taps, independent Gaussian, sigma_cell (7) each; they do not move with V or T
-#              (the tap rests on threshold mismatch). A challenge's dV is the mean of its four A taps
-#              less the mean of its four B taps.
-#   trim       residual offset at 1.2 V 27 C uniform within +-residual (0.6, half the central step).
-#   drift      at each of the 8 other points of {1.08, 1.2, 1.32} V x {0, 27, 70} C, per die:
-#                d = -(pair + loads + latch) (V/1.2 - 1)       DAC correction fed from VDDA: it
-#                                                             cancels the raw offset and scales
-#                                                             with the supply (10% at the ends)
-#                  + latch (A(27)/A(T) - 1)                   latch share referred through the
-#                                                             preamp gain: -21% at 70 C, +17% at 0 C
-#                  + loads ((T + 273.15)/300.15 - 1)           load mismatch scales with n Ut
-#              with the raw offset parts Gaussian per die: pair 1.0, loads 0.2, latch 0.3 (the
-#              architecture's targets; the pair itself does not drift). This shape is then scaled
-#              by one factor for all dies so that the worst |d| over the 40 dies and 8 points equals
-#              the drift target (0.25 mV, the worst-die target); the unscaled worst is printed too.
-#   noise      slow noise common to the votes, Gaussian per challenge and point (0.15), and white
-#              noise per vote (0.4); a bit is the majority of 7 comparisons of
-#              dV + residual + d + slow + white > 0. The reference response at 1.2 V 27 C has its
-#              own noise draws and no drift.
-#   inter-HD   each die against a partner die with its own taps, residual and noise, both at the
-#              reference point.
-#
-# All draws come from Tcl's rand() seeded once a run (seed 1223), die parameters first, then the
-# noise, so that the alternative budgets see the same dice scaled (common random numbers).
+# ------------------------------------------------------------------------------
+# budget.tcl  intra- and inter-HD budget from measured terms
+# ------------------------------------------------------------------------------
+# usage: tclsh tcl/budget.tcl ?inputs? ?challenges?
+#        (defaults tests/cases/budget_inputs.txt, tests/cases/challenges.txt)
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] challenges.tcl]
 
 namespace eval budget {
     variable base {
-        sigma_cell 7.0
-        residual 0.6
-        drift 0.25
-        slow 0.15
-        white 0.4
         votes 7
-        dies 40
-        seed 1223
+        dies  40
+        seed  1223
     }
-    variable raw {pair 1.0 loads 0.2 latch 0.3}
-    # The preamp gain against 27 C.
-    variable gain {0 1.17 27 1.0 70 0.79}
     variable points {{1.08 0} {1.08 27} {1.08 70} {1.2 0} {1.2 70} {1.32 0} {1.32 27} {1.32 70}}
     variable spare {}
 }
@@ -66,7 +31,7 @@ proc budget::gauss {} {
     return [expr {$rad * cos(6.283185307179586 * $u2)}]
 }
 
-# dV of one challenge: its cells {{A cells} {B cells}} on a die's 64 taps (A taps 0-31, B 32-63).
+# dV of one challenge on 64 taps
 proc budget::dv {taps cells} {
     lassign $cells a b
     if {[llength $a] != 4 || [llength $b] != 4} {
@@ -79,21 +44,7 @@ proc budget::dv {taps cells} {
     return [expr {($sa - $sb) / 4.0}]
 }
 
-# The unscaled drift of a die (dict pair loads latch, mV) at supply v (V) and temperature t (C).
-proc budget::drift_shape {parts v t} {
-    variable gain
-    if {![dict exists $gain $t]} {
-        return -code error "budget: no preamp gain at $t C"
-    }
-    set pair [dict get $parts pair]
-    set loads [dict get $parts loads]
-    set latch [dict get $parts latch]
-    return [expr {-($pair + $loads + $latch) * ($v / 1.2 - 1.0)
-                  + $latch * (1.0 / [dict get $gain $t] - 1.0)
-                  + $loads * (($t + 273.15) / 300.15 - 1.0)}]
-}
-
-# The majority bit of votes comparisons: 1 when more than half are 1.
+# majority of the votes
 proc budget::majority {decisions} {
     set n 0
     foreach d $decisions {
@@ -108,7 +59,7 @@ proc budget::majority {decisions} {
     return [expr {2 * $n > [llength $decisions] ? 1 : 0}]
 }
 
-# Responses of a die at one point: one bit per dV, each the majority of votes noisy comparisons.
+# one die's bits at one point
 proc budget::respond {dvs offset slow white votes} {
     set bits {}
     foreach v $dvs {
@@ -122,7 +73,7 @@ proc budget::respond {dvs offset slow white votes} {
     return $bits
 }
 
-# Fractional Hamming distance of two equal-length bit lists.
+# fractional Hamming distance
 proc budget::hd {a b} {
     if {[llength $a] != [llength $b] || [llength $a] == 0} {
         return -code error "budget: bit lists of lengths [llength $a] and [llength $b]"
@@ -134,7 +85,7 @@ proc budget::hd {a b} {
     return [expr {double($n) / [llength $a]}]
 }
 
-# The largest value of a list and its index (the first, on a tie).
+# largest value and its first index
 proc budget::worst {values} {
     if {[llength $values] == 0} {
         return -code error "budget: no values"
@@ -148,163 +99,184 @@ proc budget::worst {values} {
     return [list [lindex $values $best] $best]
 }
 
-# One budget: opts overrides the base; words are the challenges. Returns a dict of results.
-proc budget::run {words {opts {}}} {
+# value of a key, empty when absent
+proc budget::Get {corners corner key} {
+    if {[dict exists $corners $corner $key]} {
+        return [dict get $corners $corner $key]
+    }
+    return {}
+}
+
+# Inputs of one process corner from a file of "key value ..." lines under "corner NAME" headers.
+# Keys: array_rms_mv, white_mv, slow_mv (one value each), residual_mv (any number of measured dies),
+# drift_mv (one line a measured die, eight values in the order of budget::points), dv_drift_mv
+# (eight values). Every key must be there, numbers only.
+proc budget::read_inputs {file} {
+    variable points
+    if {![file readable $file]} {
+        return -code error "budget: no inputs file $file"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    set corners {}
+    set corner ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        set key [lindex $line 0]
+        set values [lrange $line 1 end]
+        foreach v $values {
+            if {$key ne "corner" && ![string is double -strict $v]} {
+                return -code error "budget: $file line $n: \"$v\" is not a number"
+            }
+        }
+        switch -- $key {
+            corner {
+                set corner $values
+                dict set corners $corner {}
+            }
+            array_rms_mv - white_mv - slow_mv {
+                if {[llength $values] != 1} {
+                    return -code error "budget: $file line $n: $key takes one value"
+                }
+                dict set corners $corner $key [lindex $values 0]
+            }
+            residual_mv {
+                dict set corners $corner residual_mv [concat [Get $corners $corner residual_mv] $values]
+            }
+            drift_mv - dv_drift_mv {
+                if {[llength $values] != [llength $points]} {
+                    return -code error "budget: $file line $n: $key takes [llength $points] values"
+                }
+                if {$key eq "drift_mv"} {
+                    dict set corners $corner drift_mv [concat [Get $corners $corner drift_mv] [list $values]]
+                } else {
+                    dict set corners $corner dv_drift_mv $values
+                }
+            }
+            default {
+                return -code error "budget: $file line $n: unknown key \"$key\""
+            }
+        }
+        if {$corner eq ""} {
+            return -code error "budget: $file line $n: a value before any corner line"
+        }
+    }
+    if {[dict size $corners] == 0} {
+        return -code error "budget: $file names no corner"
+    }
+    dict for {name c} $corners {
+        foreach key {array_rms_mv white_mv slow_mv residual_mv drift_mv dv_drift_mv} {
+            if {![dict exists $c $key]} {
+                return -code error "budget: corner $name in $file has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+# One budget for one corner's measured inputs. Die d takes measured residual and drift die d modulo
+# their counts; its 64 taps are Gaussian with sigma array_rms_mv sqrt(2), so four-cell means give the
+# measured rms dV. dV moves at each point by a Gaussian of that point's dv_drift_mv, per challenge.
+proc budget::run {words inputs {opts {}}} {
     variable base
-    variable raw
     variable points
     variable spare
     set o [dict merge $base $opts]
     dict with o {}
+    dict with inputs {}
     expr {srand($seed)}
     set spare {}
+    set sigma_cell [expr {$array_rms_mv * sqrt(2.0)}]
     set cells {}
     foreach w $words {
         lappend cells [challenges::cells $w]
     }
 
-    # Die parameters: taps, residual and raw offset parts for each die, then the partner's taps
-    # and residual.
-    set dies_p {}
+    set intra {}
+    set inter {}
+    set sig {}
     for {set d 0} {$d < $dies} {incr d} {
         set taps {}
         set ptaps {}
         for {set i 0} {$i < 64} {incr i} {lappend taps [expr {$sigma_cell * [gauss]}]}
         for {set i 0} {$i < 64} {incr i} {lappend ptaps [expr {$sigma_cell * [gauss]}]}
-        set res [expr {$residual * (2.0 * rand() - 1.0)}]
-        set pres [expr {$residual * (2.0 * rand() - 1.0)}]
-        set parts {}
-        foreach {name sigma} $raw {
-            dict set parts $name [expr {$sigma * [gauss]}]
-        }
+        set res [lindex $residual_mv [expr {$d % [llength $residual_mv]}]]
+        set pres [lindex $residual_mv [expr {($d + 1) % [llength $residual_mv]}]]
+        set drifts [lindex $drift_mv [expr {$d % [llength $drift_mv]}]]
         set dvs {}
         set pdvs {}
-        foreach c $cells {
-            lappend dvs [dv $taps $c]
-            lappend pdvs [dv $ptaps $c]
-        }
-        set drifts {}
-        foreach p $points {
-            lappend drifts [drift_shape $parts {*}$p]
-        }
-        lappend dies_p [dict create dvs $dvs pdvs $pdvs res $res pres $pres drifts $drifts]
-    }
-
-    # Scale the drift shape so that its worst die at its worst point meets the target.
-    set phys 0.0
-    foreach die $dies_p {
-        foreach x [dict get $die drifts] {
-            if {abs($x) > $phys} {set phys [expr {abs($x)}]}
-        }
-    }
-    set scale [expr {$phys > 0 ? $drift / $phys : 0.0}]
-
-    set sig {}
-    set intra {}       ;# per die, per point
-    set inter {}
-    foreach die $dies_p {
-        set dvs [dict get $die dvs]
         set sum2 0.0
-        foreach v $dvs {set sum2 [expr {$sum2 + $v * $v}]}
+        foreach c $cells {
+            set v [dv $taps $c]
+            lappend dvs $v
+            lappend pdvs [dv $ptaps $c]
+            set sum2 [expr {$sum2 + $v * $v}]
+        }
         lappend sig [expr {sqrt($sum2 / [llength $dvs])}]
-        set res [dict get $die res]
-        set ref [respond $dvs $res $slow $white $votes]
+
+        set ref [respond $dvs $res $slow_mv $white_mv $votes]
         set row {}
-        foreach d [dict get $die drifts] {
-            set bits [respond $dvs [expr {$res + $scale * $d}] $slow $white $votes]
-            lappend row [hd $ref $bits]
+        foreach drift $drifts move $dv_drift_mv {
+            set moved {}
+            foreach v $dvs {lappend moved [expr {$v + $move * [gauss]}]}
+            lappend row [hd $ref [respond $moved [expr {$res + $drift}] $slow_mv $white_mv $votes]]
         }
         lappend intra $row
-        set pref [respond [dict get $die pdvs] [dict get $die pres] $slow $white $votes]
-        lappend inter [hd $ref $pref]
+        lappend inter [hd $ref [respond $pdvs $pres $slow_mv $white_mv $votes]]
     }
 
-    # Figures.
-    set n [llength $intra]
     set flat [concat {*}$intra]
-    set pmean [expr {[tcl::mathop::+ {*}$flat] / [llength $flat]}]
-    set permean {}
-    for {set k 0} {$k < [llength $points]} {incr k} {
-        set s 0.0
-        foreach row $intra {set s [expr {$s + [lindex $row $k]}]}
-        lappend permean [expr {$s / $n}]
-    }
-    lassign [worst $permean] pworstpt kpt
     lassign [worst $flat] wintra widx
     return [dict create \
-        sigma_mv [expr {[tcl::mathop::+ {*}$sig] / $n}] \
-        p_mean $pmean \
-        p_worst_point $pworstpt \
-        worst_point_of_mean [lindex $points $kpt] \
+        sigma_mv [expr {[tcl::mathop::+ {*}$sig] / $dies}] \
+        p_mean [expr {[tcl::mathop::+ {*}$flat] / [llength $flat]}] \
         worst_intra $wintra \
         worst_die [expr {$widx / [llength $points]}] \
         worst_at [lindex $points [expr {$widx % [llength $points]}]] \
-        inter_mean [expr {[tcl::mathop::+ {*}$inter] / $n}] \
-        inter_min [tcl::mathfunc::min {*}$inter] \
-        inter_max [tcl::mathfunc::max {*}$inter] \
-        drift_phys $phys \
-        drift_scale $scale \
-        options $o]
+        inter_mean [expr {[tcl::mathop::+ {*}$inter] / $dies}]]
 }
 
-proc budget::main {file} {
-    set words [challenges::read $file]
+proc budget::main {inputs_file chal_file} {
+    set words [challenges::read $chal_file]
     if {[llength $words] != 256} {
-        return -code error "budget: $file holds [llength $words] challenges, not 256"
+        return -code error "budget: $chal_file holds [llength $words] challenges, not 256"
     }
-    set t0 [clock milliseconds]
-    puts "Burrid budget: a calculation from the block targets, not a simulation (tcl/budget.tcl)"
-    puts "40 dies x 8 (V, T) points x [llength $words] challenges of $file, majority of 7, seed 1223"
-    puts [format "%-20s %8s %8s %9s %10s %9s %9s %s" budget \
-        sigma_mV p_% p_wpt_% worst_HD_% inter_HD drift_mV "worst at (die V T)"]
-    set phys ""
-    foreach {label opts} {
-        "base (targets)" {}
-        "white 0.6 mV" {white 0.6}
-        "drift 0.5 mV" {drift 0.5}
-        "sigma_cell 5 mV" {sigma_cell 5.0}
-        "all three" {white 0.6 drift 0.5 sigma_cell 5.0}
-    } {
-        set r [run $words $opts]
-        puts [format "%-20s %8.2f %8.2f %9.2f %10.2f %9.3f %9.2f %s" $label \
-            [dict get $r sigma_mv] [expr {100 * [dict get $r p_mean]}] \
-            [expr {100 * [dict get $r p_worst_point]}] [expr {100 * [dict get $r worst_intra]}] \
-            [dict get $r inter_mean] [dict get [dict get $r options] drift] \
-            "[dict get $r worst_die] [dict get $r worst_at]"]
-        if {$phys eq ""} {
-            set phys [dict get $r drift_phys]
-            set base $r
+    set corners [read_inputs $inputs_file]
+    puts "Burrid budget from measured terms ($inputs_file), a calculation, not a simulation"
+    puts "40 dies x 8 (V, T) points x 256 challenges, majority of 7, seeds 1223 11 222"
+    puts [format "%-8s %8s %7s %10s %9s %s" corner sigma_mV p_% worst_HD_% inter_HD "worst at (die V T), seeds 11 222"]
+    set worst 0.0
+    dict for {name inputs} $corners {
+        set r [run $words $inputs]
+        set others {}
+        foreach seed {11 222} {
+            set x [dict get [run $words $inputs [list seed $seed]] worst_intra]
+            lappend others [format %.2f [expr {100 * $x}]]
+            if {$x > $worst} {set worst $x}
         }
+        if {[dict get $r worst_intra] > $worst} {set worst [dict get $r worst_intra]}
+        puts [format "%-8s %8.2f %7.2f %10.2f %9.3f %s" $name [dict get $r sigma_mv] \
+            [expr {100 * [dict get $r p_mean]}] [expr {100 * [dict get $r worst_intra]}] \
+            [dict get $r inter_mean] "[dict get $r worst_die] [dict get $r worst_at], $others"]
     }
-    puts "columns: sigma_mV rms dV mean over dies; p_% flip probability, mean over dies and points;"
-    puts "  p_wpt_% the same at the worst point ([dict get $base worst_point_of_mean] V C in the base);"
-    puts "  worst_HD_% worst intra-HD over 40 dies x 8 points (limit 8, stretch 3); inter_HD mean"
-    puts "  over 40 die pairs (limit 0.45 to 0.55; base range [format %.3f [dict get $base inter_min]]\
-          to [format %.3f [dict get $base inter_max]]); drift_mV the worst-die drift the shape is scaled to"
-    puts "drift shape from the stated sensitivities alone: worst |d| [format %.3f $phys] mV over\
-          40 dies x 8 points (scaled by [format %.3f [dict get $base drift_scale]] in the base)"
-    set spread {}
-    set physs {}
-    foreach seed {11 222 3333 44444} {
-        set r [run $words [list seed $seed]]
-        lappend spread [format %.2f [expr {100 * [dict get $r worst_intra]}]]
-        lappend physs [format %.3f [dict get $r drift_phys]]
-    }
-    puts "base budget with seeds 11 222 3333 44444 (the spread of the worst-of-320 statistic):"
-    puts "  worst_HD_% $spread; unscaled worst drift mV $physs"
-    puts "run time [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    puts [format "worst intra-HD %.2f %% (limit 8, design target 6)" [expr {100 * $worst}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set file [file join [file dirname [file dirname [file normalize [info script]]]] \
-        tests cases challenges.txt]
-    if {[llength $::argv] == 1} {
-        set file [lindex $::argv 0]
-    } elseif {[llength $::argv] > 1} {
-        puts stderr "usage: tclsh tcl/budget.tcl ?challenge file?"
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set inputs [file join $root tests cases budget_inputs.txt]
+    set chal [file join $root tests cases challenges.txt]
+    if {[llength $::argv] > 2} {
+        puts stderr "usage: tclsh tcl/budget.tcl ?inputs? ?challenges?"
         exit 2
     }
-    if {[catch {budget::main $file} msg]} {
+    if {[llength $::argv] >= 1} {set inputs [lindex $::argv 0]}
+    if {[llength $::argv] == 2} {set chal [lindex $::argv 1]}
+    if {[catch {budget::main $inputs $chal} msg]} {
         puts stderr $msg
         exit 1
     }
