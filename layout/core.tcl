@@ -7,14 +7,16 @@ set tail_w      2.0    ;# one unit
 set tail_l      2.0
 set tail_main   8
 set tail_trim   6
-set pair_w      40.0
+set tail_second 4
+set pair_w      40.0   ;# both stages
 set pair_l      1.0
 set pair_ng     8
 set load_w      1.4
 set load_l      167.0
 set load_seg    4      ;# series segments a load
-set cap_w       8.0
-set cap_l       8.0
+set load2_w     1.0
+set load2_l     300.0  ;# two 150 um resistors in series
+set load2_seg   8
 set trim_w      32.0
 set trim_l      2.0
 set trim_ng     4
@@ -23,10 +25,10 @@ set lt_tail_l   0.13
 set lt_in_w     16.0
 set lt_in_l     0.5
 set lt_in_ng    2
-set lt_xp_w     2.0
-set lt_xp_l     1.0
+set lt_xp_w     4.0
+set lt_xp_l     0.13
 set lt_xn_w     1.0
-set lt_xn_l     0.5
+set lt_xn_l     0.13
 set lt_rst_w    0.5
 set lt_rst_l    0.13
 
@@ -424,7 +426,7 @@ proc write_cell {name} {
 # ABBA repeated, a shorted dummy finger at each end on the common source
 #------------------------------------------------------------------------------
 
-proc pair_row {x y w l ng source gate_a drain_a gate_b drain_b} {
+proc pair_row {x y w l ng source gate_a drain_a gate_b drain_b {sd_level 0} {g_level 0} {sd_y ""} {g_y ""}} {
     if {$ng % 4 != 0} {
         error "pair_row: ng = $ng gives no whole ABBA pattern"
     }
@@ -441,7 +443,20 @@ proc pair_row {x y w l ng source gate_a drain_a gate_b drain_b} {
     }
     lappend gates $source
     lappend columns $source
-    return [mos_row sg13_lv_pmos $x $y [expr {$w / $ng}] $l $gates $columns]
+    return [mos_row sg13_lv_pmos $x $y [expr {$w / $ng}] $l $gates $columns \
+        $sd_level $g_level $sd_y $g_y]
+}
+
+# Rails of the given nets drawn since rail number from run the full width
+# x0 to x1, so that partner nets see the same neighbours over one length
+proc widen {from nets x0 x1} {
+    global rails
+    for {set i $from} {$i < [llength $rails]} {incr i} {
+        lassign [lindex $rails $i] net y r0 r1
+        if {$net in $nets} {
+            lset rails $i [list $net $y [expr {min($r0, $x0)}] [expr {max($r1, $x1)}]]
+        }
+    }
 }
 
 #------------------------------------------------------------------------------
@@ -481,27 +496,51 @@ proc load_array {x y w l seg out_a out_b} {
         dict lappend at($end) vssa [lindex $cols end]
     }
 
-    # a level for each net, nets that leave the array running to the right
+    # Links packed next to the array, then vssa, the two outputs and a vssa
+    # shield, so that each output lies between vssa and its partner. Every
+    # net that leaves the array spans its whole width.
     set tc [expr {$l / 2.0 / $seg + 0.28}]
+    set x_left [expr {$x - ($nx - 1) / 2.0 * $rp - 0.3}]
+    set x_right [expr {$x + ($nx - 1) / 2.0 * $rp + 0.3}]
     foreach end {top bottom} sign {1 -1} {
         set spans {}
         dict for {net cols} $at($end) {
-            set lo [tcl::mathfunc::min {*}$cols]
-            set hi [tcl::mathfunc::max {*}$cols]
-            if {![string match link_* $net]} {set hi 1000}
-            lappend spans [list $net $lo $hi]
+            if {[string match link_* $net]} {
+                lappend spans [list $net [tcl::mathfunc::min {*}$cols] [tcl::mathfunc::max {*}$cols]]
+            }
         }
         set ends {}
+        set level [dict create]
         foreach s [lsort -integer -index 1 $spans] {
             lassign $s net lo hi
             set k 0
             while {$k < [llength $ends] && [lindex $ends $k] >= $lo} {incr k}
             if {$k == [llength $ends]} {lappend ends $hi} else {lset ends $k $hi}
+            dict set level $net $k
+        }
+        set k [llength $ends]
+        foreach net [list vssa $out_a $out_b] {
+            if {[dict exists $at($end) $net]} {
+                dict set level $net $k
+                incr k
+            }
+        }
+        if {[dict exists $at($end) $out_a]} {
+            rail vssa [expr {$y + $sign * ($tc + 0.7 + $k * $pitch)}] $x_left $x_right
+            incr k
+        }
+        set levels($end) $k
+
+        dict for {net k} $level {
             set ry [expr {$y + $sign * ($tc + 0.7 + $k * $pitch)}]
             set cols [dict get $at($end) $net]
-            set x0 [expr {$x + ([tcl::mathfunc::min {*}$cols] - ($nx - 1) / 2.0) * $rp - 0.3}]
-            set x1 [expr {$x + ([tcl::mathfunc::max {*}$cols] - ($nx - 1) / 2.0) * $rp + 0.3}]
-            rail $net $ry $x0 $x1
+            if {[string match link_* $net]} {
+                set x0 [expr {$x + ([tcl::mathfunc::min {*}$cols] - ($nx - 1) / 2.0) * $rp - 0.3}]
+                set x1 [expr {$x + ([tcl::mathfunc::max {*}$cols] - ($nx - 1) / 2.0) * $rp + 0.3}]
+                rail $net $ry $x0 $x1
+            } else {
+                rail $net $ry $x_left $x_right
+            }
             foreach c $cols {
                 set cx [expr {$x + ($c - ($nx - 1) / 2.0) * $rp}]
                 set ty [expr {$y + $sign * $tc}]
@@ -510,7 +549,6 @@ proc load_array {x y w l seg out_a out_b} {
                 via2_at $cx $ry
             }
         }
-        set levels($end) [llength $ends]
     }
     set half [expr {($nx - 1) / 2.0 * $rp + $w / 2.0}]
     return [list [expr {$x - $half}] \
@@ -519,55 +557,51 @@ proc load_array {x y w l seg out_a out_b} {
 }
 
 #------------------------------------------------------------------------------
-# MIM capacitor: top plate (TopMetal1) climbs down to an M3 rail on the
-# right, bottom plate (Metal5) drops to an M3 rail below the plate
-#------------------------------------------------------------------------------
-
-proc mim {x y w l top bottom} {
-    place cap_cmim $x $y w $w l $l doports 0
-    set xe [expr {$x + $w / 2.0}]
-    set xl [expr {$xe + 3.0}]
-    rect m6 [expr {$xe - 1.5}] [expr {$y - 0.9}] [expr {$xl + 0.9}] [expr {$y + 0.9}]
-    rect m5 [expr {$xl - 0.5}] [expr {$y - 0.5}] [expr {$xl + 1.5}] [expr {$y + 0.5}]
-    cut via5 $xl $y 0.62
-    cut via4 [expr {$xl + 1.1}] $y
-    rect m4 [expr {$xl + 0.9}] [expr {$y - 0.15}] [expr {$xl + 2.3}] [expr {$y + 0.15}]
-    cut via3 [expr {$xl + 2.1}] $y
-    rail $top $y [expr {$xl + 1.9}] [expr {$xl + 2.4}]
-
-    set xb [expr {$x - $w / 2.0 - 0.3}]
-    set yb [expr {$y - $l / 2.0 + 0.5}]
-    cut via4 $xb $yb
-    rect m4 [expr {$xb - 0.15}] [expr {$yb - 2.5}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
-    cut via3 $xb [expr {$yb - 2.3}]
-    rail $bottom [expr {$yb - 2.3}] [expr {$xb - 0.3}] [expr {$xb + 0.3}]
-}
-
-#------------------------------------------------------------------------------
 # tail
 #------------------------------------------------------------------------------
 
-# Units in pairs that share a drain, main and trim pairs alternating, the
-# pattern a palindrome so that both groups share one centroid
-proc tail_pattern {main trim} {
-    set m [expr {$main / 2}]
-    set t [expr {$trim / 2}]
-    if {$m != $t + 1} {
-        error "tail_pattern: needs one main pair more than trim pairs"
+# Units in pairs that share a drain, the pattern a palindrome so that every
+# group has its centroid in the middle; only one group may have an odd
+# number of pairs, and it takes the centre
+proc tail_pattern {groups} {
+    set centre {}
+    set counts [dict create]
+    foreach {net units} $groups {
+        if {$units % 2} {
+            error "tail_pattern: $net has $units units, not whole pairs"
+        }
+        set pairs [expr {$units / 2}]
+        if {$pairs % 2} {
+            if {$centre ne ""} {
+                error "tail_pattern: $centre and $net both have an odd number of pairs"
+            }
+            set centre $net
+        }
+        dict set counts $net [expr {$pairs / 2}]
     }
-    set units {}
-    for {set i 0} {$i < $m + $t} {incr i} {
-        lappend units [expr {$i % 2 ? "ttrim" : "tm"}]
+
+    # left half round robin over the groups, right half its mirror
+    set left {}
+    set more 1
+    while {$more} {
+        set more 0
+        dict for {net n} $counts {
+            if {$n > 0} {
+                lappend left $net
+                dict set counts $net [expr {$n - 1}]
+                set more 1
+            }
+        }
     }
-    return $units
+    return [concat $left $centre [lreverse $left]]
 }
 
 proc draw_tail {} {
-    global tail_w tail_l tail_main tail_trim
+    global tail_w tail_l tail_main tail_trim tail_second
     new_cell tail
     set gates   {vdda}
     set columns {vdda vdda}
-    foreach net [tail_pattern $tail_main $tail_trim] {
+    foreach net [tail_pattern [list tm $tail_main ttrim $tail_trim tm2 $tail_second]] {
         lappend gates pbias pbias
         lappend columns $net vdda
     }
@@ -576,7 +610,7 @@ proc draw_tail {} {
     lassign [mos_row sg13_lv_pmos 0 0 $tail_w $tail_l $gates $columns] xl yb xr yt
     tap n vdda $xl $xr [expr {$yt + 0.8}]
     well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
-    finish {vdda tm ttrim pbias} [expr {$xr + 0.8}] {vdda pbias tm ttrim}
+    finish {vdda tm ttrim tm2 pbias} [expr {$xr + 0.8}] {vdda pbias tm ttrim tm2}
     write_cell tail
 }
 
@@ -584,24 +618,52 @@ proc draw_tail {} {
 # preamp
 #------------------------------------------------------------------------------
 
+# Stage 1 on top, stage 2 under it with its gates facing up, so that the
+# first-stage output rails serve as both drain rails of stage 1 and gate
+# rails of stage 2. Each output rail lies between its partner and a tail
+# rail: tm, o1n, o1p, tm, tm2 down from stage 1, and tm2, on, op, tm2 under
+# stage 2. The inputs lie between tm rails as well.
 proc draw_preamp {} {
-    global pair_w pair_l pair_ng load_w load_l load_seg cap_w cap_l
+    global pair_w pair_l pair_ng load_w load_l load_seg load2_w load2_l load2_seg pitch
     new_cell preamp
-    lassign [pair_row 0 0 $pair_w $pair_l $pair_ng tm inp on inn op] xl yb xr yt
+    set wf [expr {$pair_w / $pair_ng}]
+
+    set y1 0.0
+    set top [expr {$y1 - $wf / 2.0 - 0.55}]
+    set from [llength [set ::rails]]
+    lassign [pair_row 0 $y1 $pair_w $pair_l $pair_ng tm inp o1n inn o1p \
+        {tm 0 o1n 1 o1p 2} {tm 0 inp 1 inn 2} $top] xl yb xr yt
+    widen $from {tm o1n o1p inp inn} $xl $xr
+    rail tm [expr {$top - 3 * $pitch}] $xl $xr
+    rail tm [expr {$yt - 0.3 + $pitch}] $xl $xr
+    set yt [expr {$yt + $pitch}]
     tap n tm $xl $xr [expr {$yt + 0.8}]
-    well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
+    well [expr {$xl - 0.5}] [expr {$y1 - $wf / 2.0 - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
 
-    set ry [expr {$yb - 2.0 - $load_l / $load_seg / 2.0 - 4.0}]
-    lassign [load_array 0 $ry $load_w $load_l $load_seg op on] rxl ryb rxr ryt
+    set g2 [expr {$top - 4 * $pitch}]
+    set y2 [expr {$g2 - $wf / 2.0 - 0.77}]
+    set top2 [expr {$y2 - $wf / 2.0 - 0.55}]
+    set from [llength [set ::rails]]
+    lassign [pair_row 0 $y2 $pair_w $pair_l $pair_ng tm2 o1p on o1n op \
+        {tm2 0 on 1 op 2} {tm2 0 o1p 2 o1n 3} $top2 $g2] xl2 yb2 xr2 yt2
+    widen $from {tm2 on op o1p o1n} $xl2 $xr2
+    rail tm2 [expr {$top2 - 3 * $pitch}] $xl2 $xr2
+    set tap2 [expr {$top2 - 3 * $pitch - 0.9}]
+    tap n tm2 $xl2 $xr2 $tap2
+    well [expr {$xl2 - 0.5}] [expr {$tap2 - 1.0}] [expr {$xr2 + 0.5}] [expr {$y2 + $wf / 2.0 + 0.5}]
 
-    set cx [expr {$rxr + 3.0 + $cap_w / 2.0}]
-    set cy [expr {$yb - 3.0 - $cap_l / 2.0}]
-    mim $cx $cy $cap_w $cap_l op vssa
-    mim $cx [expr {$cy - $cap_l - 6.0}] $cap_w $cap_l on vssa
+    set h1 [expr {$load_l / $load_seg}]
+    set ry1 [expr {$tap2 - 1.5 - 3.0 - $h1 / 2.0}]
+    lassign [load_array 0 $ry1 $load_w $load_l $load_seg o1p o1n] rxl ryb rxr ryt
+    set h2 [expr {$load2_l / $load2_seg}]
+    set ry2 [expr {$ryb - 1.0 - ($load2_seg + 1) * $pitch - $h2 / 2.0 - 0.98}]
+    lassign [load_array 0 $ry2 $load2_w $load2_l $load2_seg op on] rxl2 ryb2 rxr2 ryt2
 
-    set left [expr {min($xl, $rxl) - 0.5}]
-    tap p vssa $left [expr {$cx + $cap_w / 2.0 + 6.0}] [expr {$ryb - 1.2}]
-    finish {vssa tm op on inp inn} [expr {$cx + $cap_w / 2.0 + 6.5}] {vssa tm inp inn op on}
+    set left [expr {min($xl, $rxl, $rxl2) - 0.5}]
+    set right [expr {max($xr, $rxr, $rxr2) + 0.5}]
+    tap p vssa $left $right [expr {$ryb2 - 1.2}]
+    finish {vssa tm tm2 inp inn o1p o1n op on} [expr {$right + 0.8}] \
+        {vssa tm tm2 inp inn o1p o1n op on}
     write_cell preamp
 }
 
@@ -610,9 +672,18 @@ proc draw_preamp {} {
 #------------------------------------------------------------------------------
 
 proc draw_trim_pair {} {
-    global trim_w trim_l trim_ng
+    global trim_w trim_l trim_ng pitch
     new_cell trim_pair
-    lassign [pair_row 0 0 $trim_w $trim_l $trim_ng ttrim vtrim on vmid op] xl yb xr yt
+    set from [llength [set ::rails]]
+    lassign [pair_row 0 0 $trim_w $trim_l $trim_ng ttrim vtrim on vmid op \
+        {ttrim 0 on 1 op 2} {ttrim 0 vtrim 1 vmid 2}] xl yb xr yt
+    widen $from {ttrim on op vtrim vmid} $xl $xr
+
+    # ttrim shields outside the output and the gate rails
+    rail ttrim [expr {$yb + 0.3 - $pitch}] $xl $xr
+    rail ttrim [expr {$yt - 0.3 + $pitch}] $xl $xr
+    set yb [expr {$yb - $pitch}]
+    set yt [expr {$yt + $pitch}]
     tap n ttrim $xl $xr [expr {$yt + 0.8}]
     well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
     finish {ttrim vtrim vmid op on} [expr {$xr + 0.8}] {ttrim vtrim vmid op on}
@@ -675,7 +746,11 @@ proc draw_latch {} {
     set levels {vssa 0 outp 1 outn 1 d1 1 d2 1}
     set gates {outn 0 outp 0 clkb 0}
     set yc [expr {$bottom_b - 2.5 - $lt_xn_w / 2.0 - 0.77}]
-    set n1 [mos_row sg13_lv_nmos 0 $yc $lt_xn_w $lt_xn_l {outn outp} {outp vssa outn} $levels $gates]
+    # Two rows apart: at short l the pads of two gate nets side by side
+    # would touch.
+    set xc 1.5
+    mos_row sg13_lv_nmos [expr {-$xc}] $yc $lt_xn_w $lt_xn_l {outn} {outp vssa} $levels $gates
+    set n1 [mos_row sg13_lv_nmos $xc $yc $lt_xn_w $lt_xn_l {outp} {vssa outn} $levels $gates]
     # the resets' gate rails one level up, so that their gate M2 has its area
     set gates {clkb 1}
     set yc [expr {[lindex $n1 1] - 1.1 - $lt_rst_w / 2.0 - 0.77}]
