@@ -1,4 +1,4 @@
-* noise: input-referred noise of the comparator, a .noise estimate (schematic transistors until the core is drawn)
+* noise: input-referred noise of the comparator, a .noise estimate on the extracted core
 * The arrays as the source (cells 0 to 3 of each array closed, challenge 0000000f0000000f), the input switches,
 * bias, DAC at code 32 and the comparator with its latch in reset as the preamplifier's load. A 0 V source in
 * series with INP (vac) gives the gain. vn_in = output noise at the preamplifier's differential output over
@@ -6,7 +6,8 @@
 * 1 MHz, which is common to the seven votes. ngspice's devices are silent in transient and it has no periodic
 * noise analysis, so the latch's own noise is a stated estimate, added in quadrature: its input pair
 * integrating for t_int at gm_l (constants below), sigma^2 = 4 k T n / (gm_l t_int), referred through the gain.
-* A noise run at 1 kHz prints one rhigh load's own share of the output density (load_1k_nv): it must not be 0.
+* A noise run at 1 kHz writes every device's share of the output density to noise_1k.raw; the post script
+* (noise_share.tcl) prints from it one rhigh load's own share (load_1k_nv), which must not be 0.
 .include $ROOT/spice/puf_array.sp
 .include $ROOT/spice/comparator.sp
 .option sparse
@@ -128,12 +129,12 @@ let vn_latch_mv = 1000 * latch_in / ac1.gain_lf
 let vn_in_mv = sqrt(vn_preamp_mv^2 + vn_latch_mv^2)
 let gain = ac1.gain_lf
 print gain vn_preamp_mv vn_slow_mv vn_latch_mv vn_in_mv
-* the rhigh loads' own output noise at 1 kHz, to show that the kit's resistor makes noise here (R4); beside
-* it one input device's share and the total, all in nV/sqrt(Hz) at the differential output
+* every device's output noise at 1 kHz, in V/sqrt(Hz) at the differential output, for the post script; the
+* extracted core renumbers its devices and splits loads and input devices into segments and fingers
 noise v(xcmp.op, xcmp.on) vac dec 1 1k 1k 1
-let load_1k_nv = 1e9 * onoise_n.xcmp.xpre.xr1n.nr1
-let pair_1k_nv = 1e9 * onoise_n.xcmp.xpre.xm1n.nsg13_lv_pmos
+set filetype=ascii
+write noise_1k.raw
 let total_1k_nv = 1e9 * onoise_spectrum
-print load_1k_nv pair_1k_nv total_1k_nv
+print total_1k_nv
 .endc
 .end
