@@ -371,10 +371,12 @@ proc finish_mirror {groups pins} {
     if {[llength $ties] > 0} {
         set ties [concat [list $shield] $ties [list $shield]]
     }
+    set tie_top $tie
     foreach net $ties {
         lappend placed [list $net $tie [expr {$sx($net,L) - 0.3}] [expr {$sx($net,R) + 0.3}]]
         lappend sy($net,L) $tie
         lappend sy($net,R) $tie
+        set tie_bottom $tie
         set tie [expr {$tie - $step}]
     }
 
@@ -385,10 +387,16 @@ proc finish_mirror {groups pins} {
     foreach v $vias {
         cut via2 {*}$v
     }
+    # Every strap of a tied net spans the whole tie stack, so that a strap
+    # and its mirror partner cross the same ties over the same length.
     foreach key [array names sy] {
         lassign [split $key ,] net side
         set lo [tcl::mathfunc::min {*}$sy($key)]
         set hi [tcl::mathfunc::max {*}$sy($key)]
+        if {$net in $ties} {
+            set lo [expr {min($lo, $tie_bottom)}]
+            set hi [expr {max($hi, $tie_top)}]
+        }
         set x $sx($net,$side)
         rect m4 [expr {$x - 0.15}] [expr {$lo - 0.145}] [expr {$x + 0.15}] [expr {$hi + 0.145}]
         foreach y $sy($key) {
