@@ -1,4 +1,4 @@
-* sleep: current into VDDA in sleep, less the reference current that leaves through IREF (schematic transistors)
+* sleep: current into VDDA in sleep, less the reference current that leaves through IREF (extracted comparator core)
 * The whole macro with SLEEP high from the start, as the controller leaves it: SEL low, CMP_CLK low. Every
 * logic input comes from the kit's buffers on VDDD ({vddd}, which the project's rows move apart from VDDA).
 * Taken from a transient (an operating point could leave latches undefined): the average over the last 2 us

@@ -1,4 +1,4 @@
-* trim_span: the input-referred trim span of codes 0 and 63 against mid-scale (schematic transistors)
+* trim_span: the input-referred trim span of codes 0 and 63 against mid-scale (extracted comparator core)
 * The comparator's blocks (bias, tail, preamplifier, trim pair) with the trim DAC and its level shifters, the
 * inputs at a quarter of the supply through 1 MOhm (about the source resistance of four closed cells). For
 * each code a DC sweep of the differential input finds where the preamplifier's outputs cross: the input

@@ -4,89 +4,138 @@ The four blocks of the comparator core (tail, preamp, trim_pair, latch) are draw
 layout/core.tcl, from the kit's own device generators. `make layout` runs it in batch (about 1 s) and writes
 build/layout/CELL.gds, each block its own top cell; layout/rhigh_layers.py then adds the nSD and EXTBlock
 layers that Magic leaves off rhigh. Every width, length, finger count and unit count is a variable at the top
-of the script. The configuration signoff/core.toml checks the four layouts and holds one row on the core.
+of the script. The configuration signoff/core.toml checks the four layouts and holds one row on the core, and
+signoff/burrid.toml gives the four cells their layout, so that every bench of the macro simulates the
+extracted core.
 
 ## 1. Floorplan and wiring
 
 Every matched group is one multi-finger device from the generator, so that the fingers share diffusion. Source
-and drain rails (Metal3) run under the row and gate rails over it. Each contact column and each gate reaches
-its rail through a Metal2 stub and one Via2. Metal4 straps with Via3 join the rails of a net.
+and drain rails (Metal3) run under a row and gate rails over it. Each contact column and each gate reaches its
+rail through a Metal2 stub and one Via2. Metal4 straps with Via3 join the rails of a net.
 
-| Block     | Arrangement                                                                         | Area (um2) |
-|-----------|-------------------------------------------------------------------------------------|-----------:|
-| tail      | one row of 16 fingers, well tap above, straps on the right                           | 345.5      |
-| trim_pair | one row of 10 fingers, well tap above, straps on the right                           | 432.8      |
-| preamp    | pair row on top, rhigh loads under it, both MIM capacitors on the right, p+ tap below | 2801.4     |
-| latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap     | 1469.8     |
+| Block     | Arrangement                                                                                  | Area (um2) |
+|-----------|----------------------------------------------------------------------------------------------|-----------:|
+| tail      | one row of 20 fingers, well tap above, straps on the right                                   | 460.3      |
+| trim_pair | one row of 10 fingers, well tap above, straps on the right                                   | 468.3      |
+| preamp    | stage 1 row, stage 2 row under it, stage 1 loads, stage 2 loads, p+ tap below, straps right   | 4144.1     |
+| latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap             | 1467.6     |
 
-In tail, preamp and trim_pair every rail runs to a strap column on the right. The latch is a mirror image
-about its centre line, with the outp side on the left. Each of its nets has a strap on both sides, and a rail
-runs only to the strap on its own side. Mirror partners (outp and outn, d1 and d2, gp and gn) sit at mirrored
-strap positions. The two straps of a partner net are joined by a tie rail under the cell. The ties are stacked
-in the order outp, d1, gp, gn, d2, outn between two VSSA shield rails, so that each tie's neighbours mirror
-those of its partner.
+The two preamplifier stages sit in their own wells (tm and tm2). Stage 2 faces stage 1 with its gates up, so
+the first-stage output rails are at once the drain rails of stage 1 and the gate rails of stage 2. Every
+output rail lies between its partner and a tail rail, which gives both sides the same neighbours. From stage 1
+down, the rails are tm, o1n, o1p, tm, tm2, and under stage 2 they are tm2, on, op, tm2. The inputs (inp, inn)
+lie between two tm rails over stage 1, and the trim pair's outputs and gates are stacked the same way between
+ttrim rails. These rails all span the full width of their row. At each load array the links of the series
+segments lie next to the resistor heads, followed by vssa, the two outputs and a vssa shield.
+
+The latch is a mirror image about its centre line, with the outp side on the left. Each of its nets has a
+strap on both sides, and a rail runs only to the strap on its own side. The two straps of a partner net are
+joined by a tie rail under the cell. The ties are stacked in the order outp, d1, gp, gn, d2, outn between two
+VSSA shield rails, and every strap of a tied net spans the whole tie stack.
 
 ## 2. Matching
 
 The matched groups are arranged as follows.
 
-| Group                   | Arrangement                                                                          |
-|-------------------------|--------------------------------------------------------------------------------------|
-| preamp input pair       | 8 units of two fingers sharing a drain, A B B A A B B A, a shorted dummy finger on tm at each end |
-| trim pair               | 4 units, A B B A, a shorted dummy finger on ttrim at each end                         |
-| tail                    | 7 pairs of units sharing a drain, main and trim alternating (M T M T M T M), a shorted dummy on VDDA at each end |
-| rhigh loads             | 4 series segments of 41.75 um a load, side by side as A B B A A B B A, a shorted dummy at each end |
-| latch input pair        | two rows of two fingers, A B over B A, in their own well on ntail                     |
-| latch cross-coupled MOS | mirror images; the clocked tail is split into two fingers on the centre line          |
+| Group                   | Arrangement                                                                                    |
+|-------------------------|------------------------------------------------------------------------------------------------|
+| preamp input pairs      | per stage, 8 units of two 5 um fingers sharing a drain, A B B A A B B A, a shorted dummy on the stage's tail at each end |
+| trim pair               | 4 units, A B B A, a shorted dummy finger on ttrim at each end                                   |
+| tail                    | 9 pairs of units sharing a drain, tm ttrim tm2 tm ttrim tm tm2 ttrim tm (a palindrome), a shorted dummy on VDDA at each end |
+| stage 1 loads           | 4 series segments of 41.75 um a load, A B B A A B B A, a shorted dummy at each end              |
+| stage 2 loads           | 8 series segments of 37.5 um a load, the same pattern, a shorted dummy at each end              |
+| latch input pair        | two rows of two fingers, A B over B A, in their own well on ntail                               |
+| latch cross-coupled MOS | mirror images, each device its own row; the clocked tail is split into two fingers on the centre line |
 
-The load segments are joined in series by Metal3 links at alternate ends. LVS merges them, so the schematic
-keeps one 167 um resistor a side. The clocked tail drawn as two 1 um fingers matches the schematic's single
-2 um device after parallel merging.
+The load segments are joined in series by Metal3 links at alternate ends. LVS merges series resistors, so the
+schematic keeps one 167 um resistor a side in stage 1 and two 150 um halves in stage 2. The kit's head
+resistance (80 Ohm um over w) adds under 0.1% to a load for each segment.
 
 ## 3. Results
 
-`signoff run signoff/core.toml` (about 13 s) gave DRC 0 errors and LVS match on all four cells, PEX
-written for all four, and the planted fault vmid_wiring caught by LVS on trim_pair. The row
-core_decision (tb/core_decision.sp, extracted core, no mismatch) gave the following.
+`signoff run signoff/core.toml` (about 13 s) gave DRC 0 errors and LVS match on all four cells, PEX written for
+all four, and the planted fault vmid_wiring caught by LVS on trim_pair. The row core_decision
+(tb/core_decision.sp, extracted core, no mismatch) gave the following decision times.
 
-| Corner  | +1 mV: outp after | -1 mV: outn after | Result |
-|---------|------------------:|------------------:|--------|
-| tt      | 6.92 ns           | 5.23 ns           | met    |
-| ss_cold | 7.87 ns           | 7.60 ns           | met    |
-| ff_hot  | outn won          | 4.21 ns           | failed |
+| Corner  | +1 mV: outp after | -1 mV: outn after | Schematic, slower sign | Result |
+|---------|------------------:|------------------:|-----------------------:|--------|
+| tt      | 3.17 ns           | 3.19 ns           | 2.3 ns                 | met    |
+| ss_cold | 6.91 ns           | 6.95 ns           | 5.5 ns                 | met    |
+| ff_hot  | 2.25 ns           | 2.30 ns           | 1.6 ns                 | met    |
 
-The times run from the clock source's edge, through the kit's buffer and the level shifter. On the schematic
-the same deck gives 3.45 ns for both signs at tt.
+The times run from the clock source's edge, through the kit's buffer and the level shifter. The wrong-side
+decision at ff_hot of the first cut is gone with the two-stage preamplifier.
 
-## 4. Failures met
+The extracted wiring capacitance of each partner net (total to every other net, at tt) is listed below.
 
-**Latch offset from its wiring.** The first latch had every rail running to straps on the right. At tt the
-extracted core decided outp at both +1 mV and -1 mV (core_decision, `signoff sim signoff/core.toml
-core_decision --corner tt`). With only the latch drawn the wrong decision stayed, and with only the preamp
-drawn it went away. The extraction showed outp at 26.3 fF against outn at 20.8 fF and unequal couplings
-between d1, d2 and the outputs. The mirror wiring of section 1 alone turned the error to the other sign,
-because the tie rails were stacked in group order (d2 next to gp, d1 next to no gate net). Stacking the ties
-as mirror pairs and adding the VSSA shields brought the remaining differences under 0.3 fF, and tt and
-ss_cold pass.
+| Block     | Nets        | Total (fF)      | Largest difference to one neighbour        |
+|-----------|-------------|-----------------|--------------------------------------------|
+| preamp    | o1p / o1n   | 36.06 / 36.36   | 0.32 fF (o1n to op against o1p to on)      |
+| preamp    | op / on     | 32.28 / 32.37   | 0.48 fF (to vssa)                          |
+| preamp    | inp / inn   | 19.19 / 19.27   | 0.05 fF                                    |
+| trim_pair | op / on     | 11.97 / 11.98   | 0.06 fF (to ttrim and to the substrate)    |
+| latch     | outp / outn | 32.27 / 32.30   | 0.12 fF (to vssa)                          |
+| latch     | d1 / d2     | 29.33 / 29.37   | under 0.05 fF                              |
+| latch     | gp / gn     | 19.79 / 19.79   | under 0.05 fF                              |
 
-**Decision sign at ff_hot.** At ff_hot the schematic core fails the same way, with outn winning at +1 mV
-and outp at -1 mV, so this failure is not a layout fault. A probe of the schematic run showed the
-preamplifier's outputs 2.98 mV apart before the edge and -0.94 mV apart 3 ns after it. The latch's kickback
-reverses the difference while the latch still regenerates. The preamplifier's gain is about 3 there. The
-fix belongs to the resizing for kickback, and both rows stay on the pending list until then.
+The benches of signoff/burrid.toml were run with `signoff sim signoff/burrid.toml BENCH --corner C`, once on the
+extracted core and once with `--schematic`. Mismatch seeds are the signoff defaults (samples 1 and 2).
+
+| Bench, corner         | Figure             | Extracted core              | Schematic                   |
+|-----------------------|--------------------|-----------------------------|-----------------------------|
+| trim_span, tt         | half_span_mv       | 32.86                       | 32.86                       |
+| trim_span, ss_cold    | half_span_mv       | 29.17                       | 29.17                       |
+| noise, ss_hot         | vn_in_mv           | 0.164                       | 0.181                       |
+| noise, ss_hot         | load_1k_nv         | 442.6                       | 441.8                       |
+| wake, ss_cold         | settle_us          | 3.739                       | 3.743                       |
+| sleep, ff_hot         | idd_na             | 23.31                       | 22.81                       |
+| trim, tt, sample 1    | residual_offset_mv | -0.32 (code 32)             | +0.22 (code 32)             |
+| trim, tt, sample 2    | residual_offset_mv | -0.39 (code 32)             | +0.46 (code 33)             |
+
+The extracted core's lower noise comes from its wiring capacitance, which narrows the preamplifier's noise
+bandwidth. Its fingers and segments draw their own mismatch, so a sample of the extracted core is not the same
+die as the schematic's sample of that seed.
+
+## 4. Noise probe
+
+The extracted netlist renumbers devices and splits each load into segments and each input device into
+fingers, so the noise bench no longer reads one named device. It writes every device's share at 1 kHz to a raw
+file, and its post script (tcl/noise_share.tcl) finds in the run's own netlist the rhigh chain from o1n to vssa
+and the fingers with gate inp on o1n. It prints the root sum of squares of their shares as load_1k_nv and
+pair_1k_nv. A noiseless resistor model reads 0 and fails noise_rhigh_shows. A missing file, vector or chain
+fails the run.
+
+## 5. Failures met
+
+**Latch offset from its wiring.** The first latch had every rail running to straps on the right, and the
+extracted core decided outp at both +1 mV and -1 mV at tt (core_decision). The mirror wiring of section 1 and
+ties stacked as mirror pairs between VSSA shields mended it.
+
+**Strap lengths in the tie stack.** With the short-channel latch, outn carried 0.95 fF more than outp. Each
+net's full strap ended at its own tie, so the strap of outn (lowest tie) was 4.5 um longer than that of outp
+(highest tie) and crossed four more ties. Running every strap of a tied net over the whole stack brought the
+difference to 0.04 fF (`signoff run signoff/core.toml`, extracted latch at tt).
+
+**Gate pads at 0.13 um.** The cross-coupled NMOS drawn as one row of two fingers with two gate nets shorted
+outp to outn (LVS) and broke M1.b, because the pads of two gate nets side by side touch at l = 0.13 um. Each
+device is now its own row, mirrored about the centre.
+
+**Load arrays overlapping.** The first placement of the stage 2 loads under the stage 1 loads left 3 um, less
+than the stage 2 array's top rails need, and LVS found two nets of four rhigh ends. The gap is now sized from
+the number of segments.
 
 **Kit gate via at short channels.** The reset rows (0.5 um by 0.13 um) failed M2.b because the generator's
-gate via Metal2 sits 0.1 um from the source and drain via Metal2. These rows now take the gate via 0.4 um
-higher on Metal1. A single-finger row with one gate net had also been given `conn_gates`, whose Metal2 strip
-runs over the contact columns, so the joined gate is used only for several fingers.
+gate via Metal2 sits 0.1 um from the source and drain via Metal2. These rows take the gate via 0.4 um higher
+on Metal1. A single-finger row with one gate net is not given `conn_gates`, whose Metal2 strip runs over the
+contact columns.
 
 **Via boxes.** The kit's via procedures read the box in internal units, so with the Magic session in microns
 they refused 0.2 um vias. The script switches to internal units around each call.
 
-## 5. Open items
+## 6. Open items
 
-- The preamp's op and on rails are not yet symmetric. The op rail lies between the on and tm rails, which
-  gives op 10.0 fF to tm against 4.3 fF for on. With only the preamp drawn, this slows the +1 mV decision at
-  tt from 3.45 ns to 3.60 ns.
-- signoff/burrid.toml still simulates the four blocks' schematics. Pointing it at build/layout/ moves the
-  trim, noise and top benches onto the extracted core.
+- In the preamp the first-stage outputs couple across to the second-stage outputs unequally (o1n to op
+  2.01 fF, o1p to on 1.69 fF), and op has 0.48 fF less to vssa than on.
+- The wiring between the blocks is not drawn. The comparator keeps its wire-load estimates for the nets
+  between the blocks (op, on, o1p, o1n, tm, tm2, ttrim).
