@@ -1,0 +1,290 @@
+#------------------------------------------------------------------------------
+# offset_bench.tcl  input offset of the whole comparator, one session
+#------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide burrid_offset 1.0
+
+namespace eval offset {
+    variable session ""
+    variable vdd 1.2
+    variable vddd 1.2
+    variable temp 27
+    variable comparisons 0
+    variable last {}
+    # the source values last sent, so that a comparison alters only what moved
+    variable sent {}
+    variable pins {cal t0 t1 t2 t3 t4 t5}
+}
+
+#------------------------------------------------------------------------------
+# Circuit
+#------------------------------------------------------------------------------
+
+# The arrays with challenge chal as the source, the input switches, the bias, the trim DAC with its level
+# shifters and the comparator. Every source that a search moves is a plain DC value, altered in the session.
+proc offset::deck {root stdcells chal} {
+    lassign [challenges::cells $chal] acells bcells
+    set c [bench::preamble "offset bench circuit" $stdcells \
+        [list $root/spice/puf_array.sp $root/spice/comparator.sp] {} 1.2]
+    append c "* logic levels through the kit's buffers on VDDD, then the macro's level shifters\n"
+    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
+        append c "vp_$pin p_$pin 0 dc 0\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\n"
+        append c "xls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
+    }
+    append c "* comparator clock: one evaluation, high from 10 ns to 60 ns, 1 ns edges (the transient starts from the
+* operating point, so the nodes are settled from the start)
+vp_ck p_ck 0 pulse(0 1.2 10n 1n 1n 49n 100n)
+xb_ck ck_d p_ck vddd 0 sg13g2_buf_1
+xls_ck vddd vdda 0 ck_d ck ckb lvl_shift
+* SEL is static: one kit buffer drives every closed switch's gate and one every open one's
+vp_on p_on 0 dc 1.2
+xbs_on sel_on p_on vddd 0 sg13g2_buf_1
+xbs_off sel_off 0 vddd 0 sg13g2_buf_1
+"
+    set sa {}
+    set sb {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend sa [expr {$k in $acells ? "sel_on" : "sel_off"}]
+        lappend sb [expr {$k in $bcells ? "sel_on" : "sel_off"}]
+    }
+    append c "xarra vdda 0 slp nodea [join $sa] puf_array
+xarrb vdda 0 slp nodeb [join $sb] puf_array
+* differential step in series with node B's side
+vstep nodeb_s nodeb dc 0
+xcal vdda 0 nodea nodeb_s cal calb inp inn cal_sw
+xbias vdda 0 iref slp slpb pbias bias
+xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac
+xcmp vdda 0 pbias slpb inp inn vtrim vmid ckb cmp comparator
+* the controller's input that CMP drives
+xrcv cmp_v cmp vddd 0 sg13g2_buf_1
+.end
+"
+    return $c
+}
+
+#------------------------------------------------------------------------------
+# Session
+#------------------------------------------------------------------------------
+
+# Writes the deck into dir and starts its session at 1.2 V and the header's temperature. With quick set,
+# each operating point skips the direct Newton iteration, which never converges on this circuit (the
+# latches), and starts with gmin stepping: a third less time, but a slightly different operating point, which
+# moves a flip by up to about 30 uV against a run without it.
+proc offset::start {dir text log {quick 0}} {
+    variable session
+    variable sent {}
+    variable comparisons 0
+    set f [open [file join $dir offset_bench.sp] w]
+    puts -nonewline $f $text
+    close $f
+    set session [ngspice::start offset_bench.sp $dir -timeout 300 -log $log]
+    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch}}
+    if {$quick} {
+        ngspice::run $session {{option noopiter}}
+    }
+}
+
+proc offset::finish {} {
+    variable session
+    ngspice::finish $session
+    set session ""
+}
+
+# The supplies (VDDD as VDDA unless given); the logic sources follow on the next comparison.
+proc offset::supply {volts {logic ""}} {
+    variable vdd $volts
+    variable vddd [expr {$logic eq "" ? $volts : $logic}]
+    variable sent {}
+    ngspice::run $offset::session [list \
+        "alter vdda dc=$vdd" "alter vddd dc=$vddd" "alter vp_on dc=$vddd" \
+        "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
+}
+
+# The circuit temperature. ngspice applies option temp to the next analysis without a reset, and a reset
+# would bring back the header's temperature.
+proc offset::temperature {celsius} {
+    variable temp $celsius
+    ngspice::run $offset::session [list "option temp=$celsius"]
+}
+
+# The alter commands that set code, CAL and step, for the sources that moved since the last batch.
+proc offset::Sources {code cal step} {
+    variable vddd
+    variable sent
+    variable pins
+    set want [dict create cal [expr {$cal * $vddd}]]
+    for {set i 0} {$i < 6} {incr i} {
+        dict set want t$i [expr {(($code >> $i) & 1) * $vddd}]
+    }
+    set commands {}
+    foreach pin $pins {
+        if {![dict exists $sent $pin] || [dict get $sent $pin] != [dict get $want $pin]} {
+            lappend commands "alter vp_$pin dc=[dict get $want $pin]"
+        }
+    }
+    set sent $want
+    lappend commands "alter vstep dc=[format %.9g $step]"
+    return $commands
+}
+
+# One evaluation: returns a dict of vcmp, va, vb (V, just before the clock edge) and idd (A).
+# The transient stops before the clock falls, as nothing after 58 ns is read, but keeps the largest step of
+# a run to 62 ns (1.24 ns). The decision near the flip depends on the time steps by some tens of uV, and
+# this keeps each decision equal to that of the full 62 ns run.
+proc offset::compare {code cal step} {
+    variable session
+    variable comparisons
+    incr comparisons
+    set commands [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n" \
+        "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
+        "meas tran vcmp find v(cmp) at=58n" "meas tran idd find i(vdda) at=9n"]
+    set v [ngspice::values [ngspice::run $session $commands] {va vb vcmp idd}]
+    dict set v idd [expr {-[dict get $v idd]}]
+    variable last $v
+    return $v
+}
+
+# 1 or 0 for a clean logic level on CMP, -1 otherwise.
+proc offset::resp {vcmp} {
+    variable vdd
+    if {$vcmp > 0.8 * $vdd} { return 1 }
+    if {$vcmp < 0.2 * $vdd} { return 0 }
+    return -1
+}
+
+proc offset::decide {code cal step} {
+    set r [resp [dict get [compare $code $cal $step] vcmp]]
+    if {$r < 0} {
+        error "offset: no clean decision at code $code cal $cal step $step"
+    }
+    return $r
+}
+
+# The production search's evaluator: CAL high, no step.
+proc offset::evaluate {code} {
+    set r [resp [dict get [compare $code 1 0] vcmp]]
+    if {$r < 0} { return [dict create resp 0 valid 0 err 0 timeout 0] }
+    return [dict create resp $r valid 1 err 0 timeout 0]
+}
+
+#------------------------------------------------------------------------------
+# Flip search
+#------------------------------------------------------------------------------
+
+# The step at which RESP changes from 1 (below) to 0 (above) with CAL low at code. The first probe is at
+# guess; the bracket then grows from width by a factor of 4 a probe in the direction the decision points,
+# up to limit, and a bisection closes it to resolution. Returns a dict: flip (the bracket's midpoint), lo,
+# hi and probes.
+proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
+    set probes 1
+    if {[decide $code 0 $guess] == 1} {
+        set lo $guess
+        set direction 1
+    } else {
+        set hi $guess
+        set direction -1
+    }
+    set reach $width
+    while 1 {
+        if {$reach > $limit} {
+            set from [format %.4f [expr {$guess * 1e3}]]
+            error "offset: no flip within [expr {$limit * 1e3}] mV of $from mV at code $code"
+        }
+        set step [expr {$guess + $direction * $reach}]
+        incr probes
+        set r [decide $code 0 $step]
+        if {$direction > 0 && $r == 0} {
+            set hi $step
+            break
+        }
+        if {$direction < 0 && $r == 1} {
+            set lo $step
+            break
+        }
+        if {$direction > 0} { set lo $step } else { set hi $step }
+        set reach [expr {4 * $reach}]
+    }
+    # a bracket exactly 4 or 8 resolutions wide must not cost a probe more for its rounding
+    while {$hi - $lo > $resolution * (1 + 1e-9)} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        incr probes
+        if {[decide $code 0 $mid] == 1} { set lo $mid } else { set hi $mid }
+    }
+    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+}
+
+# V(A) - V(B) from an operating point at code with CAL low and no step (the nodes as the latch sees them
+# before it evaluates).
+proc offset::arrays_dv {code} {
+    variable session
+    set commands [list {destroy all} {*}[Sources $code 0 0] op \
+        "let va = v(nodea)" "let vb = v(nodeb)" "print va vb"]
+    set v [ngspice::values [ngspice::run $session $commands] {va vb}]
+    return [expr {[dict get $v va] - [dict get $v vb]}]
+}
+
+#------------------------------------------------------------------------------
+# Arithmetic
+#------------------------------------------------------------------------------
+
+# The offset from a flip step and the arrays' difference at the same point (V).
+proc offset::vos {flip dv} {
+    return [expr {$flip - $dv}]
+}
+
+# The largest |vos(point) - vos(reference)| over the other points of a dict point -> vos, and that point.
+# Returns {shift point}.
+proc offset::worst_shift {vos reference} {
+    if {![dict exists $vos $reference]} {
+        error "offset: no reference point $reference"
+    }
+    if {[dict size $vos] < 2} {
+        error "offset: no point besides the reference"
+    }
+    set base [dict get $vos $reference]
+    set worst -1.0
+    set where ""
+    dict for {point value} $vos {
+        if {$point eq $reference} continue
+        if {![ngspice::is_number $value]} {
+            error "offset: vos at $point is not a number: $value"
+        }
+        set d [expr {abs($value - $base)}]
+        if {$d > $worst} {
+            set worst $d
+            set where $point
+        }
+    }
+    return [list $worst $where]
+}
+
+# A point's name in figures: 1.08 V and 0 C give 1p08_0.
+proc offset::point_name {volts celsius} {
+    if {![ngspice::is_number $volts] || ![ngspice::is_number $celsius]} {
+        error "offset: bad point $volts V $celsius C"
+    }
+    return "[string map {. p} [format %g $volts]]_[string map {. p - m} [format %g $celsius]]"
+}
+
+# Vos expected at a point from a dict of measured ones (named by point_name): the reference's, plus the
+# shift that the same supply showed at the reference temperature, plus the shift that the same temperature
+# showed at the reference supply, each where measured.
+proc offset::predict {vos volts celsius reference} {
+    lassign $reference rvolts rcelsius
+    set base [point_name $rvolts $rcelsius]
+    if {![dict exists $vos $base]} {
+        error "offset: the reference $base is not measured yet"
+    }
+    set vref [dict get $vos $base]
+    set guess $vref
+    set same_temp [point_name $volts $rcelsius]
+    if {$volts != $rvolts && [dict exists $vos $same_temp]} {
+        set guess [expr {$guess + [dict get $vos $same_temp] - $vref}]
+    }
+    set same_supply [point_name $rvolts $celsius]
+    if {$celsius != $rcelsius && [dict exists $vos $same_supply]} {
+        set guess [expr {$guess + [dict get $vos $same_supply] - $vref}]
+    }
+    return $guess
+}
