@@ -1,0 +1,84 @@
+#------------------------------------------------------------------------------
+# drift_bench.tcl  trimmed offset over supply and temperature
+#------------------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root tcl trim.tcl]
+source [file join $root tcl challenges.tcl]
+source [file join $root tcl bench_env.tcl]
+source [file join $root tcl ngspice_session.tcl]
+source [file join $root tcl offset_bench.tcl]
+
+bench::require_env drift_bench {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+set dir $::env(SIGNOFF_DIR)
+set stdcells [bench::stdcells drift_bench]
+set chal [lindex [challenges::read [file join $root tests cases challenges.txt]] 0]
+set t0 [clock milliseconds]
+
+# Points
+# The reference first, then the supplies at 27 C, then each temperature, so that every prediction below
+# has its neighbours measured.
+set reference {1.2 27}
+set points {{1.2 27} {1.08 27} {1.32 27} {1.2 0} {1.08 0} {1.32 0} {1.2 70} {1.08 70} {1.32 70}}
+
+# Session and trim
+# The production trim at 1.2 V and 27 C of the run's process corner; the code is then held.
+offset::start $dir [offset::deck $root $stdcells $chal] [file join $dir session.log] 1
+offset::supply 1.2
+offset::temperature 27
+set trimmed [trim::search offset::evaluate -log stdout]
+set code [dict get $trimmed code]
+
+# Offset at each point
+# Vos = flip - (V(A) - V(B)). The first bracket is centred on Vos predicted from the points already
+# measured, as the sum of the supply's and the temperature's shift from the reference.
+set vos {}
+set dvs {}
+set idds {}
+foreach point $points {
+    lassign $point volts celsius
+    set name [offset::point_name $volts $celsius]
+    offset::supply $volts
+    offset::temperature $celsius
+    set dv [offset::arrays_dv $code]
+    if {$point eq $reference} {
+        set guess 0.0
+        set width 0.00064
+    } else {
+        set guess [offset::predict $vos $volts $celsius $reference]
+        set width 80e-6
+    }
+    set found [offset::flip $code [expr {$dv + $guess}] $width]
+    dict set vos $name [offset::vos [dict get $found flip] $dv]
+    dict set dvs $name $dv
+    dict set idds $name [dict get $offset::last idd]
+}
+
+# Same die check
+# Back at the reference, the arrays' difference must come back exactly: the temperature and the supplies
+# were restored and the session holds the same mismatch.
+offset::supply 1.2
+offset::temperature 27
+set again [offset::arrays_dv $code]
+set first [dict get $dvs [offset::point_name {*}$reference]]
+if {abs($again - $first) > 1e-7} {
+    error "drift_bench: V(A) - V(B) at the reference moved from $first to $again"
+}
+offset::finish
+
+# Figures
+lassign [offset::worst_shift $vos [offset::point_name {*}$reference]] shift where
+dict for {name value} $vos {
+    puts "vos_${name}_mv = [format %.4f [expr {$value * 1e3}]]"
+}
+dict for {name value} $dvs {
+    puts "dv_${name}_mv = [format %.4f [expr {$value * 1e3}]]"
+}
+dict for {name value} $idds {
+    puts "idd_${name}_ua = [format %.4f [expr {$value * 1e6}]]"
+}
+puts "vos_shift_mv = [format %.4f [expr {$shift * 1e3}]]"
+puts "worst point: $where"
+puts "trim_code = $code"
+puts "evaluations = $offset::comparisons"
+puts "drift_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
