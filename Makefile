@@ -6,16 +6,20 @@
 #   make answer       the main job: the macro answering challenges at typical (the top bench at tt)
 #   make budget       the reliability budget calculation (tcl/budget.tcl)
 #   make challenges   regenerate tests/cases/challenges.txt
-#   make arrays-deck  regenerate tb/arrays.sp from the challenges (wake-deck: tb/wake.sp; trim-dac: the DAC)
+#   make arrays-deck  regenerate tb/arrays.sp from the challenges (wake-deck: tb/wake.sp; trim-dac: the DAC;
+#                     arrays-drift-deck: tb/arrays_drift.sp)
 
-.PHONY: all test check answer arrays-deck wake-deck trim-dac
-all: rtl tb/arrays.sp tb/wake.sp spice/trim_dac.sp
+.PHONY: all test check answer arrays-deck arrays-drift-deck wake-deck trim-dac
+all: rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp
 
 include rtl/Makefile.inc
 include tcl/Makefile.inc
 
 tb/arrays.sp: tcl/arrays_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
 	$(TCLSH) tcl/arrays_deck.tcl tests/cases/challenges.txt $@
+
+tb/arrays_drift.sp: tcl/arrays_drift_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
+	$(TCLSH) tcl/arrays_drift_deck.tcl tests/cases/challenges.txt $@
 
 tb/wake.sp: tcl/wake_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
 	$(TCLSH) tcl/wake_deck.tcl tests/cases/challenges.txt $@
@@ -24,6 +28,7 @@ spice/trim_dac.sp: tcl/trim_dac_gen.tcl
 	$(TCLSH) tcl/trim_dac_gen.tcl
 
 arrays-deck: tb/arrays.sp
+arrays-drift-deck: tb/arrays_drift.sp
 wake-deck: tb/wake.sp
 trim-dac: spice/trim_dac.sp
 
