@@ -63,7 +63,7 @@ xbias vdda 0 iref slp slpb pbias bias
 xtail vdda pbias tm ttrim tm2 tail
 xpre 0 tm tm2 inp inn o1p o1n op on preamp
 xtrim ttrim vmid vmid o1p o1n trim_pair
-* trim pair gates at mid-scale, about VDDA * 309/1500
+* trim pair gates at mid-scale, about a fifth of VDDA
 xrm1 vdda vmid 0 rhigh w=1u l=120u
 xrm2 vmid 0 0 rhigh w=1u l=31u}
 

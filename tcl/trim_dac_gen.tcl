@@ -10,7 +10,7 @@ set seg_w 1u
 set seg_l 1.8u
 set blk_l 93.43u        ;# 49 segments' resistance at tt: 1.8u x 49 + (161 Ohm x 48) / 1478.3 Ohm/um
 set nbot 5              ;# blocks below tap 0
-set ntop 23             ;# blocks above tap 128
+set ntop 25             ;# blocks above tap 128: 1598 segments in all, a 1.0 mV code step at 1.2 V
 set sw_w 0.3u           ;# tree and cal switches
 set sw_l 0.13u
 # wire load estimates, fF: a tap line to its first-level switch, then each tree level's node
