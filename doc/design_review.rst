@@ -10,14 +10,16 @@ are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 64
+   :widths: 6 28 8 58
 
    * - Case
      - Finding, in short
+     - Severity
      - Closed by, or open
    * - R1
      - The trim search truncated instead of rounding; the keep rule walked to a rail; a die beyond the
        span came back silently.
+     - serious
      - ``spice/trim_dac.sp``: 128-segment string, code c on tap 2c, VMID on tap 64, or tap 65 while CAL is
        high (half a step less correction; measured 0.798 mV of vtrim - vmid against a 1.597 mV code step at
        tt, schematic, ``doc/notes/trim_dac.md``). ``tcl/trim.tcl``: keep a bit on RESP = 0, check c and
@@ -27,20 +29,21 @@ are in the README's table of results.
        and extracted.
    * - R2
      - The preamplifier's output common mode starved the PMOS strong-arm latch at ss_cold.
-     - ``spice/preamp.sp``: rhigh loads of about 175 kOhm, output common mode 0.40 V at ss 1.08 V 0 C
-       (hand operating point, schematic, ``doc/notes/preamp_gain.md``); latch pair body on its source
-       (``spice/latch.sp``). The latch decided in 1 to 4 ns at every corner on the preamplifier's real
-       common mode in a hand transient (deck not kept). The committed evidence is the top bench at ss_cold,
-       row function: 0 wrong of 13 and 14 judged challenges on two seeds, every decision of the seven
-       taken on the preamplifier's real output common mode (CI run, schematic).
+     - serious
+     - Output common mode under 0.42 V at ss_cold (first stage 175 kOhm rhigh loads; second stage
+       0.22 V at tt), latch pair body on its source (``spice/latch.sp``). Row core_decision_time of
+       ``signoff/core.toml``: 1 mV of either sign decided within 30 ns at tt, ss_cold and ff_hot on the
+       extracted core, through the kit's buffer and the level shifter (3.2, 6.9, 2.3 ns).
    * - R3
      - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
+     - serious
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
        worst of 40 dies x 8 points x 256 challenges, from the block targets. The check against the model is
        open: the model is not built (pending key ``model``).
    * - R4
      - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
        had to be shown to make noise.
+     - moderate
      - ``tb/noise.sp``: output noise at the preamplifier's differential output with the latch as load,
        1 Hz to 10 GHz, over the low-frequency gain; the part below 1 MHz apart (vn_slow_mv); the latch's
        noise a stated estimate added in quadrature; the sparse solver; one rhigh load's own output density
@@ -48,6 +51,7 @@ are in the README's table of results.
        extracted.
    * - R5
      - Wake at ss_cold did not close, and the wake bench could pass without testing.
+     - serious
      - ``doc/notes/cell_current.md`` (tt / ss_cold current ratio 40, measured first); the controller's
        settle assist (all 32 cells a side for the first 16 cycles, ``rtl/burrid_ctrl.sv``, checked in
        ``tb/digital/ctrl_tb.sv``); ``tb/wake.sp`` starts from the sleep state's operating point, judges
@@ -56,6 +60,7 @@ are in the README's table of results.
        schematics (wire loads), not measured.
    * - R6
      - VALID could vouch for a stale response; SLEEP late in an evaluation; metastable SLEEP.
+     - serious
      - ``rtl/burrid_ctrl.sv``: every START drops VALID, a refused START raises ERR with VALID low, SLEEP
        clears BUSY, VALID and the votes at once, release through two flops. ``tb/digital/ctrl_tb.sv``
        (``make test-rtl``, 263 checks): each refused START after a completed evaluation, SLEEP at each
@@ -64,11 +69,13 @@ are in the README's table of results.
        need the bench around the model: open (pending key ``logic-bench``).
    * - R7
      - The VDDD to VDDA boundary leaked; the sleep budget missed the drivers.
+     - serious
      - ``spice/lvl_shift.sp`` on SLEEP, CAL, TRIM[5:0] and CMP_CLK; SEL from the controller's kit buffers
        on VDDD straight to the NMOS switches. Project rows sleep_vddd (VDDD 1.08 and 1.32 V at ff_hot) and
        function_ss_cold_vddd (VDDD 1.32 V at ss_cold). Each block's sleep share: datasheet.
    * - R8
      - Benches that pass with the circuit broken.
+     - moderate
      - Arrays bench: both node voltages and the largest abs(dV) with project rows arrays_node_a,
        arrays_node_b, arrays_dv_max. Top bench: dV in the same transient at each comparison, judged when
        abs(dV) > 1.5 mV, wrong when RESP or any of the seven decisions disagrees; the locked rows hold both
@@ -76,15 +83,18 @@ are in the README's table of results.
        ngspice run of one die in the top and trim benches uses the same netlist and seed.
    * - R9
      - A model offset without the latch cannot see the latch's drift.
+     - moderate
      - Open: the model bench (Vos of the whole comparator by transient bisection at the die's trimmed code
        at nine points) comes with the model (pending key ``model``).
    * - R10
      - CI time on a smaller machine.
+     - moderate
      - Each bench's run time per run is recorded beside the results in the README. The top and trim benches
        are over their budgets (3 min and 30 s); that stays written there until they are brought down.
    * - S1
      - The trim's final check rejected about one good die in seven: it re-read a code that sits within the
        noise.
+     - moderate
      - ``tcl/trim.tcl``: when the re-read of c or c + 1 disagrees, c is kept if c - 1 reads 0 and c + 2
        reads 1; the die fails only otherwise. ``tests/trim.test`` cases 4.1 to 4.6 (the fallback and its
        failures) and 6.1, 6.2 (fresh noise on every read: a die 0.03 mV below a threshold, and 200 dies
