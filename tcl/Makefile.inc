@@ -12,8 +12,8 @@ TCLSH ?= tclsh
 challenges:
 	$(TCLSH) tcl/challenges.tcl tests/cases/challenges.txt
 
-budget: tests/cases/challenges.txt
-	$(TCLSH) tcl/budget.tcl tests/cases/challenges.txt
+budget: tests/cases/challenges.txt tests/cases/budget_inputs.txt
+	$(TCLSH) tcl/budget.tcl tests/cases/budget_inputs.txt tests/cases/challenges.txt
 
 test-tcl:
 	$(TCLSH) tests/all.tcl
