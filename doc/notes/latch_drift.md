@@ -30,7 +30,14 @@ devices stay short.
 **Fix:** a second preamplifier stage (spice/preamp.sp) of the same PMOS pair with 440 kOhm rhigh loads,
 fed by 1 uA from four more tail units. The latch then sees a gain of 22 at tt (14 at 1.32 V 70 C), and its
 devices are larger (input pair 8 um2). The remaining latch drift, 0.13 mV sigma in this deck, is still
-more than the architecture's 0.25 mV for the worst of 40 dies allows together with the other terms; the
-drift bench measures the whole comparator on mismatch seeds and decides.
+more than the architecture's 0.25 mV for the worst of 40 dies allows together with the other terms.
+
+**Measured on the whole comparator:** the drift bench (`signoff sim signoff/burrid.toml drift --corner tt
+--samples 10`, extracted core, trim once at 1.2 V 27 C, the code held) gives a largest shift of 0.05 to
+0.49 mV over the ten seeds, two of them over 0.25 mV (0.49 and 0.33 mV, both at 70 C). The first cut
+read 0.13 to 1.25 mV on the same seeds (the same bench, run before the change). The drift row stays
+open with its best figure after these three attempts. What is left moves with temperature, where the
+gain of both stages falls (rhigh at -2300 ppm/K and n Ut rising at a fixed bias current); a bias whose
+current tracks n Ut over the load resistance would hold the gain and is the next thing to try.
 
 **Cost:** 1 uA more supply current at tt, 4 tail units, a second pair and two loads to draw.
