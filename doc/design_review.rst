@@ -100,3 +100,43 @@ are in the README's table of results.
        failures) and 6.1, 6.2 (fresh noise on every read: a die 0.03 mV below a threshold, and 200 dies
        with 0.15 mV of voted noise; the old check would have failed 13% of them, the new one fails none and
        leaves every residual within 1 mV).
+   * - D1
+     - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
+     - serious
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.05 to 0.49 mV against 0.25 mV, two seeds over; open, pending with its best figure.
+   * - D2
+     - The latch saw about half of the preamplifier's gain while it decided.
+     - serious
+     - Not reproduced in a sensitivity deck with a fresh operating point a decision (the latch pair's weight matched the DC gain within 3%, ``doc/notes/latch_drift.md``). The second stage now stands between the latch and the first stage; row core_decision (``signoff/core.toml``) decides 1 mV of either sign at tt, ss_cold and ff_hot on the extracted core. The gain seen in the seven-vote sequence is not measured: open.
+   * - D3
+     - The trim pair's own mismatch was missing from the raw offset, and the ratiometric string moves the correction with supply.
+     - moderate
+     - Trim pair at 64 um2 a side and first-stage pair at 40 um2 a side. The drift bench measures the string's share with the rest (row drift); the string is still fed from VDDA.
+   * - D4
+     - dV moves with supply and temperature, most at the fast corner; the arrays draw tens of uA at ff_hot.
+     - moderate
+     - Measured by the arrays_drift bench: 0.29 to 0.35 mV rms over the challenges at 1.32 V 70 C at tt (2 seeds, schematic arrays). It enters the budget (``doc/notes/budget.md``: worst intra-HD 5.5 to 6.3%). Not reduced; not run at ss_hot or ff_hot: open.
+   * - D5
+     - No check could fail on drift: the top bench trimmed again at every corner and the budget scaled to its target.
+     - serious
+     - The drift bench trims once at 1.2 V 27 C and holds the code at eight other points (row drift). ``make budget`` takes measured terms only. The top bench still trims at each corner: open (pending key top-trim-once).
+   * - D6
+     - The residual offset reached 0.77 mV where rounding leaves half a step.
+     - moderate
+     - Not explained. The offset bench's own finding is that one comparison's decision moves by up to about 56 uV with the time step (``doc/notes/offset_benches.md``). Residuals on the extracted core: trim bench, 20 seeds at tt (README). Open.
+   * - D7
+     - The DAC's steps had no bench.
+     - moderate
+     - Deck ``tb/dac_steps.sp``, all 64 codes; rows dac_monotonic and dac_step_max at every corner. The step reached 1.263 mV at ff_hot; the string went from 1500 to 1598 segments, and the largest step is 1.186 mV at ff_hot (smallest 0.81 mV at ss_cold, span 27.6 mV at ss_cold).
+   * - D8
+     - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
+     - moderate
+     - Open: the top bench does not print dv_shift_uv yet (pending key kickback).
+   * - D9
+     - CI took 42 minutes and 178 CPU-minutes before the model.
+     - serious
+     - The trim bench runs on one ngspice session a die (about 1 minute, was 2); the top bench is unchanged (about 13 minutes a run). Open; the CI time is printed at the end of ``.ci/run``.
+   * - D10
+     - The review table lacked its severity column.
+     - minor
+     - This table.
