@@ -2,7 +2,8 @@ Burrid: the design review's findings and how each is closed
 ============================================================
 
 The findings R1 to R10 come from the review of the first plan ("Burrid: design review of the
-architecture"); cases from the second review of the plan follow as S1 and on. Each line names the test
+architecture"); cases from the second review of the plan follow as S1 and on, and those of the review of the
+first cut as D1 to D10. Each line names the test
 or the run that shows it closed, or says "open" with what will close it. "Schematic" means the figure
 comes from hand-written SPICE of the blocks, not an extracted layout. Runs are named by bench and
 corner as ``signoff run signoff/burrid.toml`` runs them (the whole run of CI); the figures themselves
