@@ -1,9 +1,9 @@
-# Burrid datasheet (first cut)
+# Burrid datasheet
 
 Challenge-response PUF hard macro, IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V (VDDA and VDDD
-independent), 0 to 70 C, 10 MHz logic clock. All figures here are from hand-written SPICE of the blocks
-(schematic) run in ngspice 45 with the kit's models; none is from an extracted layout or from the model
-(neither exists yet). Each figure names the run that made it; "sim" means
+independent), 0 to 70 C, 10 MHz logic clock. Figures are from hand-written SPICE of the blocks run in
+ngspice 45 with the kit's models; where a run simulated the drawn comparator core, the figure says
+"extracted". No figure comes from a model, which does not exist yet. Each figure names the run that made it; "sim" means
 `signoff sim signoff/burrid.toml BENCH --corner C [--samples N]`, "hand" a deck typed for a design note
 and not kept. Limits are the specification's; targets are the architecture's.
 
@@ -47,12 +47,12 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 | puf_cell | 4 diodes 0.4 x 0.5 um (0.2 um2), NMOS switch 0.15/0.13 | 41.3 nA, tap 221.5 mV at tt; 1.04 nA at ss_cold; ratio 40 (hand, `doc/notes/cell_current.md`) |
 | puf_array | 32 cells, PMOS header 20/0.5 | node near 221 mV at tt (sim arrays) |
 | bias | 4 diode units 2/2 from IREF; sleep cuts and pulls the tail line | PBIAS 0.81 V at tt (sim wake) |
-| tail | 8 main units (2 uA), 6 trim units (1.5 uA) | I_t/I_m = 0.75 |
-| preamp | PMOS pair 20/1 ng=4, rhigh loads 1.4 x 167 um | gain 4.5 at tt, 6.2 ss_cold, 2.7 ff_hot; CM 0.30 V tt, 0.40 V ss_cold (hand, `doc/notes/preamp_gain.md`); 4.31 at ss_hot (sim noise) |
-| trim_pair | PMOS 8/0.5 ng=2 a side (W/L 16) | half-span 34.8 mV tt, 31.3 ss_cold, 31.8 ss_hot, 38.8 ff_hot (sim trim_span) |
-| trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1500 segments in all; binary NMOS tree | code step 1.597 mV tt, 1.423 ss_cold; string 283 nA tt, 458 nA ff_hot; asleep 0.17 nA ff_hot (hand, `doc/notes/trim_dac.md`) |
+| tail | 8 first-stage units (2 uA), 6 trim units (1.5 uA), 4 second-stage units (1 uA) | I_t/I_m = 0.75; drawn |
+| preamp | two stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second) | gain 31 at ss_hot (sim noise, extracted); drawn |
+| trim_pair | PMOS 32/2 ng=4 a side (W/L 16) | half-span 27.6 mV at ss_cold, 35.1 mV the largest (sim trim_span, every corner, extracted); drawn |
+| trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1598 segments in all; binary NMOS tree | input-referred step 0.81 to 1.19 mV over every code and corner, monotonic (sim dac_steps, every corner) |
 | cal_sw | four NMOS 0.5/0.13, one on and one off a side | - |
-| latch | PMOS strong-arm, pair 8/0.5, body on source | decision 1-4 ns at every corner on the preamp's CM (hand, deck not kept) |
+| latch | PMOS strong-arm, pair 16/0.5 ng=2, cross-coupled PMOS 4/0.13 and NMOS 1/0.13 | 1 mV decided in 3.2 ns tt, 6.9 ns ss_cold, 2.3 ns ff_hot (row core_decision, extracted); drawn |
 | out_latch | threshold inverters, NAND SR latch cleared in sleep, buffer | 1.3-1.5 ns tt, 1.9-2.3 ns ss_cold; 0.7 nA held at ff 70 C (hand, `doc/notes/trim_dac.md`) |
 | lvl_shift | VDDD inverters, cross-coupled PMOS 0.15/1 over NMOS 0.3/0.13, VDDA output inverters | 0.75-2.2 nA each asleep at ff_hot (below) |
 
@@ -96,6 +96,14 @@ nodes (several mV; `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from 
 
 ## Figures of the specification and the benches
 
-See the README's table of results, which names each run. Known limits of this cut: the latch's
-kickback moves the array nodes by several mV while it evaluates, over 1 mV of it differential
-(`doc/notes/kickback.md`); the preamplifier's gain is 2.7 at ff_hot, under the 6 the budget assumed.
+See the README's table of results, which names each run. The trimmed offset of a die moves by up to
+0.49 mV over supply and temperature (drift bench, ten seeds at tt, extracted core), and the top bench
+still trims each die at its own corner; both are open items in `signoff/pending`.
+
+## Comparator core layout
+
+![core layout](plots/core_layout.png)
+
+The tail, preamplifier, trim pair and latch are drawn by `layout/core.tcl` from the kit's Magic
+device generators (`doc/notes/core_layout.md`). Plot made by `doc/plots/core_layout.py` from the GDS
+of `make layout`.
