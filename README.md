@@ -41,7 +41,31 @@ changed since. "Extracted" means the comparator core's extracted netlist was sim
 blocks as schematics; "schematic" means no block of the run is drawn. Limits are the specification's;
 project rows are the project's own.
 
-@TABLE@
+| row (figure) | limit | result | run | met? |
+|---|---|---|---|---|
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.51 to +0.49 mV | sim trim tt, 20 seeds, extracted | met |
+| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.163 mV rms (below 1 MHz 0.142; latch estimate 0.017) | sim noise ss_hot, extracted | met |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV (40 seeds); 5.07 and 5.33 mV on seeds 1 and 2 with the two-stage preamplifier as load | CI 5436447; sim arrays tt, 2 seeds | met |
+| idd_active (top.idd_ua) | at most 11 uA | 7.54 to 7.57 uA before the second stage; 8.36 to 8.59 uA at 1.2 V 27 C in the drift bench (comparator, DAC and arrays, no controller drivers) | CI 5436447; sim drift tt | not rerun on the whole macro |
+| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | sim sleep ff_hot, extracted | met |
+| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong; 13 to 14 judged at ss_cold and ff_hot (VDDD 1.08 and 1.32 V); tt and ss_hot not rerun on the two-stage preamplifier (0 wrong of 13 to 14 in CI 5436447) | sim top ss_cold and ff_hot, 2 seeds, extracted; CI 5436447 | met where run |
+| wake (wake.settle_us) | at most 12.8 us | 3.74 us at ss_cold (1.92 to 3.74 over the corners) | sim wake, every corner | met |
+| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | sim trim_span, every corner, extracted | met |
+| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 5.5 to 6.3% worst intra-HD and 0.499 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
+| logic_bench, logic_reset | 0 | not measured as rows; `make test-rtl` passes 263 checks with no unknown output after reset | the model is not built | pending |
+| flow_setup, flow_hold, flow_violations | see the specification | not measured | the flow is not built | pending |
+| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 3.2 ns tt, 6.9 ns ss_cold, 2.3 ns ff_hot, both signs right | signoff run signoff/core.toml, extracted; DRC 0, LVS match | met |
+| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.05 to 0.49 mV, 2 seeds over | sim drift tt, 10 seeds, extracted | missed, pending |
+| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | sim dac_steps, every corner, extracted | met |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.29 and 0.35 mV at tt | sim arrays_drift tt, 2 seeds | missed (stretch, gates nothing) |
+| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | sim sleep ff_hot, extracted | met |
+| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 208.8 and 210.0 mV; 14.3 mV | sim arrays tt, 2 seeds | met |
+| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | sim noise ss_hot, extracted | met |
+
+Run times a run, measured in this tree while other runs shared the machine: trim about 1 minute,
+drift 3 to 4 minutes, dac_steps about 16 s for four corners, arrays_drift about 77 s, noise about
+10 s, top about 13 minutes (unchanged). The whole CI run prints its wall time and CPU minutes at its
+end.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each
 with its cause and fix, are in `doc/notes/`; the design review's findings and how each is closed are in
