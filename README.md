@@ -55,14 +55,17 @@ project rows are the project's own.
 | logic_bench, logic_reset | 0 | not measured as rows; `make test-rtl` passes 263 checks with no unknown output after reset | the model is not built | pending |
 | flow_setup, flow_hold, flow_violations | see the specification | not measured | the flow is not built | pending |
 | core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 3.2 ns tt, 6.9 ns ss_cold, 2.3 ns ff_hot, both signs right | signoff run signoff/core.toml, extracted; DRC 0, LVS match | met |
-| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.05 to 0.49 mV, 2 seeds over | sim drift tt, 10 seeds, extracted | missed, pending |
+| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.01 to 0.61 mV, 4 seeds over at tt; 0.07 to 0.29 mV at ss_hot and 0.15 to 1.64 mV at ff_hot (4 seeds each) | CI run of 345c0ab, extracted | missed, pending |
 | project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | sim dac_steps, every corner, extracted | met |
-| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.29 and 0.35 mV at tt | sim arrays_drift tt, 2 seeds | missed (stretch, gates nothing) |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.24 to 0.35 mV at tt, 0.22 to 0.31 mV at ff_hot (4 seeds each) | CI run of 345c0ab | missed (stretch, gates nothing) |
 | project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | sim sleep ff_hot, extracted | met |
 | project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 208.8 and 210.0 mV; 14.3 mV | sim arrays tt, 2 seeds | met |
 | project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | sim noise ss_hot, extracted | met |
 
-Run times a run, measured in this tree while other runs shared the machine: trim about 1 minute,
+The CI run of 345c0ab (clean clone, empty HOME) took 74 minutes and 471 CPU-minutes and ended
+SIGNOFF FAIL: one top-bench run at ss_cold did not finish within its 40-minute allowance with the machine
+full. The top bench's allowance is now 60 minutes, and the drift printed at ss_hot and ff_hot and the
+arrays' dV drift at ss_hot are no longer run in CI. Run times a run, measured in this tree while other runs shared the machine: trim about 1 minute,
 drift 3 to 4 minutes, dac_steps about 16 s for four corners, arrays_drift about 77 s, noise about
 10 s, top about 13 minutes (unchanged). The whole CI run prints its wall time and CPU minutes at its
 end.

@@ -17,7 +17,8 @@ tests/cases/budget_inputs.txt.
 | offset drift at each point | ten measured dies, worst 0.49 mV | the same run, Vos(point) - Vos(1.2 V 27 C) at the held code |
 | dV drift a challenge | 0.06 to 0.35 mV rms by point | `signoff sim signoff/burrid.toml arrays_drift --corner tt --samples 2`, worst seed a point, run with the first-cut preamplifier as the nodes' load |
 
-Die d of the 40 takes measured die d modulo 10 for its residual and drift. The noise bench runs at
+The drift run was made before the DAC string went from 1500 to 1598 segments; the CI run of 345c0ab,
+after it, read 0.01 to 0.61 mV on the same seeds. Die d of the 40 takes measured die d modulo 10 for its residual and drift. The noise bench runs at
 ss_hot only, so its split is used at tt too. The ss_hot and ff_hot corners have no inputs yet: the
 drift and arrays_drift benches were not run there in this cut.
 
