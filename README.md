@@ -34,7 +34,7 @@ challenge switches at VDDD level from the controller's kit buffers.
 
 ## Results
 
-The figures below come from the runs named in each row, made in this tree with
+The figures below come from the runs named in each row: the CI run of commit 0d3e06b, or runs made in this tree with
 `signoff sim signoff/burrid.toml BENCH --corner C [--samples N]` (abbreviated "sim BENCH C") or by the
 CI run of the previous cut (abbreviated "CI 5436447"), where the circuit a row depends on has not
 changed since. "Extracted" means the comparator core's extracted netlist was simulated with the other
@@ -45,10 +45,10 @@ project rows are the project's own.
 |---|---|---|---|---|
 | residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.51 to +0.49 mV | sim trim tt, 20 seeds, extracted | met |
 | noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.163 mV rms (below 1 MHz 0.142; latch estimate 0.017) | sim noise ss_hot, extracted | met |
-| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV (40 seeds); 5.07 and 5.33 mV on seeds 1 and 2 with the two-stage preamplifier as load | CI 5436447; sim arrays tt, 2 seeds | met |
-| idd_active (top.idd_ua) | at most 11 uA | 7.54 to 7.57 uA before the second stage; 8.36 to 8.59 uA at 1.2 V 27 C in the drift bench (comparator, DAC and arrays, no controller drivers) | CI 5436447; sim drift tt | not rerun on the whole macro |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV | CI 0d3e06b, arrays tt, 40 seeds, schematic | met |
+| idd_active (top.idd_ua) | at most 11 uA | 8.60 to 8.65 uA | CI 0d3e06b, top tt, 2 seeds, extracted | met |
 | idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | sim sleep ff_hot, extracted | met |
-| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong; 13 to 14 judged at ss_cold and ff_hot (VDDD 1.08 and 1.32 V); tt and ss_hot not rerun on the two-stage preamplifier (0 wrong of 13 to 14 in CI 5436447) | sim top ss_cold and ff_hot, 2 seeds, extracted; CI 5436447 | met where run |
+| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 13 to 14 judged at every corner (the top bench still trims at each corner) | CI 0d3e06b, top, 2 seeds a corner, extracted | met |
 | wake (wake.settle_us) | at most 12.8 us | 3.74 us at ss_cold (1.92 to 3.74 over the corners) | sim wake, every corner | met |
 | trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | sim trim_span, every corner, extracted | met |
 | intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 5.5 to 6.3% worst intra-HD and 0.499 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
@@ -62,10 +62,11 @@ project rows are the project's own.
 | project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 208.8 and 210.0 mV; 14.3 mV | sim arrays tt, 2 seeds | met |
 | project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | sim noise ss_hot, extracted | met |
 
-The CI run of 345c0ab (clean clone, empty HOME) took 74 minutes and 471 CPU-minutes and ended
-SIGNOFF FAIL: one top-bench run at ss_cold did not finish within its 40-minute allowance with the machine
-full. The top bench's allowance is now 60 minutes, and the drift printed at ss_hot and ff_hot and the
-arrays' dV drift at ss_hot are no longer run in CI. Run times a run, measured in this tree while other runs shared the machine: trim about 1 minute,
+The CI run of 0d3e06b (clean clone, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF
+PASS for core.toml, in 52 minutes and 307 CPU-minutes, over the 30 minutes and 150 CPU-minutes aimed
+at (pending rows runtime-top, runtime-drift). The run before it (345c0ab, 74 minutes, 471 CPU-minutes)
+failed when one top-bench run at ss_cold overran its 40 minutes; the top bench now has 60, and the drift
+at ss_hot and ff_hot and the arrays' dV drift at ss_hot left CI. Run times a run, measured in this tree while other runs shared the machine: trim about 1 minute,
 drift 3 to 4 minutes, dac_steps about 16 s for four corners, arrays_drift about 77 s, noise about
 10 s, top about 13 minutes (unchanged). The whole CI run prints its wall time and CPU minutes at its
 end.
