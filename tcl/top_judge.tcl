@@ -1,19 +1,11 @@
-# top_judge.tcl: the measurements of the top bench, kept apart from the simulation so that they have tests
-# (tests/top_judge.test).
-#   top_judge::parse_line   one "BURRID k=..." line of the digital sequencer into a dict
-#   top_judge::read_wave    a two-column ngspice wrdata file (time, dV) into sorted lists
-#   top_judge::at           dV at a time, by linear interpolation between the two samples around it
-#   top_judge::judge        the function rows: which challenges are judged, which are wrong
-#
-# The rows (Burrid: specification, locked rows function and function_judged): a challenge is judged when
-# abs(dV) exceeds 1.5 mV at each of its seven comparisons, dV = V(node A) - V(node B) taken in the same
-# transient at the comparison: the sequencer gives the edge that sampled CMP (the end of the evaluate cycle),
-# and the caller gives how long before it the comparison started (one clock period, when CMP_CLK rose), so
-# that dV is the input the latch decided on, before its kickback reaches the nodes; a judged challenge is wrong when
-# RESP, or any of its seven decisions, disagrees with the sign of dV (design review R8).
+# ------------------------------------------------------------------------------
+# top_judge.tcl  function rows and dV figures of the top bench
+# ------------------------------------------------------------------------------
 
 namespace eval top_judge {
-    variable threshold 1.5e-3 ;# volts: the rows' judging threshold
+    variable threshold 1.5e-3
+    # trim session against challenge run, challenge 0 before its first vote; array sigma is near 5 mV
+    variable same_die_tolerance 0.2e-3
 }
 
 # A sequencer line into a dict with keys k chal start_ns resp valid err timeout votes cmp_ns (a list of 7).
@@ -81,16 +73,20 @@ proc top_judge::at {wave t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Judges a list of parsed lines against the dV wave, reading dV lead seconds before each sample edge. Returns a dict: judged, wrong (counts), rows (one
-# dict a challenge: k, dv_mv list, judged, wrong, why).
-# A challenge without a valid decision (valid=0, err=1, timeout=1 or a missing vote) is counted judged and
-# wrong: a macro that does not answer must fail the row, not drop out of it.
+# Judges parsed lines against the dV wave, read lead seconds before each sample edge. A challenge is
+# judged when abs(dV) exceeds the threshold at all seven comparisons, and wrong when RESP or a vote
+# disagrees with the sign of dV. A challenge without a valid answer counts judged and wrong, so that a
+# macro that does not answer fails the row. Returns a dict: judged, wrong, rows (k, dv_mv, judged,
+# wrong, why a challenge), dv_shift (V, the largest change of dV from the first comparison of a
+# challenge to a later one, over the challenges with seven comparisons) and dv_shift_k.
 proc top_judge::judge {results wave {lead 0.0}} {
     variable threshold
     if {![string is double -strict $lead] || $lead < 0} { error "top_judge: bad lead time '$lead'" }
     set judged 0
     set wrong 0
     set rows {}
+    set shift 0.0
+    set shift_k ""
     foreach r $results {
         set dvs {}
         set why ""
@@ -111,6 +107,13 @@ proc top_judge::judge {results wave {lead 0.0}} {
             lappend rows [dict create k [dict get $r k] dv_mv {} judged 1 wrong 1 why $why]
             continue
         }
+        foreach dv [lrange $dvs 1 end] {
+            set d [expr {abs($dv - [lindex $dvs 0])}]
+            if {$d > $shift} {
+                set shift $d
+                set shift_k [dict get $r k]
+            }
+        }
         set small 0
         foreach dv $dvs { if {abs($dv) <= $threshold} { set small 1 } }
         set is_wrong 0
@@ -128,5 +131,13 @@ proc top_judge::judge {results wave {lead 0.0}} {
         foreach dv $dvs { lappend mv [format %.3f [expr {$dv * 1e3}]] }
         lappend rows [dict create k [dict get $r k] dv_mv $mv judged [expr {!$small}] wrong $is_wrong why $why]
     }
-    return [dict create judged $judged wrong $wrong rows $rows]
+    return [dict create judged $judged wrong $wrong rows $rows dv_shift $shift dv_shift_k $shift_k]
+}
+
+# dV of the first result's first comparison, lead seconds before its sample edge.
+proc top_judge::first_dv {results wave {lead 0.0}} {
+    if {![llength $results]} { error "top_judge: no results" }
+    set t [lindex [dict get [lindex $results 0] cmp_ns] 0]
+    if {$t eq "-"} { error "top_judge: the first challenge has no first comparison" }
+    return [top_judge::at $wave [expr {$t * 1e-9 - $lead}]]
 }

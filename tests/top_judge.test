@@ -366,4 +366,64 @@ test top_judge-4.18 {a negative or garbled lead fails} -body {
     list [catch {top_judge::judge [list $r] [testwave] -1e-9}] [catch {top_judge::judge [list $r] [testwave] 1ns}]
 } -result {1 1}
 
+# ---- dv_shift and first_dv ----
+
+# Ramp wave, dV in mV: 2.0 at 0 ns rising 1 uV/ns to 3.0 at 1000 ns, then falling 2 uV/ns to 1.0 at
+# 2000 ns; a bump of +100 uV at 3030 ns on a flat 2.0 mV from 3000 to 3060 ns.
+proc rampwave {} {
+    set pts {0 2.0  1000 3.0  2000 1.0  3000 2.0  3030 2.1  3060 2.0  3100 2.0}
+    set ts {}
+    set vs {}
+    foreach {t v} $pts {
+        lappend ts [expr {$t * 1e-9}]
+        lappend vs [expr {$v * 1e-3}]
+    }
+    return [list $ts $vs]
+}
+
+proc shift_uv {results {lead 0.0}} {
+    set j [top_judge::judge $results [rampwave] $lead]
+    list [format %.3f [expr {[dict get $j dv_shift] * 1e6}]] [dict get $j dv_shift_k]
+}
+
+test top_judge-5.1 {a rising ramp: 60 ns at 1 uV/ns is 60 uV} -body {
+    shift_uv [list [result 0 1 1111111 [times7 100]]]
+} -result {60.000 0}
+
+test top_judge-5.2 {a falling ramp counts by its size: 120 uV} -body {
+    shift_uv [list [result 3 1 1111111 [times7 1100]]]
+} -result {120.000 3}
+
+test top_judge-5.3 {the larger of two challenges, in both orders} -body {
+    list [shift_uv [list [result 0 1 1111111 [times7 100]] [result 1 1 1111111 [times7 1100]]]] \
+        [shift_uv [list [result 0 1 1111111 [times7 1100]] [result 1 1 1111111 [times7 100]]]]
+} -result {{120.000 1} {120.000 0}}
+
+test top_judge-5.4 {a change that comes back by the last vote still counts} -body {
+    shift_uv [list [result 2 1 1111111 {3000 3010 3020 3030 3040 3050 3060}]]
+} -result {100.000 2}
+
+test top_judge-5.5 {read the lead before each edge: the bump 100 ns later is found} -body {
+    shift_uv [list [result 2 1 1111111 {3100 3110 3120 3130 3140 3150 3160}]] 100e-9
+} -result {100.000 2}
+
+test top_judge-5.6 {a challenge without a valid answer gives no shift} -body {
+    shift_uv [list [result 0 1 1111111 [times7 100]] [result 1 1 1111111 [times7 1100] 1 0 1]]
+} -result {60.000 0}
+
+test top_judge-5.7 {no challenge: no shift} -body {
+    shift_uv {}
+} -result {0.000 {}}
+
+test top_judge-5.8 {first_dv: the first comparison of the first challenge, with its lead} -body {
+    set rs [list [result 0 1 1111111 [times7 500]] [result 1 1 1111111 [times7 100]]]
+    list [format %.4f [expr {[top_judge::first_dv $rs [rampwave]] * 1e3}]] \
+        [format %.4f [expr {[top_judge::first_dv $rs [rampwave] 100e-9] * 1e3}]]
+} -result {2.5000 2.4000}
+
+test top_judge-5.9 {first_dv: no results or no first comparison fails} -body {
+    list [catch {top_judge::first_dv {} [rampwave]}] \
+        [catch {top_judge::first_dv [list [result 0 1 -111111 {- 20 30 40 50 60 70}]] [rampwave]}]
+} -result {1 1}
+
 cleanupTests
