@@ -97,6 +97,24 @@ The extracted core's lower noise comes from its wiring capacitance, which narrow
 bandwidth. Its fingers and segments draw their own mismatch, so a sample of the extracted core is not the same
 die as the schematic's sample of that seed.
 
+The planted fault quarter_trim_tail of signoff/burrid.toml (tests/faults/quarter_trim_tail.patch) draws the
+trim tail in a row of its own under the main row, six units 0.5 um wide in place of 2 um, and spice/tail.sp is
+patched to match. On a copy with the patch, `make layout` and `signoff run signoff/core.toml --only drc,lvs`
+gave DRC 0 and LVS match, so the layout checks pass it and trim_span must catch it. The span read by
+`signoff sim signoff/burrid.toml trim_span` on this tree and on the patched copy is listed below.
+
+| Corner  | half_span_mv, clean | half_span_mv, fault |
+|---------|--------------------:|--------------------:|
+| tt      | 31.06               | 9.30                |
+| ss_hot  | 28.25               | 8.02                |
+| ss_cold | 27.55               | 7.77                |
+| ff_hot  | 35.09               | 11.52               |
+
+A trim_span run takes about 21 to 25 s, and about 60 s at ff_hot. `signoff run signoff/burrid.toml --only
+faults` failed trim_span on the patched copy (7.77 mV at ss_cold, 73 s for the four corners) and then started
+the whole spec check on the clean tree to compare, which was stopped. A whole run with the fault has not been
+made.
+
 ## 4. Noise probe
 
 The extracted netlist renumbers devices and splits each load into segments and each input device into
