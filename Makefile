@@ -54,7 +54,7 @@ check: all test
 	echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$rc
 
 answer: all
-	signoff sim signoff/burrid.toml top --corner tt --samples 2
+	signoff sim signoff/burrid.toml top --corner tt --samples 2 -j 2
 
 crossings: all
 	$(TCLSH) tcl/crossings.tcl 3

@@ -124,7 +124,7 @@ are in the README's table of results.
    * - D6
      - The residual offset reached 0.77 mV where rounding leaves half a step.
      - moderate
-     - Not explained. The offset bench's own finding is that one comparison's decision moves by up to about 56 uV with the time step (``doc/notes/offset_benches.md``). Residuals on the extracted core: trim bench, 20 seeds at tt (README). Open.
+     - Not seen on the redesigned core. The trim bench reads -0.51 to +0.49 mV over 20 seeds at tt (CI run of 0d3e06b, extracted core), and the DAC's largest step at tt is 1.048 mV, at code 32 among the codes that the dies take (``signoff sim ... dac_steps --corner tt``), so the residual lies within half the local step. The first cut's 0.1 to 0.17 mV between the CAL path and normal operation did not recur. The input pair's gate current was checked as a cause and is 5 to 7 pA, about 1 uV through a node's impedance.
    * - D7
      - The DAC's steps had no bench.
      - moderate

@@ -16,7 +16,7 @@ set chal [lindex [challenges::read [file join $root tests cases challenges.txt]]
 set t0 [clock milliseconds]
 
 # Session
-offset::start $dir [offset::deck $root $stdcells $chal] [file join $dir session.log]
+offset::start $dir [offset::deck $root $stdcells $chal] [file join $dir session.log] 1
 offset::supply $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD)
 
 # Production search, CAL high
