@@ -1,5 +1,6 @@
 # Burrid: build, tests and the longer records.
-#   make all          everything CI builds from source: the controller's Icarus image and the generated files
+#   make all          everything CI builds from source: the controller's Icarus image, the generated files,
+#                     the layout and the controller's flow
 #   make test         the project's own tests (Tcl and the controller's bench)
 #   make check        what CI runs (.ci/run): all, test, `signoff run` on each configuration in signoff/, and
 #                     the list of open items, signoff/pending
@@ -10,12 +11,14 @@
 #                     arrays-drift-deck: tb/arrays_drift.sp)
 #   make layout       the comparator core's GDS in build/layout/ from layout/core.tcl (Magic, batch)
 #   make crossings    each block's shortest bench at the crossing corners (tcl/crossings.tcl)
+#   make flow         the controller through the stock OpenROAD flow (flow/); the flow bench reads its report
 
 .PHONY: all test check answer arrays-deck arrays-drift-deck wake-deck trim-dac layout crossings
-all: rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp layout
+all: rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp layout flow
 
 include rtl/Makefile.inc
 include tcl/Makefile.inc
+include flow/Makefile.inc
 
 tb/arrays.sp: tcl/arrays_deck.tcl tcl/challenges.tcl tests/cases/challenges.txt
 	$(TCLSH) tcl/arrays_deck.tcl tests/cases/challenges.txt $@
