@@ -65,7 +65,7 @@ The worst setup path runs from CHAL through the challenge check into the registe
 hold slack is set by the repair margin, and the flow placed 98 delay cells on input paths to reach it
 because the input budget allows 0 ns. Without the derate the same database reads 73.677 ns setup at
 slow and 0.142 ns hold at fast, so the derate is in effect. The routed block holds 1321 cells (154
-registers) on 20341 um2, which is 49 % of the core. The three runs gave the same figures.
+registers) on 20341 um2, which is 49 % of the core. Every run gave the same figures (section 4).
 
 The parasitics come from the flow's single OpenRCX rule set at both corners. Signoff's own timing,
 with its minimum and maximum RC and one corner a session, judges blocks of kind block only and is not
@@ -74,16 +74,19 @@ run on the controller.
 ## 4 Run time
 
 The table below gives the run times of three runs of the flow, made with two cores while other runs
-shared the machine (one of them inside `make all`, one by `make flow` alone). The architecture allows
-6 minutes.
+shared the machine (one of them inside `make all`, one by `make flow` alone). The verification map of
+Burrid: architecture allows 6 minutes for the flow.
 
 | run | wall | CPU |
 |---|---|---|
-| `make flow`, whole | 3 min 9 s to 3 min 28 s | 4.7 to 5.2 min |
+| the flow, whole | 3 min 9 s to 3 min 28 s | 4.7 to 5.2 min |
 | detailed routing | 1 min 46 s to 2 min 4 s | 2.7 to 3.3 min |
 | global routing | 27 to 29 s | 0.8 to 0.9 min |
 | clock tree | 11 s | 0.2 min |
 | `flow/report.tcl` | about 5 s | |
+
+A fourth run, with an empty HOME as in CI, took 211 s for the flow's own steps and gave the same
+figures.
 
 ## 5 Failures met
 
