@@ -1,20 +1,10 @@
-# Burrid: build, tests and the longer records.
-#   make all          everything CI builds from source: the controller's Icarus image, the generated files,
-#                     the layout and the controller's flow
-#   make test         the project's own tests (Tcl and the controller's bench)
-#   make check        what CI runs (.ci/run): all, test, `signoff run` on each configuration in signoff/, and
-#                     the list of open items, signoff/pending
-#   make answer       the main job: the macro answering challenges at typical (the top bench at tt)
-#   make budget       the reliability budget calculation (tcl/budget.tcl)
-#   make challenges   regenerate tests/cases/challenges.txt
-#   make arrays-deck  regenerate tb/arrays.sp from the challenges (wake-deck: tb/wake.sp; trim-dac: the DAC;
-#                     arrays-drift-deck: tb/arrays_drift.sp)
-#   make layout       the comparator core's GDS in build/layout/ from layout/core.tcl (Magic, batch)
-#   make crossings    each block's shortest bench at the crossing corners (tcl/crossings.tcl)
-#   make flow         the controller through the stock OpenROAD flow (flow/); the flow bench reads its report
+# ------------------------------------------------------------------------------
+# Makefile  build, tests and the longer records
+# ------------------------------------------------------------------------------
 
 .PHONY: all test check answer arrays-deck arrays-drift-deck wake-deck trim-dac layout crossings
-all: rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp layout flow
+ANALOG := rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp layout
+all: $(ANALOG) flow
 
 include rtl/Makefile.inc
 include tcl/Makefile.inc
@@ -56,7 +46,7 @@ check: all test
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=$$?; done; \
 	echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$rc
 
-answer: all
+answer: $(ANALOG)
 	signoff sim signoff/burrid.toml top --corner tt --samples 2 -j 2
 
 crossings: all
