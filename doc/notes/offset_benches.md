@@ -110,8 +110,9 @@ time). The switch tree leaves nodes that only off switches touch, and the matrix
 codes, so the sweep fell back to gmin stepping there and took 64 s. `option rshunt=1e12` removes that
 (16 s at tt). Against 64 separate sweeps (66 s) the smallest step moved by 0.2 uV and code 0 by 7 uV.
 
-The table below lists the figures at each corner (`signoff sim signoff/burrid.toml dac_steps -j 2`,
-no mismatch).
+The first table below was taken with the first cut's 1500-segment string and the first comparator core
+(`signoff sim signoff/burrid.toml dac_steps -j 2`, no mismatch). At ff_hot its central step from code 32 to
+33 was 1.323 mV, over the 1.2 mV row.
 
 | corner | step_min_mv (code) | step_max_mv (code) | k0_mv | k63_mv |
 |---|---|---|---|---|
@@ -120,8 +121,10 @@ no mismatch).
 | ss_cold | 0.894 (0) | 1.060 (32) | -32.10 | +31.27 |
 | ff_hot | 1.102 (0) | 1.323 (32) | -39.90 | +38.83 |
 
-The DAC is monotonic everywhere, but at ff_hot its central step from code 32 to 33 is 1.323 mV, over the
-1.2 mV row.
+With the 1598-segment string and the two-stage core (extracted), the largest step at ff_hot is 1.186 mV and
+the smallest at ss_cold 0.81 mV (CI run of 0d3e06b). At tt the steps run from 0.900 mV (code 0) to 1.048 mV
+(code 32), with k0 at -31.98 mV and k63 at +31.06 mV (`signoff sim signoff/burrid.toml dac_steps --corner tt`,
+run after that commit).
 
 ## 7. Arrays' dV drift
 
@@ -130,3 +133,24 @@ one process, with the bit sources reading VDDD from its node so that they follow
 and 2 at tt (`signoff sim signoff/burrid.toml arrays_drift --corner tt --samples 2 -j 1`, about 77 s a
 run), the worst point is 1.32 V and 70 C, and dv_drift_mv reads 0.287 and 0.347 mV against the 0.15 mV
 stretch row. The point rms values range from 0.057 mV (1.32 V 0 C) to 0.347 mV.
+
+## 8. Top bench trim session
+
+The top bench trims its die in a session on the top deck itself. Its circuit is written twice by one
+procedure: once with the controller in Icarus (the challenge run) and once with plain sources on the
+controller's buffer inputs (the session). The instances that draw mismatch (driver buffers, macro, CMP
+receiver) stand in the same order in both, so the seed gives the same die. The session trims at 1.2 V and
+27 C with CAL high, one comparison a read, because the transient has no noise and the seven votes of a read
+agree. It then sets the corner's supplies and temperature and reads V(A) - V(B) for challenge 0 from an
+operating point. The challenge run must show the same value before its first vote, within 0.2 mV (array
+sigma is near 5 mV, so another die would almost never pass).
+
+The table below lists the first runs (`signoff sim signoff/burrid.toml top --corner C --samples 2 -j 2`,
+extracted core).
+
+| corner | VDDD | seed | code | same-die difference | trim_s | run_s |
+|---|---|---|---|---|---|---|
+| tt | 1.2 V | 1 | 31 | 0.00 uV | 74.0 | 769.1 |
+| tt | 1.2 V | 2 | 32 | 0.00 uV | 58.6 | 744.4 |
+| ss_cold | 1.32 V | 1 | 31 | 6.48 uV | 89.5 | 1103.2 |
+| ss_cold | 1.32 V | 2 | 32 | 2.59 uV | 86.0 | 1460.9 |
