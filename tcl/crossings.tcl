@@ -5,7 +5,8 @@
 
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 3}]
 set corners {ss_cold ff_hot_low ss_passive_fast ff_passive_slow}
-set models_benches {arrays trim_span dac_steps wake sleep noise trim}
+set core_corners {ss_hot ff_hot_low ss_passive_fast ff_passive_slow}
+set models_benches {trim sleep arrays wake noise trim_span dac_steps}
 set sampled {arrays trim}
 set out_dir build/crossings
 file mkdir $out_dir
@@ -18,7 +19,8 @@ foreach bench $models_benches {
         lappend runs [list $bench $corner signoff/crossings/burrid_crossings.toml $samples]
     }
 }
-foreach corner $corners {
+# The core's own configuration already runs ss_cold in CI, but not ss_hot.
+foreach corner $core_corners {
     lappend runs [list core_decision $corner signoff/crossings/core_crossings.toml ""]
 }
 
@@ -45,7 +47,8 @@ proc start {bench} {
     set queue_of($bench) [lrange $queue_of($bench) 1 end]
     lassign $run bench corner config samples
     set log [file join $out_dir $bench.$corner.txt]
-    set command "signoff sim $config $bench --corner $corner $samples"
+    # Each run on one core, so that the job count is the core count; signoff sim takes every core by default.
+    set command "signoff sim $config $bench --corner $corner -j 1 $samples"
     set channel [open "| $command 2>@1" r]
     fconfigure $channel -blocking 0
     set running($channel) [list $bench $corner $log $command ""]
@@ -68,7 +71,7 @@ proc collect {channel} {
     close $f
     set rows {}
     foreach line [split $text \n] {
-        if {[string match "row *" $line]} { lappend rows $line }
+        if {[string match "row *" $line] || [string match "$bench *: *" $line]} { lappend rows $line }
     }
     if {[llength $rows] == 0} { set rows [list "no row printed (exit [expr {$failed ? "non-zero" : 0}]); see $log"] }
     lappend done [list $bench $corner $rows]
@@ -92,7 +95,14 @@ while {1} {
     vwait ::tick
 }
 
+# summary
+set summary [open [file join $out_dir summary.txt] w]
 foreach item [lsort -index 0 $done] {
     lassign $item bench corner rows
-    foreach row $rows { puts [format "%-14s %-16s %s" $bench $corner $row] }
+    foreach row $rows {
+        set line [format "%-14s %-16s %s" $bench $corner $row]
+        puts $line
+        puts $summary $line
+    }
 }
+close $summary
