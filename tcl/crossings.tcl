@@ -85,7 +85,7 @@ while {1} {
 
 # summary
 set summary [open [file join $out_dir summary.txt] w]
-foreach item [lsort -stable -index 0 [lsort -index 1 $done]] {
+foreach item [lsort -index 0 [lsort -index 1 $done]] {
     lassign $item bench corner rows
     foreach row $rows {
         set line [format "%-14s %-16s %s" $bench $corner $row]
