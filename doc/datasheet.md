@@ -97,8 +97,9 @@ nodes (several mV; `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from 
 ## Figures of the specification and the benches
 
 See the README's table of results, which names each run. The trimmed offset of a die moves by up to
-0.49 mV over supply and temperature (drift bench, ten seeds at tt, extracted core), and the top bench
-still trims each die at its own corner; both are open items in `signoff/pending`.
+0.61 mV over supply and temperature (drift bench, ten seeds at tt, extracted core, CI run of 345c0ab), which
+is an open item in `signoff/pending`. The top bench trims each die once at 1.2 V and 27 C of its process
+corner and answers its challenges at the corner with that code (`doc/notes/offset_benches.md`).
 
 ## Comparator core layout
 
