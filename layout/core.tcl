@@ -17,6 +17,8 @@ set load_seg    4      ;# series segments a load
 set load2_w     1.0
 set load2_l     300.0  ;# two 150 um resistors in series
 set load2_seg   8
+set mim_w       11.0   ;# o1p and o1n to vssa, 0.5 pF each
+set mim_l       30.0
 set trim_w      32.0
 set trim_l      2.0
 set trim_ng     4
@@ -672,7 +674,70 @@ proc draw_preamp {} {
     tap p vssa $left $right [expr {$ryb2 - 1.2}]
     finish {vssa tm tm2 inp inn o1p o1n op on} [expr {$right + 0.8}] \
         {vssa tm tm2 inp inn o1p o1n op on}
+
+    mim_pair $ryb $ryt
     write_cell preamp
+}
+
+# M3 rails of a net between two heights, lowest first
+proc rail_ys {net y0 y1} {
+    set ys {}
+    foreach r $::rails {
+        lassign $r n y
+        if {$n eq $net && $y > $y0 && $y < $y1} {lappend ys $y}
+    }
+    if {$ys eq ""} {error "rail_ys: no $net rail between $y0 and $y1"}
+    return [lsort -real $ys]
+}
+
+# Via3 and Via4 on an M3 rail, with an M4 pad of the minimum area
+proc stack_m5 {x y} {
+    cut via3 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via4 $x $y
+}
+
+#------------------------------------------------------------------------------
+# Kickback capacitors: one MIM from each first-stage output to vssa, above
+# the stage 1 loads (Metal5 and up are free in the core). Mirror images about
+# x = 0, o1p on the left. The top plate reaches its output rail at the head
+# of the loads, the Metal5 bottom plate runs down to the vssa rail at their
+# foot.
+#------------------------------------------------------------------------------
+
+proc mim_pair {yb yt} {
+    global mim_w mim_l
+    set y_heads [concat [rail_ys o1p $yb $yt] [rail_ys o1n $yb $yt]]
+    set y_vssa [lindex [rail_ys vssa $yb $yt] 0]
+
+    # plates 0.6 um apart, their tops 1 um under the lower output rail
+    set plate_x [expr {$mim_w / 2.0 + 0.6}]
+    set plate_y [expr {$mim_l / 2.0 + 0.6}]
+    set xc [expr {0.3 + $plate_x}]
+    set yc [expr {[tcl::mathfunc::min {*}$y_heads] - 1.0 - $plate_y}]
+    set top_plate [expr {$yc + $mim_l / 2.0 - 0.2}]
+
+    foreach net {o1p o1n} sign {-1 1} {
+        set x [expr {$sign * $xc}]
+        set y_rail [rail_ys $net $yb $yt]
+        place cap_cmim $x $yc w $mim_w l $mim_l nx 1 ny 1 guard 0 doports 0
+
+        # Top plate: TopMetal1 lead up to a stack on the output rail. The
+        # stack sits 0.4 um inward of the plate's centre to stay off the
+        # Via2 of o1p's load at x = -6.58.
+        set xs [expr {$sign * ($xc - 0.4)}]
+        stack_m5 $xs $y_rail
+        cut via5 $xs $y_rail 0.62
+        rect m6 [expr {$xs - 1.0}] [expr {$top_plate - 1.0}] \
+            [expr {$xs + 1.0}] [expr {$y_rail + 0.63}]
+
+        # bottom plate: Metal5 tab down to the vssa rail
+        rect m5 [expr {$x - 1.5}] [expr {$y_vssa - 0.4}] \
+            [expr {$x + 1.5}] [expr {$yc - $plate_y + 0.1}]
+        foreach dx {-0.6 0.6} {
+            stack_m5 [expr {$x + $dx}] $y_vssa
+        }
+    }
 }
 
 #------------------------------------------------------------------------------

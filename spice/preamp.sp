@@ -9,6 +9,8 @@ xm1n  o1n  inp  tm   tm    sg13_lv_pmos w=40u l=1u ng=8   $ 40 um2: 0.35 mV sigm
 xm1p  o1p  inn  tm   tm    sg13_lv_pmos w=40u l=1u ng=8
 xr1n  o1n  vssa vssa rhigh w=1.4u l=167u                 $ 175 kOhm: output common mode under 0.42 V at ss 0 C
 xr1p  o1p  vssa vssa rhigh w=1.4u l=167u
+xc1n  o1n  vssa      cap_cmim w=11u l=30u               $ 0.5 pF: holds o1n still when the latch kicks, so the pair passes less to the array nodes
+xc1p  o1p  vssa      cap_cmim w=11u l=30u               $ drawn as the mirror image of xc1n
 
 * second stage
 * The second stage divides the latch's own offset, and its drift with supply and temperature, by a
