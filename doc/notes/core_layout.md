@@ -18,7 +18,7 @@ rail through a Metal2 stub and one Via2. Metal4 straps with Via3 join the rails 
 |-----------|----------------------------------------------------------------------------------------------|-----------:|
 | tail      | one row of 20 fingers, well tap above, straps on the right                                   | 460.3      |
 | trim_pair | one row of 10 fingers, well tap above, straps on the right                                   | 468.3      |
-| preamp    | stage 1 row, stage 2 row under it, stage 1 loads, stage 2 loads, p+ tap below, straps right   | 4144.1     |
+| preamp    | stage 1 and 2 rows, stage 1 loads under the MIM pair, stage 2 loads, p+ tap, straps right    | 4144.1     |
 | latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap             | 1467.6     |
 
 The two preamplifier stages sit in their own wells (tm and tm2). Stage 2 faces stage 1 with its gates up, so
@@ -28,6 +28,13 @@ down, the rails are tm, o1n, o1p, tm, tm2, and under stage 2 they are tm2, on, o
 lie between two tm rails over stage 1, and the trim pair's outputs and gates are stacked the same way between
 ttrim rails. These rails all span the full width of their row. At each load array the links of the series
 segments lie next to the resistor heads, followed by vssa, the two outputs and a vssa shield.
+
+The core is wired on Metal1 to Metal4, so the preamp's two kickback capacitors (cap_cmim, 11 um by 30 um, from
+o1p and from o1n to vssa, doc/notes/kickback.md) are placed over the stage 1 loads on Metal5 and TopMetal1,
+inside the block's outline. They are mirror images about the centre line, o1p on the left, and each lies over
+two segments of each load. Each top plate reaches its output rail at the resistor heads through a TopMetal1
+lead and a stack of Via3, Via4 and TopVia1. Each Metal5 bottom plate runs down in a 3 um tab to the vssa rail
+at the foot of the loads, where two stacks of Via3 and Via4 join it.
 
 The latch is a mirror image about its centre line, with the outp side on the left. Each of its nets has a
 strap on both sides, and a rail runs only to the strap on its own side. The two straps of a partner net are
@@ -54,25 +61,31 @@ resistance (80 Ohm um over w) adds under 0.1% to a load for each segment.
 
 ## 3. Results
 
-`signoff run signoff/core.toml` (about 13 s) gave DRC 0 errors and LVS match on all four cells, PEX written for
-all four, and the planted fault vmid_wiring caught by LVS on trim_pair. The row core_decision
-(tb/core_decision.sp, extracted core, no mismatch) gave the following decision times.
+`signoff run signoff/core.toml -j 2` (DRC 20 s, the core_decision row 47 s) gave SIGNOFF PASS: DRC 0 errors and
+LVS match on all four cells, the two cap_cmim included, PEX written for all four, and the planted fault
+vmid_wiring caught by LVS on trim_pair. The row core_decision (tb/core_decision.sp, extracted core, no
+mismatch) gave the following decision times with the kickback capacitors.
 
-| Corner  | +1 mV: outp after | -1 mV: outn after | Schematic, slower sign | Result |
-|---------|------------------:|------------------:|-----------------------:|--------|
-| tt      | 3.17 ns           | 3.19 ns           | 2.3 ns                 | met    |
-| ss_cold | 6.91 ns           | 6.95 ns           | 5.5 ns                 | met    |
-| ff_hot  | 2.25 ns           | 2.30 ns           | 1.6 ns                 | met    |
+| Corner  | +1 mV: outp after | -1 mV: outn after | Result |
+|---------|------------------:|------------------:|--------|
+| tt      | 2.91 ns           | 2.92 ns           | met    |
+| ss_cold | 6.05 ns           | 6.07 ns           | met    |
+| ff_hot  | 2.17 ns           | 2.22 ns           | met    |
+
+Without the capacitors (commit 9d23e34) the same row read 3.17 and 3.19 ns at tt, 6.91 and 6.95 ns at ss_cold,
+and 2.25 and 2.30 ns at ff_hot. The schematic's decision times have not been run with the capacitors.
 
 The times run from the clock source's edge, through the kit's buffer and the level shifter. The wrong-side
 decision at ff_hot of the first cut is gone with the two-stage preamplifier.
 
-The extracted wiring capacitance of each partner net (total to every other net, at tt) is listed below.
+The extracted wiring capacitance of each partner net (total to every other net, at tt, the MIM capacitors
+themselves left out) is listed below. The preamp's rows are from the cells.spice of `signoff sim
+signoff/burrid.toml noise --corner tt` with the kickback capacitors, the other rows from before them.
 
 | Block     | Nets        | Total (fF)      | Largest difference to one neighbour        |
 |-----------|-------------|-----------------|--------------------------------------------|
-| preamp    | o1p / o1n   | 36.06 / 36.36   | 0.32 fF (o1n to op against o1p to on)      |
-| preamp    | op / on     | 32.28 / 32.37   | 0.48 fF (to vssa)                          |
+| preamp    | o1p / o1n   | 42.28 / 42.65   | 0.33 fF (o1n to op against o1p to on)      |
+| preamp    | op / on     | 32.34 / 32.41   | 0.48 fF (to vssa)                          |
 | preamp    | inp / inn   | 19.19 / 19.27   | 0.05 fF                                    |
 | trim_pair | op / on     | 11.97 / 11.98   | 0.06 fF (to ttrim and to the substrate)    |
 | latch     | outp / outn | 32.27 / 32.30   | 0.12 fF (to vssa)                          |
@@ -80,7 +93,8 @@ The extracted wiring capacitance of each partner net (total to every other net, 
 | latch     | gp / gn     | 19.79 / 19.79   | under 0.05 fF                              |
 
 The benches of signoff/burrid.toml were run with `signoff sim signoff/burrid.toml BENCH --corner C`, once on the
-extracted core and once with `--schematic`. Mismatch seeds are the signoff defaults (samples 1 and 2).
+extracted core and once with `--schematic`, before the kickback capacitors were added (doc/notes/kickback.md
+has noise, wake and trim_span with them). Mismatch seeds are the signoff defaults (samples 1 and 2).
 
 | Bench, corner         | Figure             | Extracted core              | Schematic                   |
 |-----------------------|--------------------|-----------------------------|-----------------------------|
@@ -154,6 +168,6 @@ they refused 0.2 um vias. The script switches to internal units around each call
 ## 6. Open items
 
 - In the preamp the first-stage outputs couple across to the second-stage outputs unequally (o1n to op
-  2.01 fF, o1p to on 1.69 fF), and op has 0.48 fF less to vssa than on.
+  2.03 fF, o1p to on 1.70 fF), and op has 0.48 fF less to vssa than on.
 - The wiring between the blocks is not drawn. The comparator keeps its wire-load estimates for the nets
   between the blocks (op, on, o1p, o1n, tm, tm2, ttrim).

@@ -1,21 +1,78 @@
-# The latch's kickback moves the array nodes by several mV
+# Kickback at the array nodes
 
-**Seen:** in the first trim bench runs (tcl/trim_bench.tcl, tt, two seeds, schematic) one die's residual
-offset read 1.38 mV, outside the +-0.6 mV that the rounding search leaves. In a copy of that run's deck,
-node A read 226.2 mV just before the latch evaluated and 221.5 mV 95 ns after it started; node B 220.5 and
-217.0 mV. The difference V(A) - V(B) moved from 5.64 mV to 4.50 mV: over 1 mV of differential kickback,
-against the architecture's 50 uV target for the differential part at the nodes.
+Each first-stage output of the preamplifier (o1p, o1n) carries a 0.5 pF MIM capacitor to vssa, which holds
+the output still while the strong-arm latch evaluates and resets. With these capacitors, V(A) - V(B) read
+before votes 2 to 7 of a challenge differs from the reading before vote 1 by at most 20.5 uV, against the
+50 uV target for the decision-dependent part at the nodes.
 
-**Cause:** when the strong-arm latch evaluates, its input pair's sources jump and the regeneration drives the
-preamplifier's outputs apart; the preamplifier pair's gate-drain capacitance carries part of that to INP and
-INN, and the array nodes (about 1 MOhm of four cells, about 150 fF) take a few hundred ns to recover. The part
-that depends on the decision is differential.
+## 1. Cause
 
-**Fix, in the measurements:** the trim bench reads V(A) - V(B) just before the latch evaluates, and the top
-bench reads dV one clock period before each sample edge, when CMP_CLK rose: the input the latch decided on.
-After that change the two seeds' residuals read -0.57 and +0.38 mV.
+When the latch evaluates, its input pair's sources jump and the regeneration pulls the second stage, and
+through its gates the first-stage outputs. Those outputs have only their rhigh loads (175 kOhm in the
+schematic) and the gates of stage 2 and the trim pair to hold them, so they move by hundreds of mV in
+common mode.
+The input pair's gate-drain capacitance passes part of that to INP and INN and so to the array nodes (about
+1 MOhm of four cells, about 150 fF), which have not fully recovered when the next vote is read 100 ns after
+the reset edge. The part that depends on the decision is differential.
 
-**Open, in the circuit:** the kickback itself is not reduced yet. A cascode or a switch between the
-preamplifier and the latch, or a reset that returns the preamplifier's outputs before the nodes are read,
-would reduce it; the top bench does not yet print the differential part at the nodes. Until then it stays in
-this note and in the README's list of open items.
+The first sign was in the trim bench (tcl/trim_bench.tcl, tt, two seeds, schematic, one-stage
+preamplifier): one die's residual offset read 1.38 mV, outside the +-0.6 mV that the rounding search
+leaves, and V(A) - V(B) moved from 5.64 mV to 4.50 mV across one evaluation. Since then the trim bench
+reads V(A) - V(B) just before the latch evaluates, and the top bench reads dV one clock period before
+each sample edge, when CMP_CLK rose, which is the input the latch decided on.
+
+## 2. Capacitors
+
+The two capacitors are listed below. Both are the kit's cap_cmim, with the top plate on the output, so the
+Metal5 bottom plate on vssa shields the output from the devices underneath.
+
+| Instance | Top plate | Bottom plate | Size (um) | Value (tt) |
+|----------|-----------|--------------|-----------|-----------:|
+| xc1n     | o1n       | vssa         | 11 x 30   | 0.498 pF   |
+| xc1p     | o1p       | vssa         | 11 x 30   | 0.498 pF   |
+
+The value was read from an .ac run of the kit subcircuit alone at 1 MHz (cornerCAP.lib cap_typ). The
+layout places them over the stage 1 loads as mirror images about the block's centre line, within the
+block's existing outline (doc/notes/core_layout.md).
+
+## 3. Results
+
+The kickback figures come from a deck outside the project, built from the offset bench's deck
+(`offset::deck` in tcl/offset_bench.tcl) with the comparator clock changed to a train of seven votes,
+`pulse(0 1.2 100n 1n 1n 99n 200n)`, over a 1.5 us transient at reltol 1e-3. V(A) - V(B) is read 1 ns
+before each rising clock edge. The header is tt at 1.2 V and 27 C with mismatch seed 1. Before is the
+extracted core of commit 9d23e34, where this change starts, and after is the extracted core of this
+layout, taken from the cells.spice that `signoff sim signoff/burrid.toml noise --corner tt` writes. The
+table lists the largest change from vote 1 to votes 2 to 7.
+
+| Challenge | V(A) - V(B) at vote 1 | Change, before | Change, after |
+|----------:|----------------------:|---------------:|--------------:|
+| 0         | 1.333 mV              | 158.2 uV       | 4.1 uV        |
+| 1         | -4.306 mV             | 117.6 uV       | 20.5 uV       |
+| 10        | -4.789 mV             | 92.1 uV        | 15.8 uV       |
+| 12        | -3.038 mV             | 208.8 uV       | 18.6 uV       |
+
+In the same runs the common mode of o1p and o1n moved by +151 to -256 mV during a vote before and by
++30 to -38 mV after, and each array node by +69 to -117 mV before and by +14 to -20 mV after.
+
+The benches below were run with `signoff sim signoff/burrid.toml BENCH --corner C -j 2` on the extracted
+core, before on an export of commit 9d23e34 and after on this tree. The decision times are those of
+`signoff run signoff/core.toml`, the slower of +1 mV and -1 mV.
+
+| Bench, corner          | Figure       | Limit        | Before | After  |
+|------------------------|--------------|--------------|-------:|-------:|
+| noise, ss_hot          | vn_in_mv     | at most 1.2  | 0.1634 | 0.1456 |
+| wake, ss_cold          | settle_us    | at most 12.8 | 3.745  | 3.755  |
+| trim_span, ss_cold     | half_span_mv | at least 25  | 27.553 | 27.553 |
+| core_decision, tt      | t_decide_ns  | at most 30   | 3.187  | 2.922  |
+| core_decision, ss_cold | t_decide_ns  | at most 30   | 6.950  | 6.069  |
+| core_decision, ff_hot  | t_decide_ns  | at most 30   | 2.299  | 2.221  |
+
+The noise falls because the capacitors narrow the first stage's bandwidth. Why the decision is faster has
+not been looked into.
+
+## 4. Not run
+
+The top bench, whose dv_shift_uv prints the same change over every challenge, has not been run with the
+capacitors. The kickback deck was run at tt with seed 1 on four challenges only, and not at the other
+corners or with other seeds.
