@@ -10,10 +10,9 @@ before votes 2 to 7 of a challenge differs from the reading before vote 1 by at 
 When the latch evaluates, its input pair's sources jump and the regeneration pulls the second stage, and
 through its gates the first-stage outputs. Those outputs have only their rhigh loads (175 kOhm in the
 schematic) and the gates of stage 2 and the trim pair to hold them, so they move by hundreds of mV in
-common mode.
-The input pair's gate-drain capacitance passes part of that to INP and INN and so to the array nodes (about
-1 MOhm of four cells, about 150 fF), which have not fully recovered when the next vote is read 100 ns after
-the reset edge. The part that depends on the decision is differential.
+common mode. The input pair's gate-drain capacitance passes part of that to INP and INN and so to the
+array nodes (about 1 MOhm of four cells, about 150 fF), which have not fully recovered when the next vote
+is read 100 ns after the reset edge. The part that depends on the decision is differential.
 
 The first sign was in the trim bench (tcl/trim_bench.tcl, tt, two seeds, schematic, one-stage
 preamplifier): one die's residual offset read 1.38 mV, outside the +-0.6 mV that the rounding search
