@@ -722,9 +722,9 @@ proc mim_pair {yb yt} {
         set y_rail [rail_ys $net $yb $yt]
         place cap_cmim $x $yc w $mim_w l $mim_l nx 1 ny 1 guard 0 doports 0
 
-        # Top plate: TopMetal1 lead up to a stack on the output rail. The
-        # stack sits 0.4 um inward of the plate's centre to stay off the
-        # Via2 of o1p's load at x = -6.58.
+        # top plate: TopMetal1 lead up to a stack on the output rail, 0.4 um
+        # inward of the plate's centre to stay off the Via2 of o1p's load at
+        # x = -6.58
         set xs [expr {$sign * ($xc - 0.4)}]
         stack_m5 $xs $y_rail
         cut via5 $xs $y_rail 0.62
