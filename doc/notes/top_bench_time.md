@@ -41,7 +41,18 @@ rule and a coarser reltol save up to 30%, but V(A) - V(B) before a vote then mov
 a quarter of the dv_shift row's 50 uV. Neither was taken. Moving the trim from eight co-simulated reads into
 the session cut the trim from 348-715 s (CI run of 0d3e06b) to 58-74 s.
 
-## 3. Open
+## 3. Steps at the clock edges
+
+The same one-challenge deck was run again on the core with the kickback capacitors (tt, mismatch seed 1,
+`ngspice -b`, alone, 62 s of analysis). It took 1580 time points, of which 1199 were accepted and 366
+rejected, with 7184 Newton iterations. At the rising edge of CMP_CLK the step falls to 40 to 200 ps for
+about 5 ns while the latch regenerates and the output latch and the receiver switch; at the falling edge it
+falls to 4 ps after the breakpoint and stays at 30 to 150 ps for about 5 ns while the latch resets. These are
+the edges of the circuit's own nodes, so the steps are set by the integration error there, not by the
+breakpoints alone. With `.option itl4=40` (ten Newton iterations a step by default) the run gave exactly the
+same points, rejections and iterations, so no step is rejected for want of convergence.
+
+## 4. Open
 
 The bench stays over its budget (pending key runtime-top). The remaining costs are the device count, which
 is the macro's own apart from the driver buffers, and the time points at the clock edges.
