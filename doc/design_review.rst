@@ -120,7 +120,7 @@ are in the README's table of results.
    * - D5
      - No check could fail on drift: the top bench trimmed again at every corner and the budget scaled to its target.
      - serious
-     - The drift bench trims once at 1.2 V 27 C and holds the code at eight other points (row drift). ``make budget`` takes measured terms only. The top bench still trims at each corner: open (pending key top-trim-once).
+     - The drift bench trims once at 1.2 V 27 C and holds the code at eight other points (row drift). ``make budget`` takes measured terms only. The top bench trims each die once at 1.2 V and 27 C of its process corner and answers at the corner with that code (``doc/notes/offset_benches.md``, section 8).
    * - D6
      - The residual offset reached 0.77 mV where rounding leaves half a step.
      - moderate
@@ -132,7 +132,7 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Open: the top bench does not print dv_shift_uv yet (pending key kickback).
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 37.5 to 42.6 uV at tt, 36.0 to 36.2 at ss_hot, 43.2 to 44.4 at ss_cold, 1.5 to 1.6 at ff_hot (2 seeds a corner, extracted core, ``signoff sim`` at edd0a67; the first cut read 249 and 140 uV at tt). Met.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious

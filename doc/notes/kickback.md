@@ -70,8 +70,25 @@ core, before on an export of commit 9d23e34 and after on this tree. The decision
 The noise falls because the capacitors narrow the first stage's bandwidth. Why the decision is faster has
 not been looked into.
 
-## 4. Not run
+## 4. Top bench
 
-The top bench, whose dv_shift_uv prints the same change over every challenge, has not been run with the
-capacitors. The kickback deck was run at tt with seed 1 on four challenges only, and not at the other
-corners or with other seeds.
+The top bench was run with the capacitors at every corner of the dv_shift row (`signoff sim
+signoff/burrid.toml top --corner C --samples 2 -j 2`, with `--at vddd=1.2` at ss_cold, at commit edd0a67,
+extracted core, each die trimmed once at 1.2 V and 27 C). The table gives each run's figures.
+
+| Corner  | Seed | Code | dv_shift_uv | Wrong | Judged | idd_ua |
+|---------|-----:|-----:|------------:|------:|-------:|-------:|
+| tt      | 1    | 32   | 42.58       | 0     | 13     | 8.60   |
+| tt      | 2    | 32   | 37.52       | 0     | 14     | 8.65   |
+| ss_hot  | 1    | 31   | 35.99       | 0     | 13     | 6.57   |
+| ss_hot  | 2    | 32   | 36.20       | 0     | 14     | 6.59   |
+| ss_cold | 1    | 31   | 43.24       | 0     | 13     | 5.85   |
+| ss_cold | 2    | 32   | 44.36       | 0     | 14     | 5.86   |
+| ff_hot  | 1    | 32   | 1.58        | 0     | 13     | 38.65  |
+| ff_hot  | 2    | 32   | 1.51        | 0     | 13     | 38.98  |
+
+Every run meets the 50 uV row. The first cut read 249 and 140 uV at tt on the same seeds. What is left is
+almost all a single step between the first vote and the second: V(A) - V(B) before votes 2 to 7 agrees
+within 7 uV in every challenge, and the step mostly widens |dV| (challenge 0 of tt seed 1 reads 5.643 mV
+before vote 1 and 5.677 to 5.685 mV before the others). The decision-dependent part between later votes is
+therefore a few uV. The cause of the first step has not been looked into.
