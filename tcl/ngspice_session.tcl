@@ -36,12 +36,28 @@ proc ngspice::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# Lines of a batch that say it went wrong; ngspice's echo of each command is skipped.
+# Lines of a batch that say it went wrong; ngspice's echo of each command is skipped. A transient halted
+# by a stop breakpoint prints the met condition, a doAnalyses line and "simulation interrupted". The
+# doAnalyses line is "pause requested" or whatever error text an earlier iteration left behind (for
+# example "Too many iterations without convergence" after gmin stepping), so it is not a problem there.
 proc ngspice::problem_lines {lines} {
     variable problems
+    set lines [lsearch -all -inline -not -regexp $lines {^ngspice [0-9]+ ->|^\s*$}]
     set found {}
-    foreach line $lines {
-        if {[regexp {^ngspice [0-9]+ ->} $line]} continue
+    set n [llength $lines]
+    for {set i 0} {$i < $n} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} $line]} {
+            set j [expr {$i + 1}]
+            while {$j < $n && [regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} [lindex $lines $j]]} {
+                incr j
+            }
+            if {$j + 1 < $n && [regexp {^\s*doAnalyses:} [lindex $lines $j]]
+                    && [regexp {^\s*(tran )?simulation interrupted\s*$} [lindex $lines $j+1]]} {
+                set i [expr {$j + 1}]
+            }
+            continue
+        }
         foreach pattern $problems {
             if {[regexp -- $pattern $line]} {
                 lappend found $line

@@ -15,6 +15,9 @@ namespace eval offset {
     # the source values last sent, so that a comparison alters only what moved
     variable sent {}
     variable pins {cal t0 t1 t2 t3 t4 t5}
+    # the session's stop breakpoints, by number
+    variable stops {}
+    variable halted 0
 }
 
 #------------------------------------------------------------------------------
@@ -75,11 +78,13 @@ proc offset::start {dir text log {quick 0}} {
     variable session
     variable sent {}
     variable comparisons 0
+    variable stops {}
+    variable halted 0
     set f [open [file join $dir offset_bench.sp] w]
     puts -nonewline $f $text
     close $f
     set session [ngspice::start offset_bench.sp $dir -timeout 300 -log $log]
-    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch}}
+    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch xcmp.outp xcmp.outn}}
     if {$quick} {
         ngspice::run $session {{option noopiter}}
     }
@@ -99,6 +104,7 @@ proc offset::supply {volts {logic ""}} {
     ngspice::run $offset::session [list \
         "alter vdda dc=$vdd" "alter vddd dc=$vddd" "alter vp_on dc=$vddd" \
         "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
+    Stops
 }
 
 # The circuit temperature. ngspice applies option temp to the next analysis without a reset, and a reset
@@ -107,6 +113,78 @@ proc offset::temperature {celsius} {
     variable temp $celsius
     ngspice::run $offset::session [list "option temp=$celsius"]
 }
+
+#------------------------------------------------------------------------------
+# Early end of a transient
+#------------------------------------------------------------------------------
+
+# Replaces the session's stop breakpoints with those of conditions (each "node > volts" or "node < volts");
+# by default a latch output past 0.9 VDDA.
+proc offset::Stops {{conditions ""}} {
+    variable session
+    variable stops
+    variable vdd
+    if {$conditions eq ""} {
+        set limit [format %.6g [expr {0.9 * $vdd}]]
+        set conditions [list "v(xcmp.outp) > $limit" "v(xcmp.outn) > $limit"]
+    }
+    set commands {}
+    if {[llength $stops]} {
+        lappend commands "delete [join $stops]"
+    }
+    foreach condition $conditions {
+        lappend commands "stop when $condition"
+    }
+    lappend commands status
+    set stops [stop_numbers [ngspice::run $session $commands]]
+    if {[llength $stops] != [llength $conditions]} {
+        error "offset: [llength $conditions] stop breakpoints set, status lists {$stops}"
+    }
+}
+
+# The numbers of the stop breakpoints that a status command lists.
+proc offset::stop_numbers {lines} {
+    set numbers {}
+    foreach line $lines {
+        if {[regexp {^\s*([0-9]+)\s+stop\s+when\s} $line -> n]} {
+            lappend numbers $n
+        }
+    }
+    return $numbers
+}
+
+# How many stop breakpoints halted the batch's transient.
+proc offset::halt_count {lines} {
+    set n 0
+    foreach line $lines {
+        if {[regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} $line]} {
+            incr n
+        }
+    }
+    return $n
+}
+
+# Runs commands (which start or resume a transient) and returns a dict of halted (how many stops halted
+# it, 0 when it ran to its end), tlast and, for each {name vector} of nodes, the vector's last value.
+proc offset::Advance {commands nodes} {
+    variable session
+    set names {tlast}
+    lappend commands "let tlast = time\[length(time) - 1\]"
+    foreach node $nodes {
+        lassign $node name vector
+        lappend commands "let $name = $vector\[length(time) - 1\]"
+        lappend names $name
+    }
+    lappend commands "print [join $names]"
+    set lines [ngspice::run $session $commands]
+    set v [ngspice::values $lines $names]
+    dict set v halted [halt_count $lines]
+    return $v
+}
+
+#------------------------------------------------------------------------------
+# Comparison
+#------------------------------------------------------------------------------
 
 # The alter commands that set code, CAL and step, for the sources that moved since the last batch.
 proc offset::Sources {code cal step} {
@@ -129,17 +207,59 @@ proc offset::Sources {code cal step} {
 }
 
 # One evaluation: returns a dict of vcmp, va, vb (V, just before the clock edge) and idd (A).
-# The transient stops before the clock falls, as nothing after 58 ns is read, but keeps the largest step of
-# a run to 62 ns (1.24 ns). The decision near the flip depends on the time steps by some tens of uV, and
-# this keeps each decision equal to that of the full 62 ns run.
+# The transient runs to 59 ns with the largest step of a run to 62 ns (1.24 ns). The decision near the
+# flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
+# full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
+# when a latch output passes 0.9 VDDA, which decides the evaluation, and the second when CMP has reached
+# the clean level of that decision (the latches hold it until the clock falls at 59 ns). CMP is then read
+# there. A transient that does not halt in that order runs on to 59 ns and CMP is read at 58 ns.
 proc offset::compare {code cal step} {
     variable session
     variable comparisons
+    variable halted
+    variable vdd
+    variable stops
     incr comparisons
-    set commands [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n" \
-        "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
-        "meas tran vcmp find v(cmp) at=58n" "meas tran idd find i(vdda) at=9n"]
-    set v [ngspice::values [ngspice::run $session $commands] {va vb vcmp idd}]
+    set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n"]
+    set v [Advance $start {{outp v(xcmp.outp)} {outn v(xcmp.outn)}}]
+    set paused [dict get $v halted]
+    set read 0
+    if {$paused && [dict get $v tlast] > 10e-9 && [dict get $v tlast] < 58e-9} {
+        if {[dict get $v outp] > [dict get $v outn]} {
+            Stops [list "v(cmp) > [format %.6g [expr {0.8 * $vdd}]]"]
+        } else {
+            Stops [list "v(cmp) < [format %.6g [expr {0.2 * $vdd}]]"]
+        }
+        set v [Advance resume {{vlast v(cmp)}}]
+        set paused [dict get $v halted]
+        if {$paused && [dict get $v tlast] < 58e-9 && [resp [dict get $v vlast]] >= 0} {
+            set vcmp [dict get $v vlast]
+            set read 1
+            incr halted
+        }
+    }
+
+    # Nodes before the clock edge, and CMP at 58 ns unless read at the second halt
+    set commands {}
+    set names {va vb idd}
+    if {!$read} {
+        if {[llength $stops]} {
+            lappend commands "delete [join $stops]"
+            set stops {}
+        }
+        if {$paused} {
+            lappend commands resume
+        }
+        lappend commands "meas tran vcmp find v(cmp) at=58n"
+        lappend names vcmp
+    }
+    lappend commands "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
+        "meas tran idd find i(vdda) at=9n"
+    set v [ngspice::values [ngspice::run $session $commands] $names]
+    if {$read} {
+        dict set v vcmp $vcmp
+    }
+    Stops
     dict set v idd [expr {-[dict get $v idd]}]
     variable last $v
     return $v

@@ -40,6 +40,60 @@ test session-2.2 {a gmin stepping hand-over, a note and an echoed command are no
     }
 } -result {}
 
+test session-2.3 {a transient halted by a stop breakpoint is not a problem} -body {
+    ngspice::problem_lines {
+        {ngspice 9 -> tran 1n 59n 0 1.24n}
+        {7 : condition met: stop  when v(xcmp.outn) > 1.08}
+        {doAnalyses: Too many iterations without convergence}
+        {}
+        {tran simulation interrupted}
+    }
+} -result {}
+
+test session-2.4 {two conditions met at one time point are one halt} -body {
+    ngspice::problem_lines {
+        {6 : condition met: stop  when v(cmp) > 0.96}
+        {7 : condition met: stop  when v(xcmp.outn) > 1.08}
+        {doAnalyses: Too many iterations without convergence}
+        {tran simulation interrupted}
+    }
+} -result {}
+
+test session-2.5 {a resumed transient halted again is not a problem} -body {
+    ngspice::problem_lines {
+        {ngspice 20 -> resume}
+        {9 : condition met: stop  when v(cmp) < 0.24}
+        {doAnalyses: pause requested}
+        {simulation interrupted}
+    }
+} -result {}
+
+test session-2.6 {the same line without a met condition is a problem} -body {
+    ngspice::problem_lines {
+        {Note: Dynamic gmin stepping completed}
+        {doAnalyses: Too many iterations without convergence}
+        {tran simulation(s) aborted}
+    }
+} -result {{doAnalyses: Too many iterations without convergence} {tran simulation(s) aborted}}
+
+test session-2.7 {a halt excuses only its own doAnalyses line} -body {
+    ngspice::problem_lines {
+        {6 : condition met: stop  when v(cmp) > 0.96}
+        {doAnalyses: pause requested}
+        {tran simulation interrupted}
+        {doAnalyses: Too many iterations without convergence}
+        {doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20}
+    }
+} -result {{doAnalyses: Too many iterations without convergence} {doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20}}
+
+test session-2.8 {a met condition without the interrupted line excuses nothing} -body {
+    ngspice::problem_lines {
+        {6 : condition met: stop  when v(cmp) > 0.96}
+        {doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20}
+        {tran simulation(s) aborted}
+    }
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20} {tran simulation(s) aborted}}
+
 # ---- Values ----
 
 set lines {
@@ -120,6 +174,25 @@ test session-4.5 {a process that ends inside a batch fails} -constraints ngspice
     catch {ngspice::run $id {quit}} message
     set message
 } -result {ngspice: the process ended during batch 1 (quit ...)}
+
+set rc [makeFile {* rc step
+v1 a 0 pulse(0 1 1n 0.1n 0.1n 100n 200n)
+r1 a b 1k
+c1 b 0 1p
+.end
+} rc.sp $dir]
+
+test session-4.8 {a stop breakpoint halts the transient, and resume finishes it} -constraints ngspice -body {
+    set id [ngspice::start rc.sp $dir -timeout 60]
+    set lines [ngspice::run $id {{stop when v(b) > 0.5} {tran 10p 10n} \
+        {let tlast = time[length(time) - 1]} {print tlast}}]
+    set halted [ngspice::values $lines tlast]
+    set lines [ngspice::run $id {{delete all} resume {let tlast = time[length(time) - 1]} {print tlast}}]
+    set finished [ngspice::values $lines tlast]
+    ngspice::finish $id
+    list [expr {[dict get $halted tlast] > 1.6e-9 && [dict get $halted tlast] < 1.9e-9}] \
+        [format %.3g [dict get $finished tlast]]
+} -result {1 1e-08}
 
 test session-4.6 {a missing deck fails before ngspice starts} -body {
     ngspice::start nothere.sp $dir

@@ -99,4 +99,104 @@ test offset-2.10 {a prediction before the reference is measured fails} -body {
     offset::predict {1p08_27 0.3e-3} 1.08 0 {1.2 27}
 } -returnCodes error -result {offset: the reference 1p2_27 is not measured yet}
 
+# ---- Early end of a transient ----
+
+# Stand-in session: each batch gets the next canned reply, and the batches are kept.
+namespace eval fake {
+    variable replies {}
+    variable batches {}
+}
+proc ngspice::run {id commands} {
+    lappend ::fake::batches $commands
+    if {![llength $::fake::replies]} {
+        error "fake: no reply left for {$commands}"
+    }
+    set reply [lindex $::fake::replies 0]
+    set ::fake::replies [lrange $::fake::replies 1 end]
+    return $reply
+}
+proc compare_with {replies} {
+    set ::fake::replies $replies
+    set ::fake::batches {}
+    set offset::session fake
+    set offset::vdd 1.2
+    set offset::vddd 1.2
+    set offset::stops {7 8}
+    set offset::halted 0
+    set offset::sent {}
+    set v [offset::compare 32 0 0.5e-3]
+    list [format %.4f [dict get $v vcmp]] [format %.3f [expr {[dict get $v idd] * 1e6}]] $offset::halted
+}
+set latch_stops {{10    stop when v(xcmp.outp) > 1.08} {11    stop when v(xcmp.outn) > 1.08}}
+set nodes {{va = 2.225132e-01} {vb = 2.211798e-01} {idd = -1.040686e-05}}
+
+test offset-3.1 {stop numbers from a status listing} -body {
+    offset::stop_numbers {{1    save nodea} {6    save xcmp.outn} {9    stop when v(cmp) > 0.96}
+        {12    stop when v(xcmp.outn) > 1.08} {stop when v(cmp) > 0.96}}
+} -result {9 12}
+
+test offset-3.2 {halts of a batch} -body {
+    list [offset::halt_count {{7 : condition met: stop  when v(xcmp.outn) > 1.08} {tlast = 1e-8}}] \
+        [offset::halt_count {{No. of Data Rows : 124} {ngspice 5 -> stop when v(cmp) > 0.96}}]
+} -result {1 0}
+
+test offset-3.3 {OUTP decides, CMP is read when it is high} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {doAnalyses: pause requested}
+         {tran simulation interrupted} {tlast = 1.3873e-08} {outp = 1.1007} {outn = 9.64e-03}} \
+        {{9    stop when v(cmp) > 0.96}} \
+        {{9 : condition met: stop  when v(cmp) > 0.96} {doAnalyses: pause requested}
+         {simulation interrupted} {tlast = 1.4110e-08} {vlast = 0.9797}} \
+        $nodes $latch_stops]] \
+        [lindex $::fake::batches 1] [lsearch -all -inline [lindex $::fake::batches 3] *58n*] \
+        [lsearch -inline [lindex $::fake::batches 3] resume] $offset::stops
+} -result {{0.9797 10.407 1} {{delete 7 8} {stop when v(cmp) > 0.96} status} {} {} {10 11}}
+
+test offset-3.4 {OUTN decides, CMP is read when it is low, whatever it started at} -body {
+    list [compare_with [list \
+        {{8 : condition met: stop  when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 6.17e-03}
+         {outn = 1.0903}} \
+        {{9    stop when v(cmp) < 0.24}} \
+        {{9 : condition met: stop  when v(cmp) < 0.24} {tlast = 1.4880e-08} {vlast = -2.19e-05}} \
+        $nodes $latch_stops]] [lindex $::fake::batches 1]
+} -result {{-0.0000 10.407 1} {{delete 7 8} {stop when v(cmp) < 0.24} status}}
+
+test offset-3.5 {a transient that never halts is read at 58 ns} -body {
+    list [compare_with [list \
+        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
+        [concat $nodes {{vcmp = 0.6}}] $latch_stops]] [lindex $::fake::batches 1]
+} -result {{0.6000 10.407 0} {{delete 7 8} {meas tran vcmp find v(cmp) at=58n} {meas tran va find v(nodea) at=9n} {meas tran vb find v(nodeb) at=9n} {meas tran idd find i(vdda) at=9n}}}
+
+test offset-3.6 {CMP not clean at the second halt: the stops are lifted and the run resumed} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = 1.1}
+         {outn = 0.01}} \
+        {{9    stop when v(cmp) > 0.96}} \
+        {{9 : condition met: stop  when v(cmp) > 0.96} {tlast = 1.4110e-08} {vlast = 0.5}} \
+        [concat $nodes {{vcmp = 1.1999}}] $latch_stops]] [lrange [lindex $::fake::batches 3] 0 2]
+} -result {{1.1999 10.407 0} {{delete 9} resume {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.7 {a halt before the clock edge is not a decision} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 5e-09} {outp = 1.1} {outn = 0.01}} \
+        [concat $nodes {{vcmp = 0.0}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 2]
+} -result {{0.0000 10.407 0} {{delete 7 8} resume {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.8 {a garbled last value fails} -body {
+    compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = nan}
+         {outn = 0.01}}]
+} -returnCodes error -result {ngspice: outp = nan is not a number}
+
+test offset-3.9 {a missing time fails} -body {
+    compare_with [list {{outp = 1.1} {outn = 0.01}}]
+} -returnCodes error -result {ngspice: no value printed for tlast}
+
+test offset-3.10 {a status that lists no stop fails} -body {
+    set ::fake::replies {{{1    save nodea}}}
+    set offset::session fake
+    set offset::stops {}
+    offset::Stops
+} -returnCodes error -result {offset: 2 stop breakpoints set, status lists {}}
+
 cleanupTests
