@@ -18,6 +18,9 @@ namespace eval offset {
     # the session's stop breakpoints, by number
     variable stops {}
     variable halted 0
+    # the production reads' answers by code at the present supply and temperature, and the re-reads answered
+    variable reads {}
+    variable reused 0
 }
 
 #------------------------------------------------------------------------------
@@ -80,6 +83,8 @@ proc offset::start {dir text log {quick 0}} {
     variable comparisons 0
     variable stops {}
     variable halted 0
+    variable reads {}
+    variable reused 0
     set f [open [file join $dir offset_bench.sp] w]
     puts -nonewline $f $text
     close $f
@@ -101,6 +106,7 @@ proc offset::supply {volts {logic ""}} {
     variable vdd $volts
     variable vddd [expr {$logic eq "" ? $volts : $logic}]
     variable sent {}
+    variable reads {}
     ngspice::run $offset::session [list \
         "alter vdda dc=$vdd" "alter vddd dc=$vddd" "alter vp_on dc=$vddd" \
         "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
@@ -111,6 +117,7 @@ proc offset::supply {volts {logic ""}} {
 # would bring back the header's temperature.
 proc offset::temperature {celsius} {
     variable temp $celsius
+    variable reads {}
     ngspice::run $offset::session [list "option temp=$celsius"]
 }
 
@@ -281,11 +288,25 @@ proc offset::decide {code cal step} {
     return $r
 }
 
-# The production search's evaluator: CAL high, no step.
+# The production search's evaluator: CAL high, no step. The search re-reads two codes in its final check.
+# A re-read with the same supply and temperature runs the same transient from the same operating point,
+# which gives the same answer (every re-read of the session bench matched its first read to the printed
+# digit), so the first read's answer is returned.
 proc offset::evaluate {code} {
+    variable reads
+    variable reused
+    if {[dict exists $reads $code]} {
+        incr reused
+        return [dict get $reads $code]
+    }
     set r [resp [dict get [compare $code 1 0] vcmp]]
-    if {$r < 0} { return [dict create resp 0 valid 0 err 0 timeout 0] }
-    return [dict create resp $r valid 1 err 0 timeout 0]
+    if {$r < 0} {
+        set answer [dict create resp 0 valid 0 err 0 timeout 0]
+    } else {
+        set answer [dict create resp $r valid 1 err 0 timeout 0]
+    }
+    dict set reads $code $answer
+    return $answer
 }
 
 #------------------------------------------------------------------------------
@@ -296,6 +317,11 @@ proc offset::evaluate {code} {
 # guess; the bracket then grows from width by a factor of 4 a probe in the direction the decision points,
 # up to limit, and a bisection closes it to resolution. Returns a dict: flip (the bracket's midpoint), lo,
 # hi and probes.
+#
+# The first bracket's far end (guess plus or minus width) is not read until the bisection ends next to it.
+# Every probe is at the step the search would try with the far end read first, so the result is the same
+# whenever the far end reads as the bisection assumed, and one probe is saved unless the bisection ends
+# there. A far end that reads otherwise widens the bracket as before.
 proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
     set probes 1
     if {[decide $code 0 $guess] == 1} {
@@ -305,7 +331,24 @@ proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
         set hi $guess
         set direction -1
     }
-    set reach $width
+    set far [expr {$guess + $direction * $width}]
+    if {$direction > 0} { set hi $far } else { set lo $far }
+    lassign [Halve $code $lo $hi $resolution] lo hi n
+    incr probes $n
+    if {$far != ($direction > 0 ? $hi : $lo)} {
+        return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    }
+
+    # Far end
+    incr probes
+    set r [decide $code 0 $far]
+    if {($direction > 0 && $r == 0) || ($direction < 0 && $r == 1)} {
+        return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    }
+
+    # Wider bracket
+    if {$direction > 0} { set lo $far } else { set hi $far }
+    set reach [expr {4 * $width}]
     while 1 {
         if {$reach > $limit} {
             set from [format %.4f [expr {$guess * 1e3}]]
@@ -325,13 +368,21 @@ proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
         if {$direction > 0} { set lo $step } else { set hi $step }
         set reach [expr {4 * $reach}]
     }
-    # a bracket exactly 4 or 8 resolutions wide must not cost a probe more for its rounding
+    lassign [Halve $code $lo $hi $resolution] lo hi n
+    incr probes $n
+    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+}
+
+# Bisects lo (reads 1) to hi (reads 0) down to resolution; returns {lo hi probes}. A bracket exactly 4 or 8
+# resolutions wide must not cost a probe more for its rounding.
+proc offset::Halve {code lo hi resolution} {
+    set probes 0
     while {$hi - $lo > $resolution * (1 + 1e-9)} {
         set mid [expr {($lo + $hi) / 2.0}]
         incr probes
         if {[decide $code 0 $mid] == 1} { set lo $mid } else { set hi $mid }
     }
-    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    return [list $lo $hi $probes]
 }
 
 # V(A) - V(B) from an operating point at code with CAL low and no step (the nodes as the latch sees them

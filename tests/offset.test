@@ -32,19 +32,98 @@ proc flip_at {threshold guess width} {
 
 test offset-1.1 {a flip above the guess, within the first width} -body {
     flip_at 0.30e-3 0.0 0.64e-3
-} -result {1 1 1 7}
+} -result {1 1 1 6}
 
 test offset-1.2 {a flip below the guess, within the first width} -body {
     flip_at -0.25e-3 0.0 0.64e-3
-} -result {1 1 1 7}
+} -result {1 1 1 6}
 
 test offset-1.3 {a flip beyond the first width widens the bracket by 4} -body {
     lrange [flip_at 1.9e-3 0.0 0.64e-3] 0 2
 } -result {1 1 1}
 
-test offset-1.4 {a tight bracket around a close guess costs four decisions} -body {
+test offset-1.4 {a tight bracket around a close guess costs three decisions} -body {
     flip_at 1.03e-3 1.0e-3 80e-6
-} -result {1 1 1 4}
+} -result {1 1 1 3}
+
+test offset-1.6 {a flip next to the first bracket's far end reads the far end} -body {
+    list [flip_at 0.63e-3 0.0 0.64e-3] [flip_at -0.635e-3 0.0 0.64e-3]
+} -result {{1 1 1 7} {1 1 1 7}}
+
+test offset-1.7 {a flip just beyond the far end widens the bracket} -body {
+    lrange [flip_at 0.66e-3 0.0 0.64e-3] 0 2
+} -result {1 1 1}
+
+# The search as it was, with the far end read first: the reference for the probes and the result.
+proc flip_far_first {code guess width {resolution 20e-6} {limit 0.04}} {
+    set probes 1
+    if {[offset::decide $code 0 $guess] == 1} {
+        set lo $guess
+        set direction 1
+    } else {
+        set hi $guess
+        set direction -1
+    }
+    set reach $width
+    while 1 {
+        if {$reach > $limit} { error "no flip" }
+        set step [expr {$guess + $direction * $reach}]
+        incr probes
+        set r [offset::decide $code 0 $step]
+        if {$direction > 0 && $r == 0} { set hi $step; break }
+        if {$direction < 0 && $r == 1} { set lo $step; break }
+        if {$direction > 0} { set lo $step } else { set hi $step }
+        set reach [expr {4 * $reach}]
+    }
+    while {$hi - $lo > $resolution * (1 + 1e-9)} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        incr probes
+        if {[offset::decide $code 0 $mid] == 1} { set lo $mid } else { set hi $mid }
+    }
+    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+}
+
+# A stand-in whose decision is not monotonic near its threshold, as the comparator's is: within 15 uV of
+# it the decision follows a hash of the step's digits.
+proc fuzzy_decide {code cal step} {
+    incr ::standin::calls
+    lappend ::standin::steps $step
+    set d [expr {$step - $::standin::threshold}]
+    if {abs($d) < 15e-6} {
+        return [expr {[string length [format %.9g $step]] % 2 ^ ([string index [format %.9g $step] end] > 4)}]
+    }
+    return [expr {$d < 0 ? 1 : 0}]
+}
+
+test offset-1.8 {the same flip as with the far end read first, and a probe fewer in most searches} -body {
+    rename offset::decide standin_decide
+    rename fuzzy_decide offset::decide
+    set differ {}
+    set saved 0
+    foreach guess {0.0 1.3334e-3 -5.0575e-3} {
+        for {set k -31} {$k <= 31} {incr k} {
+            foreach width {0.64e-3 80e-6} {
+                set ::standin::threshold [expr {$guess + $k * $width / 31.5}]
+                set ::standin::steps {}
+                set old [flip_far_first 32 $guess $width]
+                set before $::standin::steps
+                set ::standin::steps {}
+                set new [offset::flip 32 $guess $width]
+                if {[dict get $old flip] != [dict get $new flip]} { lappend differ $guess $k $width }
+                # a search that read its far end may have tried a few steps in vain before widening
+                if {[dict get $new probes] < [dict get $old probes]} {
+                    foreach step $::standin::steps {
+                        if {$step ni $before} { lappend differ $guess $k $width $step }
+                    }
+                }
+                incr saved [expr {[dict get $old probes] - [dict get $new probes]}]
+            }
+        }
+    }
+    rename offset::decide fuzzy_decide
+    rename standin_decide offset::decide
+    list $differ $saved
+} -result {{} 290}
 
 test offset-1.5 {no flip within the limit fails} -body {
     set ::standin::threshold 0.5
@@ -98,6 +177,50 @@ test offset-2.9 {the prediction adds the supply's and the temperature's shifts} 
 test offset-2.10 {a prediction before the reference is measured fails} -body {
     offset::predict {1p08_27 0.3e-3} 1.08 0 {1.2 27}
 } -returnCodes error -result {offset: the reference 1p2_27 is not measured yet}
+
+# ---- Re-reads ----
+
+test offset-4.1 {a re-read at the same supply and temperature reuses the first read} -body {
+    set offset::reads {}
+    set offset::reused 0
+    set calls {}
+    proc offset::compare {code cal step} {
+        lappend ::calls $code
+        return [dict create vcmp [expr {$code > 33 ? 1.2 : 0.0}] va 0 vb 0 idd 0]
+    }
+    set answers [lmap code {32 48 40 36 34 33 33 34} { dict get [offset::evaluate $code] resp }]
+    list $answers $::calls $offset::reused
+} -result {{0 1 1 1 1 0 0 1} {32 48 40 36 34 33} 2}
+
+test offset-4.2 {a new supply or temperature reads again} -body {
+    set offset::reads {}
+    set offset::reused 0
+    set calls {}
+    proc ngspice::run {id commands} { return {{1    stop when v(cmp) > 1} {2    stop when v(cmp) < 1}} }
+    set offset::session fake
+    set offset::stops {}
+    offset::evaluate 33
+    offset::supply 1.08
+    offset::evaluate 33
+    offset::temperature 70
+    offset::evaluate 33
+    offset::evaluate 33
+    list $::calls $offset::reused
+} -result {{33 33 33} 1}
+
+test offset-4.3 {an unclean read is reused as not valid} -body {
+    set offset::reads {}
+    set offset::reused 0
+    proc offset::compare {code cal step} { return [dict create vcmp 0.6 va 0 vb 0 idd 0] }
+    list [offset::evaluate 40] [offset::evaluate 40] $offset::reused
+} -result {{resp 0 valid 0 err 0 timeout 0} {resp 0 valid 0 err 0 timeout 0} 1}
+
+rename offset::compare {}
+source [file join $root tcl offset_bench.tcl]
+proc offset::decide {code cal step} {
+    incr ::standin::calls
+    return [expr {$step < $::standin::threshold ? 1 : 0}]
+}
 
 # ---- Early end of a transient ----
 
