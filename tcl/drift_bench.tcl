@@ -64,6 +64,7 @@ set first [dict get $dvs [offset::point_name {*}$reference]]
 if {abs($again - $first) > 1e-7} {
     error "drift_bench: V(A) - V(B) at the reference moved from $first to $again"
 }
+set iterations [offset::iterations]
 offset::finish
 
 # Figures
@@ -83,4 +84,5 @@ puts "trim_code = $code"
 puts "evaluations = $offset::comparisons"
 puts "stopped_early = $offset::halted"
 puts "reused_reads = $offset::reused"
+puts "iterations = $iterations"
 puts "drift_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

@@ -95,6 +95,26 @@ proc offset::start {dir text log {quick 0}} {
     }
 }
 
+# Newton iterations of every analysis the session has run, as ngspice counts them: the cost of a run
+# without the load of the machine in it.
+proc offset::iterations {} {
+    variable session
+    return [iteration_count [ngspice::run $session {{rusage totiter}}]]
+}
+
+proc offset::iteration_count {lines} {
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*Total iterations\s*=\s*(\S+)\s*$} $line -> n]} {
+            lappend found $n
+        }
+    }
+    if {[llength $found] != 1 || ![regexp {^[0-9]+$} [lindex $found 0]]} {
+        error "offset: no iteration count in {$lines}"
+    }
+    return [lindex $found 0]
+}
+
 proc offset::finish {} {
     variable session
     ngspice::finish $session

@@ -38,6 +38,7 @@ set again [offset::arrays_dv $code]
 if {abs($again - $dv) > 1e-7} {
     error "trim_bench: V(A) - V(B) moved from $dv to $again between two equal operating points"
 }
+set iterations [offset::iterations]
 offset::finish
 
 puts "residual_offset_mv = [format %.4f [expr {[offset::vos $flip $dv] * 1e3}]]"
@@ -46,4 +47,5 @@ puts "dv_arrays_mv = [format %.4f [expr {$dv * 1e3}]]"
 puts "evaluations = $offset::comparisons"
 puts "stopped_early = $offset::halted"
 puts "reused_reads = $offset::reused"
+puts "iterations = $iterations"
 puts "trim_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

@@ -178,6 +178,24 @@ test offset-2.10 {a prediction before the reference is measured fails} -body {
     offset::predict {1p08_27 0.3e-3} 1.08 0 {1.2 27}
 } -returnCodes error -result {offset: the reference 1p2_27 is not measured yet}
 
+# ---- Iterations ----
+
+test offset-5.1 {the iteration count of rusage totiter} -body {
+    offset::iteration_count {{ngspice 912 -> rusage totiter} {Total iterations = 10847}}
+} -result 10847
+
+test offset-5.2 {a missing count fails} -body {
+    offset::iteration_count {{ngspice 912 -> rusage totiter} {Total analysis time (seconds) = 4.9}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
+test offset-5.3 {a garbled count fails} -body {
+    offset::iteration_count {{Total iterations = 1.2e4}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
+test offset-5.4 {two counts fail} -body {
+    offset::iteration_count {{Total iterations = 250} {Total iterations = 500}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
 # ---- Re-reads ----
 
 test offset-4.1 {a re-read at the same supply and temperature reuses the first read} -body {
