@@ -13,12 +13,14 @@ ngspice is started once as `ngspice -p offset_bench.sp` with its output read thr
 is a list of commands followed by `echo @@batch N done@@`, and the reply is every line up to that marker.
 A batch fails when the process ends, when no marker arrives within 300 s (the process is then killed), or
 when a line reports an error, a failed `meas`, an aborted analysis, a too small timestep, an unknown
-command or a missing vector. A value is read only from a `name = number` line, and nan, inf or a missing
-name fail. tests/ngspice_session.test covers the parsing and, with a resistor divider, a real process
+command or a missing vector. A transient halted by a stop breakpoint is not an aborted analysis: ngspice
+prints the met condition, a doAnalyses line and "simulation interrupted", and only that doAnalyses line is
+excused. A value is read only from a `name = number` line, and nan, inf or a missing name fail. tests/ngspice_session.test covers the parsing and, with a resistor divider, a real process
 (a failed measure, a time-out, a process that quits inside a batch).
 
 A comparison alters only the DC sources that moved (code bits, CAL, the step), runs `tran 1n 59n 0 1.24n`
-from a fresh operating point and measures V(A), V(B) at 9 ns and CMP at 58 ns. Supplies are altered
+from a fresh operating point and measures V(A), V(B) at 9 ns and CMP at 58 ns, or where the stop
+breakpoints of section 9.1 end the transient. Supplies are altered
 directly (VDDA, VDDD, the logic levels and the clock's pulse), so no `reset` is needed.
 
 The session keeps the die. In every run, V(A) - V(B) from an operating point at the end of the run
@@ -50,7 +52,8 @@ session gives the transient the largest step of the 62 ns run, 1.24 ns, which re
 ## 4. Trim bench
 
 The production search reads 8 comparisons. The flip search starts at V(A) - V(B), widens by a factor of
-4 from 0.64 mV until the decision changes and bisects to 20 uV, which is 7 comparisons on a trimmed die.
+4 from 0.64 mV until the decision changes and bisects to 20 uV, which is 7 comparisons on a trimmed die (6
+since the far end of the first bracket is read last, section 9.1).
 
 The table below compares the old bench (a new ngspice process a comparison, commit eba165e) with the
 session bench, and with the session running the old bench's bisection grid (a one-off copy of the bench,
@@ -154,3 +157,116 @@ extracted core).
 | tt | 1.2 V | 2 | 32 | 0.00 uV | 58.6 | 744.4 |
 | ss_cold | 1.32 V | 1 | 31 | 6.48 uV | 89.5 | 1103.2 |
 | ss_cold | 1.32 V | 2 | 32 | 2.59 uV | 86.0 | 1460.9 |
+
+## 9. Run time of the trim and drift benches
+
+A comparison is an operating point followed by a transient, and both are bound by the device evaluation of
+about 740 MOS devices (322 in the arrays, 144 in the kit buffers and level shifters of the eight static logic
+inputs, 129 in the DAC and 103 in the comparator). The table below profiles one session on the deck of run
+`build/sim/ref_trim` (seed 1, tt, code 32) with `rusage`, started by hand outside `signoff sim`. The deck
+holds the extracted core (tail, preamplifier, trim pair and latch from build/layout) and the schematics of
+the other cells.
+
+| Analysis                                           | Newton iterations | Time points, accepted / rejected | Analysis time |
+|----------------------------------------------------|------------------:|---------------------------------:|--------------:|
+| Operating point (gmin stepping)                    | 250               | -                                | 1.10 s        |
+| Transient to 59 ns after its own operating point   | 583               | 124 / 31                         | 2.75 s        |
+| Same, CAL low, 1.6 mV step, halted at 14.96 ns     | 563               | 93 / 40                          | 2.60 s        |
+
+86% of the analysis time is matrix load. The latch decides between 10 and 15 ns. A transient halted there
+still took 563 iterations, against 583 for the full one above, because the points after the decision are
+settled ones at the largest step. The operating point is about a third of a comparison, and no setting
+that keeps its result was found (section 9.3).
+
+### 9.1 Changes kept
+
+Three changes are kept, and each of them leaves every decision the benches use as it was.
+
+- A transient ends at two stop breakpoints. The first halts it when a latch output passes 0.9 VDDA and
+  the second when CMP has reached the clean level of that latch's decision. CMP is read there instead of at
+  58 ns. No time step before a halt moves. A transient that does not halt in that order runs on to 59 ns
+  and is read at 58 ns as before. The first halt is on the latch outputs because CMP can start high, as
+  the output latch's state at the operating point varies. A first cut that halted on CMP passing 0.8 VDDA
+  failed on seed 2, whose CMP was already high at the operating point of its first read.
+- The production search re-reads its final code and the next one. A re-read at the same supply and
+  temperature repeats the first read's transient from the same operating point, so the bench returns the
+  first read's answer. Every re-read of runs `build/sim/ref_trim` and `build/sim/ref_drift` matched its
+  first read to the printed digit.
+- The flip search reads the first bracket's far end only when the bisection ends next to it. Every other
+  probe is at the same step as before, so the flip is the same whenever the far end reads as the
+  bisection assumed, and one probe a search is saved. A far end that reads otherwise widens the bracket as
+  before (tests/offset.test, case offset-1.8, checks the flips against the former search on a stand-in
+  whose decision is not monotonic within 15 uV of its threshold).
+
+The production procedure (tcl/trim.tcl) is unchanged and still makes its 8 reads. reltol, the integration
+method, the largest time step (section 3) and the operating-point options (section 5) are unchanged.
+
+### 9.2 Figures and times
+
+The runs were made with `signoff sim signoff/burrid.toml BENCH --corner tt --samples 3 -j 1 --out
+build/sim/NAME`, tt with mismatch seeds 1 to 3, extracted core, on a machine where 8 to 10 other
+ngspice runs shared the 8 cores (load 9 to 10), each run next to one other run of this worktree. The
+times are therefore loaded times and vary by about 15% from run to run. The Newton iterations that the
+session counts (`rusage totiter`, printed as `iterations`) do not depend on the load. The reference
+iterations come from runs `ref_iter_trim` and `ref_iter_drift` of an export of commit edd0a67 outside this
+worktree, in which only the print of the iterations was added.
+
+The following table gives the trim bench. Every run read trim code 32.
+
+| Seed | Residual, reference | Residual, new | Comparisons, reference / new | Iterations, reference / new | trim_s, reference / new |
+|-----:|--------------------:|--------------:|-----------------------------:|----------------------------:|------------------------:|
+| 1    | +0.3100 mV          | +0.3100 mV    | 15 / 12                      | 13867 / 9688                | 64.9 s / 40.2 s         |
+| 2    | +0.1700 mV          | +0.1700 mV    | 15 / 12                      | 13987 / 9784                | 67.6 s / 45.6 s         |
+| 3    | -0.4300 mV          | -0.4300 mV    | 15 / 12                      | 14611 / 10284               | 66.3 s / 40.7 s         |
+
+The reference is run `build/sim/ref_trim` (commit edd0a67) and the new bench is run `build/sim/final_trim`
+(commit 7daf02e). The comparisons include neither the two operating points of V(A) - V(B) nor the two
+re-reads answered from the first read.
+
+The next table gives the drift bench. Every run read trim code 32, and V(A) - V(B), Vos and the supply
+current at each of the nine points equal the reference to the printed digit.
+
+| Seed | vos_shift_mv (worst point) | Comparisons, reference / new | Iterations, reference / new | drift_s, reference / new |
+|-----:|---------------------------:|-----------------------------:|----------------------------:|-------------------------:|
+| 1    | 0.2625 (1.32 V, 70 C)      | 50 / 42                      | 49409 / 36917               | 225.4 s / 156.7 s        |
+| 2    | 0.1475 (1.32 V, 70 C)      | 50 / 42                      | 51176 / 38025               | 226.4 s / 166.2 s        |
+| 3    | 0.0900 (1.08 V, 70 C)      | 47 / 37                      | 49049 / 34424               | 254.9 s / 140.6 s        |
+
+The reference is run `build/sim/ref_drift` (commit edd0a67) and the new bench is run `build/sim/final_drift`
+(commit 7daf02e). Runs `build/sim/stop_trim` and `build/sim/stop_drift` (commit b912ff8, the stop
+breakpoints alone) also gave the reference figures, in 48.5 to 69.2 s and 190.7 to 213.4 s.
+
+The stop breakpoints save little (563 against 583 iterations in the profile above), and most of the saving
+comes from the comparisons left out. The trim bench is 0.2 to 5.6 s over the 40 s asked for. The drift bench is about five
+times over its 30 s, because 37 to 42 comparisons of about 820 iterations each remain (6 production reads,
+6 probes at the reference point, about 3 at each other point), besides 10 operating points of 250.
+
+### 9.3 Change tried and dropped
+
+`option gminfactor=5` (ngspice's default is 10) took 164 to 344 iterations for the operating point against
+248 to 563, over five operating points of seed 1 at 1.08 to 1.32 V and 0 to 70 C in one session started by
+hand. With the changes of section 9.1 it gave the reference residuals and codes in the trim bench (8704 to
+10972 iterations, 40.7 to 46.5 s) and the reference Vos at every point of seed 1 in the drift bench (34553
+iterations, 143.7 s), in runs `gmin_trim` and `gmin_drift` of a copy of this worktree outside it. The supply current at 9 ns moved at five of
+the nine points of that seed, by up to 2.2 uA (6.84 against 7.96 uA at 1.08 V and 27 C), so the operating
+point settles in another state of the circuit at those points. It was dropped for that reason, and the
+drift run was stopped after seed 1.
+
+### 9.4 Not tried
+
+The following were considered and not run.
+
+- A staircase of steps in one transient with the clock running would save an operating point a decision
+  (about a third). Each evaluation leaves up to 20 uV of decision-dependent residual at the array nodes for
+  the next one (doc/notes/kickback.md), so its decisions would not be those of a fresh operating point.
+- A cheaper circuit for the drift points would replace the arrays by their Thevenin equivalent and the
+  static logic inputs by ideal levels. In one hand-started session on the deck of run `build/sim/ref_trim`
+  (seed 1), the arrays replaced by 1 MOhm and 150 fF on each node and the eight static inputs by ideal
+  sources, a 59 ns comparison took 853 iterations and 1.14 s against about 830 iterations and 3.8 s for
+  the full deck, since the iterations cost about a third as much. Removing instances shifts the mismatch
+  draws of every later instance, so that deck is another die. The benches' own version would need the
+  draws kept (instances that draw and evaluate nothing) and a same-die check against the full deck, and
+  the trim and the ten operating points of V(A) - V(B) would stay on the full deck, about 30 s of every run.
+- A first bracket narrower than 80 uV moves the bisection grid and with it the figures within the band of
+  section 3. In run `build/sim/ref_drift` the first probe missed the flip by 10 to 50 uV at most points and
+  by 70 to 162 uV at 1.2 V and 70 C, so a 40 uV bracket would have widened at 10 of the 24 points.
