@@ -238,7 +238,7 @@ proc offset::Sources {code cal step} {
 # flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
 # full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
 # when a latch output passes 0.9 VDDA, which decides the evaluation, and the second when CMP has reached
-# the clean level of that decision (the latches hold it until the clock falls at 59 ns). CMP is then read
+# the clean level of that decision (the latches hold it until the clock falls at 60 ns). CMP is then read
 # there. A transient that does not halt in that order runs on to 59 ns and CMP is read at 58 ns.
 proc offset::compare {code cal step} {
     variable session
