@@ -15,6 +15,12 @@ namespace eval offset {
     # the source values last sent, so that a comparison alters only what moved
     variable sent {}
     variable pins {cal t0 t1 t2 t3 t4 t5}
+    # the session's stop breakpoints, by number
+    variable stops {}
+    variable halted 0
+    # the production reads' answers by code at the present supply and temperature, and the re-reads answered
+    variable reads {}
+    variable reused 0
 }
 
 #------------------------------------------------------------------------------
@@ -75,14 +81,38 @@ proc offset::start {dir text log {quick 0}} {
     variable session
     variable sent {}
     variable comparisons 0
+    variable stops {}
+    variable halted 0
+    variable reads {}
+    variable reused 0
     set f [open [file join $dir offset_bench.sp] w]
     puts -nonewline $f $text
     close $f
     set session [ngspice::start offset_bench.sp $dir -timeout 300 -log $log]
-    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch}}
+    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch xcmp.outp xcmp.outn}}
     if {$quick} {
         ngspice::run $session {{option noopiter}}
     }
+}
+
+# Newton iterations of every analysis the session has run, as ngspice counts them: the cost of a run
+# without the load of the machine in it.
+proc offset::iterations {} {
+    variable session
+    return [iteration_count [ngspice::run $session {{rusage totiter}}]]
+}
+
+proc offset::iteration_count {lines} {
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*Total iterations\s*=\s*(\S+)\s*$} $line -> n]} {
+            lappend found $n
+        }
+    }
+    if {[llength $found] != 1 || ![regexp {^[0-9]+$} [lindex $found 0]]} {
+        error "offset: no iteration count in {$lines}"
+    }
+    return [lindex $found 0]
 }
 
 proc offset::finish {} {
@@ -96,17 +126,92 @@ proc offset::supply {volts {logic ""}} {
     variable vdd $volts
     variable vddd [expr {$logic eq "" ? $volts : $logic}]
     variable sent {}
+    variable reads {}
     ngspice::run $offset::session [list \
         "alter vdda dc=$vdd" "alter vddd dc=$vddd" "alter vp_on dc=$vddd" \
         "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
+    Stops
 }
 
 # The circuit temperature. ngspice applies option temp to the next analysis without a reset, and a reset
 # would bring back the header's temperature.
 proc offset::temperature {celsius} {
     variable temp $celsius
+    variable reads {}
     ngspice::run $offset::session [list "option temp=$celsius"]
 }
+
+#------------------------------------------------------------------------------
+# Early end of a transient
+#------------------------------------------------------------------------------
+
+# Replaces the session's stop breakpoints with those of conditions (each "node > volts" or "node < volts");
+# by default a latch output past 0.9 VDDA.
+proc offset::Stops {{conditions ""}} {
+    variable session
+    variable stops
+    variable vdd
+    if {$conditions eq ""} {
+        set limit [format %.6g [expr {0.9 * $vdd}]]
+        set conditions [list "v(xcmp.outp) > $limit" "v(xcmp.outn) > $limit"]
+    }
+    set commands {}
+    if {[llength $stops]} {
+        lappend commands "delete [join $stops]"
+    }
+    foreach condition $conditions {
+        lappend commands "stop when $condition"
+    }
+    lappend commands status
+    set stops [stop_numbers [ngspice::run $session $commands]]
+    if {[llength $stops] != [llength $conditions]} {
+        error "offset: [llength $conditions] stop breakpoints set, status lists {$stops}"
+    }
+}
+
+# The numbers of the stop breakpoints that a status command lists.
+proc offset::stop_numbers {lines} {
+    set numbers {}
+    foreach line $lines {
+        if {[regexp {^\s*([0-9]+)\s+stop\s+when\s} $line -> n]} {
+            lappend numbers $n
+        }
+    }
+    return $numbers
+}
+
+# How many stop breakpoints halted the batch's transient.
+proc offset::halt_count {lines} {
+    set n 0
+    foreach line $lines {
+        if {[regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} $line]} {
+            incr n
+        }
+    }
+    return $n
+}
+
+# Runs commands (which start or resume a transient) and returns a dict of halted (how many stops halted
+# it, 0 when it ran to its end), tlast and, for each {name vector} of nodes, the vector's last value.
+proc offset::Advance {commands nodes} {
+    variable session
+    set names {tlast}
+    lappend commands "let tlast = time\[length(time) - 1\]"
+    foreach node $nodes {
+        lassign $node name vector
+        lappend commands "let $name = $vector\[length(time) - 1\]"
+        lappend names $name
+    }
+    lappend commands "print [join $names]"
+    set lines [ngspice::run $session $commands]
+    set v [ngspice::values $lines $names]
+    dict set v halted [halt_count $lines]
+    return $v
+}
+
+#------------------------------------------------------------------------------
+# Comparison
+#------------------------------------------------------------------------------
 
 # The alter commands that set code, CAL and step, for the sources that moved since the last batch.
 proc offset::Sources {code cal step} {
@@ -129,17 +234,59 @@ proc offset::Sources {code cal step} {
 }
 
 # One evaluation: returns a dict of vcmp, va, vb (V, just before the clock edge) and idd (A).
-# The transient stops before the clock falls, as nothing after 58 ns is read, but keeps the largest step of
-# a run to 62 ns (1.24 ns). The decision near the flip depends on the time steps by some tens of uV, and
-# this keeps each decision equal to that of the full 62 ns run.
+# The transient runs to 59 ns with the largest step of a run to 62 ns (1.24 ns). The decision near the
+# flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
+# full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
+# when a latch output passes 0.9 VDDA, which decides the evaluation, and the second when CMP has reached
+# the clean level of that decision (the latches hold it until the clock falls at 60 ns). CMP is then read
+# there. A transient that does not halt in that order runs on to 59 ns and CMP is read at 58 ns.
 proc offset::compare {code cal step} {
     variable session
     variable comparisons
+    variable halted
+    variable vdd
+    variable stops
     incr comparisons
-    set commands [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n" \
-        "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
-        "meas tran vcmp find v(cmp) at=58n" "meas tran idd find i(vdda) at=9n"]
-    set v [ngspice::values [ngspice::run $session $commands] {va vb vcmp idd}]
+    set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n"]
+    set v [Advance $start {{outp v(xcmp.outp)} {outn v(xcmp.outn)}}]
+    set paused [dict get $v halted]
+    set read 0
+    if {$paused && [dict get $v tlast] > 10e-9 && [dict get $v tlast] < 58e-9} {
+        if {[dict get $v outp] > [dict get $v outn]} {
+            Stops [list "v(cmp) > [format %.6g [expr {0.8 * $vdd}]]"]
+        } else {
+            Stops [list "v(cmp) < [format %.6g [expr {0.2 * $vdd}]]"]
+        }
+        set v [Advance resume {{vlast v(cmp)}}]
+        set paused [dict get $v halted]
+        if {$paused && [dict get $v tlast] < 58e-9 && [resp [dict get $v vlast]] >= 0} {
+            set vcmp [dict get $v vlast]
+            set read 1
+            incr halted
+        }
+    }
+
+    # Nodes before the clock edge, and CMP at 58 ns unless read at the second halt
+    set commands {}
+    set names {va vb idd}
+    if {!$read} {
+        if {[llength $stops]} {
+            lappend commands "delete [join $stops]"
+            set stops {}
+        }
+        if {$paused} {
+            lappend commands resume
+        }
+        lappend commands "meas tran vcmp find v(cmp) at=58n"
+        lappend names vcmp
+    }
+    lappend commands "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
+        "meas tran idd find i(vdda) at=9n"
+    set v [ngspice::values [ngspice::run $session $commands] $names]
+    if {$read} {
+        dict set v vcmp $vcmp
+    }
+    Stops
     dict set v idd [expr {-[dict get $v idd]}]
     variable last $v
     return $v
@@ -161,11 +308,25 @@ proc offset::decide {code cal step} {
     return $r
 }
 
-# The production search's evaluator: CAL high, no step.
+# The production search's evaluator: CAL high, no step. The search re-reads two codes in its final check.
+# A re-read with the same supply and temperature runs the same transient from the same operating point,
+# which gives the same answer (every re-read of the session bench matched its first read to the printed
+# digit), so the first read's answer is returned.
 proc offset::evaluate {code} {
+    variable reads
+    variable reused
+    if {[dict exists $reads $code]} {
+        incr reused
+        return [dict get $reads $code]
+    }
     set r [resp [dict get [compare $code 1 0] vcmp]]
-    if {$r < 0} { return [dict create resp 0 valid 0 err 0 timeout 0] }
-    return [dict create resp $r valid 1 err 0 timeout 0]
+    if {$r < 0} {
+        set answer [dict create resp 0 valid 0 err 0 timeout 0]
+    } else {
+        set answer [dict create resp $r valid 1 err 0 timeout 0]
+    }
+    dict set reads $code $answer
+    return $answer
 }
 
 #------------------------------------------------------------------------------
@@ -176,6 +337,11 @@ proc offset::evaluate {code} {
 # guess; the bracket then grows from width by a factor of 4 a probe in the direction the decision points,
 # up to limit, and a bisection closes it to resolution. Returns a dict: flip (the bracket's midpoint), lo,
 # hi and probes.
+#
+# The first bracket's far end (guess plus or minus width) is not read until the bisection ends next to it.
+# Every probe is at the step the search would try with the far end read first, so the result is the same
+# whenever the far end reads as the bisection assumed, and one probe is saved unless the bisection ends
+# there. A far end that reads otherwise widens the bracket as before.
 proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
     set probes 1
     if {[decide $code 0 $guess] == 1} {
@@ -185,7 +351,24 @@ proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
         set hi $guess
         set direction -1
     }
-    set reach $width
+    set far [expr {$guess + $direction * $width}]
+    if {$direction > 0} { set hi $far } else { set lo $far }
+    lassign [Halve $code $lo $hi $resolution] lo hi n
+    incr probes $n
+    if {$far != ($direction > 0 ? $hi : $lo)} {
+        return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    }
+
+    # Far end
+    incr probes
+    set r [decide $code 0 $far]
+    if {($direction > 0 && $r == 0) || ($direction < 0 && $r == 1)} {
+        return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    }
+
+    # Wider bracket
+    if {$direction > 0} { set lo $far } else { set hi $far }
+    set reach [expr {4 * $width}]
     while 1 {
         if {$reach > $limit} {
             set from [format %.4f [expr {$guess * 1e3}]]
@@ -205,13 +388,21 @@ proc offset::flip {code guess width {resolution 20e-6} {limit 0.04}} {
         if {$direction > 0} { set lo $step } else { set hi $step }
         set reach [expr {4 * $reach}]
     }
-    # a bracket exactly 4 or 8 resolutions wide must not cost a probe more for its rounding
+    lassign [Halve $code $lo $hi $resolution] lo hi n
+    incr probes $n
+    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+}
+
+# Bisects lo (reads 1) to hi (reads 0) down to resolution; returns {lo hi probes}. A bracket exactly 4 or 8
+# resolutions wide must not cost a probe more for its rounding.
+proc offset::Halve {code lo hi resolution} {
+    set probes 0
     while {$hi - $lo > $resolution * (1 + 1e-9)} {
         set mid [expr {($lo + $hi) / 2.0}]
         incr probes
         if {[decide $code 0 $mid] == 1} { set lo $mid } else { set hi $mid }
     }
-    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+    return [list $lo $hi $probes]
 }
 
 # V(A) - V(B) from an operating point at code with CAL low and no step (the nodes as the latch sees them

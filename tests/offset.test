@@ -32,19 +32,98 @@ proc flip_at {threshold guess width} {
 
 test offset-1.1 {a flip above the guess, within the first width} -body {
     flip_at 0.30e-3 0.0 0.64e-3
-} -result {1 1 1 7}
+} -result {1 1 1 6}
 
 test offset-1.2 {a flip below the guess, within the first width} -body {
     flip_at -0.25e-3 0.0 0.64e-3
-} -result {1 1 1 7}
+} -result {1 1 1 6}
 
 test offset-1.3 {a flip beyond the first width widens the bracket by 4} -body {
     lrange [flip_at 1.9e-3 0.0 0.64e-3] 0 2
 } -result {1 1 1}
 
-test offset-1.4 {a tight bracket around a close guess costs four decisions} -body {
+test offset-1.4 {a tight bracket around a close guess costs three decisions} -body {
     flip_at 1.03e-3 1.0e-3 80e-6
-} -result {1 1 1 4}
+} -result {1 1 1 3}
+
+test offset-1.6 {a flip next to the first bracket's far end reads the far end} -body {
+    list [flip_at 0.63e-3 0.0 0.64e-3] [flip_at -0.635e-3 0.0 0.64e-3]
+} -result {{1 1 1 7} {1 1 1 7}}
+
+test offset-1.7 {a flip just beyond the far end widens the bracket} -body {
+    lrange [flip_at 0.66e-3 0.0 0.64e-3] 0 2
+} -result {1 1 1}
+
+# The search as it was, with the far end read first: the reference for the probes and the result.
+proc flip_far_first {code guess width {resolution 20e-6} {limit 0.04}} {
+    set probes 1
+    if {[offset::decide $code 0 $guess] == 1} {
+        set lo $guess
+        set direction 1
+    } else {
+        set hi $guess
+        set direction -1
+    }
+    set reach $width
+    while 1 {
+        if {$reach > $limit} { error "no flip" }
+        set step [expr {$guess + $direction * $reach}]
+        incr probes
+        set r [offset::decide $code 0 $step]
+        if {$direction > 0 && $r == 0} { set hi $step; break }
+        if {$direction < 0 && $r == 1} { set lo $step; break }
+        if {$direction > 0} { set lo $step } else { set hi $step }
+        set reach [expr {4 * $reach}]
+    }
+    while {$hi - $lo > $resolution * (1 + 1e-9)} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        incr probes
+        if {[offset::decide $code 0 $mid] == 1} { set lo $mid } else { set hi $mid }
+    }
+    return [dict create flip [expr {($lo + $hi) / 2.0}] lo $lo hi $hi probes $probes]
+}
+
+# A stand-in whose decision is not monotonic near its threshold, as the comparator's is: within 15 uV of
+# it the decision follows a hash of the step's digits.
+proc fuzzy_decide {code cal step} {
+    incr ::standin::calls
+    lappend ::standin::steps $step
+    set d [expr {$step - $::standin::threshold}]
+    if {abs($d) < 15e-6} {
+        return [expr {[string length [format %.9g $step]] % 2 ^ ([string index [format %.9g $step] end] > 4)}]
+    }
+    return [expr {$d < 0 ? 1 : 0}]
+}
+
+test offset-1.8 {the same flip as with the far end read first, and a probe fewer in most searches} -body {
+    rename offset::decide standin_decide
+    rename fuzzy_decide offset::decide
+    set differ {}
+    set saved 0
+    foreach guess {0.0 1.3334e-3 -5.0575e-3} {
+        for {set k -31} {$k <= 31} {incr k} {
+            foreach width {0.64e-3 80e-6} {
+                set ::standin::threshold [expr {$guess + $k * $width / 31.5}]
+                set ::standin::steps {}
+                set old [flip_far_first 32 $guess $width]
+                set before $::standin::steps
+                set ::standin::steps {}
+                set new [offset::flip 32 $guess $width]
+                if {[dict get $old flip] != [dict get $new flip]} { lappend differ $guess $k $width }
+                # a search that read its far end may have tried a few steps in vain before widening
+                if {[dict get $new probes] < [dict get $old probes]} {
+                    foreach step $::standin::steps {
+                        if {$step ni $before} { lappend differ $guess $k $width $step }
+                    }
+                }
+                incr saved [expr {[dict get $old probes] - [dict get $new probes]}]
+            }
+        }
+    }
+    rename offset::decide fuzzy_decide
+    rename standin_decide offset::decide
+    list $differ $saved
+} -result {{} 290}
 
 test offset-1.5 {no flip within the limit fails} -body {
     set ::standin::threshold 0.5
@@ -98,5 +177,167 @@ test offset-2.9 {the prediction adds the supply's and the temperature's shifts} 
 test offset-2.10 {a prediction before the reference is measured fails} -body {
     offset::predict {1p08_27 0.3e-3} 1.08 0 {1.2 27}
 } -returnCodes error -result {offset: the reference 1p2_27 is not measured yet}
+
+# ---- Iterations ----
+
+test offset-5.1 {the iteration count of rusage totiter} -body {
+    offset::iteration_count {{ngspice 912 -> rusage totiter} {Total iterations = 10847}}
+} -result 10847
+
+test offset-5.2 {a missing count fails} -body {
+    offset::iteration_count {{ngspice 912 -> rusage totiter} {Total analysis time (seconds) = 4.9}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
+test offset-5.3 {a garbled count fails} -body {
+    offset::iteration_count {{Total iterations = 1.2e4}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
+test offset-5.4 {two counts fail} -body {
+    offset::iteration_count {{Total iterations = 250} {Total iterations = 500}}
+} -returnCodes error -match glob -result {offset: no iteration count in *}
+
+# ---- Re-reads ----
+
+test offset-4.1 {a re-read at the same supply and temperature reuses the first read} -body {
+    set offset::reads {}
+    set offset::reused 0
+    set calls {}
+    proc offset::compare {code cal step} {
+        lappend ::calls $code
+        return [dict create vcmp [expr {$code > 33 ? 1.2 : 0.0}] va 0 vb 0 idd 0]
+    }
+    set answers [lmap code {32 48 40 36 34 33 33 34} { dict get [offset::evaluate $code] resp }]
+    list $answers $::calls $offset::reused
+} -result {{0 1 1 1 1 0 0 1} {32 48 40 36 34 33} 2}
+
+test offset-4.2 {a new supply or temperature reads again} -body {
+    set offset::reads {}
+    set offset::reused 0
+    set calls {}
+    proc ngspice::run {id commands} { return {{1    stop when v(cmp) > 1} {2    stop when v(cmp) < 1}} }
+    set offset::session fake
+    set offset::stops {}
+    offset::evaluate 33
+    offset::supply 1.08
+    offset::evaluate 33
+    offset::temperature 70
+    offset::evaluate 33
+    offset::evaluate 33
+    list $::calls $offset::reused
+} -result {{33 33 33} 1}
+
+test offset-4.3 {an unclean read is reused as not valid} -body {
+    set offset::reads {}
+    set offset::reused 0
+    proc offset::compare {code cal step} { return [dict create vcmp 0.6 va 0 vb 0 idd 0] }
+    list [offset::evaluate 40] [offset::evaluate 40] $offset::reused
+} -result {{resp 0 valid 0 err 0 timeout 0} {resp 0 valid 0 err 0 timeout 0} 1}
+
+rename offset::compare {}
+source [file join $root tcl offset_bench.tcl]
+proc offset::decide {code cal step} {
+    incr ::standin::calls
+    return [expr {$step < $::standin::threshold ? 1 : 0}]
+}
+
+# ---- Early end of a transient ----
+
+# Stand-in session: each batch gets the next canned reply, and the batches are kept.
+namespace eval fake {
+    variable replies {}
+    variable batches {}
+}
+proc ngspice::run {id commands} {
+    lappend ::fake::batches $commands
+    if {![llength $::fake::replies]} {
+        error "fake: no reply left for {$commands}"
+    }
+    set reply [lindex $::fake::replies 0]
+    set ::fake::replies [lrange $::fake::replies 1 end]
+    return $reply
+}
+proc compare_with {replies} {
+    set ::fake::replies $replies
+    set ::fake::batches {}
+    set offset::session fake
+    set offset::vdd 1.2
+    set offset::vddd 1.2
+    set offset::stops {7 8}
+    set offset::halted 0
+    set offset::sent {}
+    set v [offset::compare 32 0 0.5e-3]
+    list [format %.4f [dict get $v vcmp]] [format %.3f [expr {[dict get $v idd] * 1e6}]] $offset::halted
+}
+set latch_stops {{10    stop when v(xcmp.outp) > 1.08} {11    stop when v(xcmp.outn) > 1.08}}
+set nodes {{va = 2.225132e-01} {vb = 2.211798e-01} {idd = -1.040686e-05}}
+
+test offset-3.1 {stop numbers from a status listing} -body {
+    offset::stop_numbers {{1    save nodea} {6    save xcmp.outn} {9    stop when v(cmp) > 0.96}
+        {12    stop when v(xcmp.outn) > 1.08} {stop when v(cmp) > 0.96}}
+} -result {9 12}
+
+test offset-3.2 {halts of a batch} -body {
+    list [offset::halt_count {{7 : condition met: stop  when v(xcmp.outn) > 1.08} {tlast = 1e-8}}] \
+        [offset::halt_count {{No. of Data Rows : 124} {ngspice 5 -> stop when v(cmp) > 0.96}}]
+} -result {1 0}
+
+test offset-3.3 {OUTP decides, CMP is read when it is high} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {doAnalyses: pause requested}
+         {tran simulation interrupted} {tlast = 1.3873e-08} {outp = 1.1007} {outn = 9.64e-03}} \
+        {{9    stop when v(cmp) > 0.96}} \
+        {{9 : condition met: stop  when v(cmp) > 0.96} {doAnalyses: pause requested}
+         {simulation interrupted} {tlast = 1.4110e-08} {vlast = 0.9797}} \
+        $nodes $latch_stops]] \
+        [lindex $::fake::batches 1] [lsearch -all -inline [lindex $::fake::batches 3] *58n*] \
+        [lsearch -inline [lindex $::fake::batches 3] resume] $offset::stops
+} -result {{0.9797 10.407 1} {{delete 7 8} {stop when v(cmp) > 0.96} status} {} {} {10 11}}
+
+test offset-3.4 {OUTN decides, CMP is read when it is low, whatever it started at} -body {
+    list [compare_with [list \
+        {{8 : condition met: stop  when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 6.17e-03}
+         {outn = 1.0903}} \
+        {{9    stop when v(cmp) < 0.24}} \
+        {{9 : condition met: stop  when v(cmp) < 0.24} {tlast = 1.4880e-08} {vlast = -2.19e-05}} \
+        $nodes $latch_stops]] [lindex $::fake::batches 1]
+} -result {{-0.0000 10.407 1} {{delete 7 8} {stop when v(cmp) < 0.24} status}}
+
+test offset-3.5 {a transient that never halts is read at 58 ns} -body {
+    list [compare_with [list \
+        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
+        [concat $nodes {{vcmp = 0.6}}] $latch_stops]] [lindex $::fake::batches 1]
+} -result {{0.6000 10.407 0} {{delete 7 8} {meas tran vcmp find v(cmp) at=58n} {meas tran va find v(nodea) at=9n} {meas tran vb find v(nodeb) at=9n} {meas tran idd find i(vdda) at=9n}}}
+
+test offset-3.6 {CMP not clean at the second halt: the stops are lifted and the run resumed} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = 1.1}
+         {outn = 0.01}} \
+        {{9    stop when v(cmp) > 0.96}} \
+        {{9 : condition met: stop  when v(cmp) > 0.96} {tlast = 1.4110e-08} {vlast = 0.5}} \
+        [concat $nodes {{vcmp = 1.1999}}] $latch_stops]] [lrange [lindex $::fake::batches 3] 0 2]
+} -result {{1.1999 10.407 0} {{delete 9} resume {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.7 {a halt before the clock edge is not a decision} -body {
+    list [compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 5e-09} {outp = 1.1} {outn = 0.01}} \
+        [concat $nodes {{vcmp = 0.0}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 2]
+} -result {{0.0000 10.407 0} {{delete 7 8} resume {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.8 {a garbled last value fails} -body {
+    compare_with [list \
+        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = nan}
+         {outn = 0.01}}]
+} -returnCodes error -result {ngspice: outp = nan is not a number}
+
+test offset-3.9 {a missing time fails} -body {
+    compare_with [list {{outp = 1.1} {outn = 0.01}}]
+} -returnCodes error -result {ngspice: no value printed for tlast}
+
+test offset-3.10 {a status that lists no stop fails} -body {
+    set ::fake::replies {{{1    save nodea}}}
+    set offset::session fake
+    set offset::stops {}
+    offset::Stops
+} -returnCodes error -result {offset: 2 stop breakpoints set, status lists {}}
 
 cleanupTests
