@@ -34,7 +34,7 @@ lappend outs cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 cal sleep
 
 # The die is the same in both modes because the instances that draw mismatch (drivers, macro, receiver)
 # stand in the same order. Mode cosim runs the controller in Icarus; mode session drives the controller's
-# buffers from sources that the trim session alters, with CMP_CLK high from 10 ns to 60 ns.
+# outputs from sources that the trim session alters, with CMP_CLK high from 10 ns to 60 ns.
 proc circuit {mode} {
     global root vddd stdcells outs
     set sel {}
@@ -59,16 +59,20 @@ aclk cntl clk_d osc10m
     } elseif {$mode ne "session"} {
         error "top_bench: no circuit mode $mode"
     }
-    append c "* controller drivers: kit buffers on VDDD\n"
+    # SEL is driven straight from the bridges or sources at the VDDD level, because the lines move once a
+    # challenge and their 64 kit buffers cost a quarter of the transient without moving dV or the current.
+    append c "* controller drivers: SEL direct, the rest through kit buffers on VDDD\n"
     foreach o $outs {
+        set node ${o}_b
+        if {[string match sel* $o]} { set node $o }
         if {$mode eq "cosim"} {
-            append c "ab_$o \[${o}_d\] \[${o}_b\] dac_vddd\n"
+            append c "ab_$o \[${o}_d\] \[$node\] dac_vddd\n"
         } elseif {$o eq "cmp_clk"} {
-            append c "vs_$o ${o}_b 0 pulse(0 {vddd} 10n 1n 1n 49n 100n)\n"
+            append c "vs_$o $node 0 pulse(0 {vddd} 10n 1n 1n 49n 100n)\n"
         } else {
-            append c "vs_$o ${o}_b 0 dc 0\n"
+            append c "vs_$o $node 0 dc 0\n"
         }
-        append c "xdrv_$o $o ${o}_b vddd 0 sg13g2_buf_1\n"
+        if {$node ne $o} { append c "xdrv_$o $o $node vddd 0 sg13g2_buf_1\n" }
     }
     append c "xdut vdda 0 vddd iref [join $sel] cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 cal sleep cmp burrid\n"
     append c "* CMP into the controller\n"
