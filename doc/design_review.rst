@@ -39,7 +39,8 @@ are in the README's table of results.
      - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
      - serious
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
-       worst of 40 dies x 8 points x 256 challenges, from the block targets. The check against the model is
+       worst of 40 dies x 8 points x 256 challenges, from measured terms: 9.8 to 10.6% with the inputs of the CI
+       run of 734ce6e, over the 8% limit, set by one die's drift of 0.95 mV. The check against the model is
        open: the model is not built (pending key ``model``).
    * - R4
      - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
@@ -90,8 +91,8 @@ are in the README's table of results.
    * - R10
      - CI time on a smaller machine.
      - moderate
-     - Each bench's run time per run is recorded beside the results in the README. The top and trim benches
-       are over their budgets (3 min and 30 s); that stays written there until they are brought down.
+     - Each bench's run time per run is recorded beside the results in the README. The top, trim and drift
+       benches are over their budgets (5 min, 40 s and 30 s a run); ``signoff/pending`` lists them.
    * - S1
      - The trim's final check rejected about one good die in seven: it re-read a code that sits within the
        noise.
@@ -104,7 +105,7 @@ are in the README's table of results.
    * - D1
      - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
      - serious
-     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.05 to 0.49 mV against 0.25 mV, two seeds over; open, pending with its best figure.
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.07 to 0.95 mV against 0.25 mV, three seeds over, in the CI run of 734ce6e with the kickback capacitors (0.01 to 0.61 mV before them); open, pending after three attempts.
    * - D2
      - The latch saw about half of the preamplifier's gain while it decided.
      - serious
@@ -116,7 +117,7 @@ are in the README's table of results.
    * - D4
      - dV moves with supply and temperature, most at the fast corner; the arrays draw tens of uA at ff_hot.
      - moderate
-     - Measured by the arrays_drift bench: 0.29 to 0.35 mV rms over the challenges at 1.32 V 70 C at tt (2 seeds, schematic arrays). It enters the budget (``doc/notes/budget.md``: worst intra-HD 5.5 to 6.3%). Not reduced; not run at ss_hot or ff_hot: open.
+     - Measured by the arrays_drift bench: 0.29 to 0.35 mV rms over the challenges at 1.32 V 70 C at tt (2 seeds, schematic arrays). It enters the budget (``doc/notes/budget.md``), where setting it to zero leaves the worst intra-HD at 9.4 to 10.6%, so the offset drift sets that figure. Row arrays_dv_drift (stretch) at tt and ff_hot: 0.26 to 0.35 mV against 0.15 mV (CI run of 734ce6e). Not reduced; not run at ss_hot: open.
    * - D5
      - No check could fail on drift: the top bench trimmed again at every corner and the budget scaled to its target.
      - serious
@@ -132,11 +133,11 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 37.5 to 42.6 uV at tt, 36.0 to 36.2 at ss_hot, 43.2 to 44.4 at ss_cold, 1.5 to 1.6 at ff_hot (2 seeds a corner, extracted core, ``signoff sim`` at edd0a67; the first cut read 249 and 140 uV at tt). Met.
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot (2 seeds a corner, extracted core, CI run of 734ce6e; the first cut read 249 and 140 uV at tt). Met, with 3 uV of margin at ss_cold.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim bench runs on one ngspice session a die (about 1 minute, was 2); the top bench is unchanged (about 13 minutes a run). Open; the CI time is printed at the end of ``.ci/run``.
+     - The trim bench runs on one ngspice session a die and ends each comparison at the decision (36 to 52 s); the top bench trims in one session and drives SEL without kit buffers (7 to 8 minutes a run, was 13; ``doc/notes/top_bench_time.md``). The CI run of 734ce6e took 27 min 13 s and 164.2 CPU-minutes on 8 cores: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift).
    * - D10
      - The review table lacked its severity column.
      - minor

@@ -48,21 +48,21 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 | puf_array | 32 cells, PMOS header 20/0.5 | node near 221 mV at tt (sim arrays) |
 | bias | 4 diode units 2/2 from IREF; sleep cuts and pulls the tail line | PBIAS 0.81 V at tt (sim wake) |
 | tail | 8 first-stage units (2 uA), 6 trim units (1.5 uA), 4 second-stage units (1 uA) | I_t/I_m = 0.75; drawn |
-| preamp | two stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second) | gain 31 at ss_hot (sim noise, extracted); drawn |
+| preamp | two stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second); 0.5 pF MIM from each first-stage output to VSSA | gain 31 at ss_hot (noise bench, CI run of 734ce6e, extracted); drawn |
 | trim_pair | PMOS 32/2 ng=4 a side (W/L 16) | half-span 27.6 mV at ss_cold, 35.1 mV the largest (sim trim_span, every corner, extracted); drawn |
 | trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1598 segments in all; binary NMOS tree | input-referred step 0.81 to 1.19 mV over every code and corner, monotonic (sim dac_steps, every corner) |
 | cal_sw | four NMOS 0.5/0.13, one on and one off a side | - |
-| latch | PMOS strong-arm, pair 16/0.5 ng=2, cross-coupled PMOS 4/0.13 and NMOS 1/0.13 | 1 mV decided in 3.2 ns tt, 6.9 ns ss_cold, 2.3 ns ff_hot (row core_decision, extracted); drawn |
+| latch | PMOS strong-arm, pair 16/0.5 ng=2, cross-coupled PMOS 4/0.13 and NMOS 1/0.13 | 1 mV decided in 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot (row core_decision, CI run of 734ce6e, extracted); drawn |
 | out_latch | threshold inverters, NAND SR latch cleared in sleep, buffer | 1.3-1.5 ns tt, 1.9-2.3 ns ss_cold; 0.7 nA held at ff 70 C (hand, `doc/notes/trim_dac.md`) |
 | lvl_shift | VDDD inverters, cross-coupled PMOS 0.15/1 over NMOS 0.3/0.13, VDDA output inverters | 0.75-2.2 nA each asleep at ff_hot (below) |
 
 ## Supply current while answering challenges
 
-Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, CI run,
-2 seeds each, schematic; the CI run that the README names): 7.54 to 7.57 uA at tt (limit 11 uA at tt), 4.80 to 4.81 uA at ss_cold, 5.52 uA
-at ss_hot, 37.6 to 37.9 uA at ff_hot. The specification limits it at tt only. The ff_hot figure is not yet split
-by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast process and heat, are
-the likely part, which is not measured here.
+Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, 2 seeds
+each, extracted core, CI run of 734ce6e): 8.63 to 8.68 uA at tt (limit 11 uA at tt), 5.85 to 5.91 uA at
+ss_cold, 6.57 to 6.63 uA at ss_hot, 38.88 uA at ff_hot. The specification limits it at tt only. The ff_hot
+figure is not yet split by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast
+process and heat, are the likely part, which is not measured here.
 
 ## Sleep current by block (ff_hot, 1.32 V, 70 C, SLEEP high, schematic)
 
@@ -86,18 +86,17 @@ source in each block's VDDA lead, average from 4 to 6 us (hand, not kept). The s
 
 ![dV and decisions](plots/top_dv_tt_seed1.png)
 
-Top bench at tt, seed 1, from the CI run of commit 8d99913 (a clean clone, `.ci/run`; schematic, the
-controller in Icarus through d_cosim; the later CI run that the README's table names gave the same trim
-code and counts at tt): V(node A) - V(node B) over the 16 challenges after the trim (code 34), and each
-challenge's seven decisions, placed where the latch took them. All 13 judged challenges (|dV| over 1.5 mV)
-answer with the sign of dV. The dark bars at each challenge's comparisons are the latch's kickback on the
-nodes (several mV; `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from that run's folder
-(generated file; matplotlib, not used by CI); the first microsecond is clipped.
+Top bench at tt, seed 1, from the CI run of commit 734ce6e (a clean clone, `.ci/run`; extracted core, the
+controller in Icarus through d_cosim): V(node A) - V(node B) over the 16 challenges after the trim (code
+31), and each challenge's seven decisions, placed where the latch took them. All 14 judged challenges
+(|dV| over 1.5 mV) answer with the sign of dV. Before each first vote the value stays within 27 uV of
+the later ones (row dv_shift, `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from that run's
+folder (generated file; matplotlib, not used by CI); the first microsecond is clipped.
 
 ## Figures of the specification and the benches
 
 See the README's table of results, which names each run. The trimmed offset of a die moves by up to
-0.61 mV over supply and temperature (drift bench, ten seeds at tt, extracted core, CI run of 345c0ab), which
+0.95 mV over supply and temperature (drift bench, ten seeds at tt, extracted core, CI run of 734ce6e), which
 is an open item in `signoff/pending`. The top bench trims each die once at 1.2 V and 27 C of its process
 corner and answers its challenges at the corner with that code (`doc/notes/offset_benches.md`).
 

@@ -8,29 +8,49 @@ tests/cases/budget_inputs.txt.
 
 ## 1. Inputs and the runs that gave them
 
+The inputs are taken from the CI run of commit 734ce6e (clean clone, extracted comparator core with the
+kickback capacitors, the other blocks as schematics). The table lists each input with its source.
+
 | input | value | run |
 |---|---|---|
-| array rms dV | 5.20 mV | `signoff sim signoff/burrid.toml arrays --corner tt --samples 2` (5.07, 5.33 mV) |
-| white noise a comparison | 0.080 mV | `signoff sim signoff/burrid.toml noise --corner ss_hot`, extracted core: vn_in 0.163 mV less the part below 1 MHz |
-| slow noise, common to the votes | 0.142 mV | the same run, vn_slow |
-| residual at 1.2 V 27 C | ten dies, -0.39 to +0.55 mV | `signoff sim signoff/burrid.toml drift --corner tt --samples 10`, extracted core |
-| offset drift at each point | ten measured dies, worst 0.49 mV | the same run, Vos(point) - Vos(1.2 V 27 C) at the held code |
-| dV drift a challenge | 0.06 to 0.35 mV rms by point | `signoff sim signoff/burrid.toml arrays_drift --corner tt --samples 2`, worst seed a point, run with the first-cut preamplifier as the nodes' load |
+| array rms dV | 4.95 mV | arrays bench, tt, mean of 40 seeds |
+| white noise a comparison | 0.057 mV | noise bench, ss_hot: vn_in 0.1456 mV less the part below 1 MHz |
+| slow noise, common to the votes | 0.134 mV | the same run, vn_slow |
+| residual at 1.2 V 27 C | ten dies, -0.45 to +0.51 mV | drift bench, tt, 10 seeds |
+| offset drift at each point | ten measured dies, worst 0.95 mV (seed 10, 1.32 V 70 C) | the same run, Vos(point) - Vos(1.2 V 27 C) at the held code |
+| dV drift a challenge | 0.06 to 0.35 mV rms by point | arrays_drift bench, tt, 2 seeds, worst seed a point, with the first-cut preamplifier as the nodes' load |
 
-The drift run was made before the DAC string went from 1500 to 1598 segments; the CI run of 345c0ab,
-after it, read 0.01 to 0.61 mV on the same seeds. Die d of the 40 takes measured die d modulo 10 for its residual and drift. The noise bench runs at
-ss_hot only, so its split is used at tt too. The ss_hot and ff_hot corners have no inputs yet: the
-drift and arrays_drift benches were not run there in this cut.
+Die d of the 40 takes measured die d modulo 10 for its residual and drift, so four of the 40 carry the
+worst measured drift. The noise bench runs at ss_hot only, so its split is used at tt too. The ss_hot and
+ff_hot corners have no inputs yet: the drift and arrays_drift benches are not run there in CI.
 
 ## 2. Result
 
-| corner | p (flip, mean) | worst intra-HD, seeds 1223, 11, 222 | inter-HD |
-|---|---|---|---|
-| tt | 1.70% | 5.47, 6.25, 5.47% | 0.499 |
+The following table gives the worst intra-HD for three seeds of the calculation, with the inputs of
+section 1 and with two of them set to zero.
 
-The worst is 6.25%, under the 8% limit but over the 6% design target by a quarter of a point. With
-the offset drift set to zero the worst is 5.08% (seed 1223); with the dV drift set to zero, 5.08%
-(seed 1223). The slow noise common to the seven votes, which the majority cannot average, is the
-largest single term. The first cut's budget scaled its drift to the 0.25 mV target; the measured
-worst-die drift of 0.49 mV is larger, and the budget still closes because the measured noise is
-lower than the architecture's targets (0.08 and 0.14 mV against 0.4 and 0.15 mV).
+| case | p (flip, mean) | worst intra-HD, seeds 1223, 11, 222 | inter-HD |
+|---|---|---|---|
+| measured inputs | 1.80% | 9.77, 10.55, 10.16% | 0.498 |
+| offset drift set to zero | 1.49% | 4.69, 5.86, 5.86% | 0.498 |
+| dV drift set to zero | 1.42% | 9.38, 10.55, 10.16% | 0.498 |
+
+The worst is 10.55%, over the specification's 8% limit and the 6% design target. The offset drift is the
+term that sets it. The die that carries seed 10's drift (0.95 mV at 1.32 V 70 C) loses bits whose |dV| is
+under about that shift, which is about 8% of a die's challenges at an array sigma of 4.95 mV. With the
+drift of the same ten seeds measured before the kickback capacitors (worst 0.61 mV, run below) the
+budget gives 7.42, 7.81 and 8.59%.
+
+The previous version of this note gave 5.47 to 6.25%, from an older drift run (worst 0.49 mV), the noise
+before the capacitors (0.080 and 0.142 mV) and an array sigma of 5.20 mV taken from two seeds. The array
+sigma of 40 seeds and the larger drift account for the change.
+
+The comparison run before the capacitors was `signoff sim signoff/burrid.toml drift --corner tt --samples
+10 -j 8` on an export of commit 4b45ab5. It read 0.01 to 0.61 mV (0.36, 0.23, 0.61, 0.09, 0.34, 0.11,
+0.01, 0.17, 0.25 and 0.21 mV for seeds 1 to 10), against 0.26, 0.15, 0.09, 0.15, 0.15, 0.48, 0.13,
+0.10, 0.07 and 0.95 mV with the capacitors in the CI run of 734ce6e.
+
+## 3. Open
+
+The budget does not close while the worst-die drift is near 1 mV. The drift row (at most 0.25 mV) is
+the measure of that, and it is pending after three recorded attempts (doc/notes/latch_drift.md).

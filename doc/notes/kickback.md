@@ -92,3 +92,18 @@ almost all a single step between the first vote and the second: V(A) - V(B) befo
 within 7 uV in every challenge, and the step mostly widens |dV| (challenge 0 of tt seed 1 reads 5.643 mV
 before vote 1 and 5.677 to 5.685 mV before the others). The decision-dependent part between later votes is
 therefore a few uV. The cause of the first step has not been looked into.
+
+The CI run of 734ce6e, whose top bench drives SEL without the kit buffers and so holds other dies for the
+same seeds (doc/notes/top_bench_time.md, section 5), read 26.4 to 26.9 uV at tt, 34.4 to 34.9 uV at ss_hot,
+44.1 to 46.8 uV at ss_cold and 1.9 to 2.2 uV at ff_hot.
+
+## 5. Effect on the drift
+
+The capacitors move the trimmed offset's drift of single dies in both directions. The drift bench on ten
+seeds at tt read 0.01 to 0.61 mV before them (`signoff sim signoff/burrid.toml drift --corner tt
+--samples 10 -j 8`, export of commit 4b45ab5) and 0.07 to 0.95 mV with them (CI run of 734ce6e), with
+four and three seeds over the 0.25 mV row. Seed 10 went from 0.21 to 0.95 mV, most of it between 27 and
+70 C (Vos -0.11 mV at 1.2 V 27 C and +0.62 mV at 1.2 V 70 C), and seed 3 from 0.61 to 0.09 mV. The
+cause has not been looked into. The kickback that the capacitors remove was part of each die's decision,
+so its share of the offset, and that share's temperature coefficient, left with it.
+

@@ -95,5 +95,8 @@ session and the challenge run still hold the same die.
 
 ## 6. Open
 
-The bench stays over its budget (pending key runtime-top). The remaining costs are the device count, which
-is the macro's own apart from the driver buffers, and the time points at the clock edges.
+In the CI run of 734ce6e, with eight runs side by side, the trim session took 26 to 31 s and the
+16-challenge transient 398 to 450 s a run; one ss_cold run stopped on a too small time step and ran
+again at a 50 ns largest step (770 s), and ss_cold seed 1 with VDDD at 1.32 V took 730 s. The bench stays over its 5 minute budget (pending key
+runtime-top). What remains is about 910 devices of the macro's own, about 4.2 Newton iterations a time
+point, and the time points at the clock edges under a trtol that XSPICE holds at 1.
