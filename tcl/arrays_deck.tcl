@@ -22,7 +22,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * bench reference: 1 uA out of IREF into a sink
 iref iref 0 1u
-* logic levels from sources through the kit's buffers on VDDD (a real driver, not a source on the gate)}
+* SEL straight from the index sources at VDDD: a kit buffer's output sits at its rail at every DC point, and
+* the 64 buffers flipping between points took seven eighths of the sweep
+* SLEEP and CAL through the kit's buffers on VDDD}
 set selnodes {}
 puts $out "* the challenge index, swept from 0 to [expr {$n - 1}]"
 puts $out "vidx idx 0 0"
@@ -35,8 +37,7 @@ for {set k 0} {$k < 64} {incr k} {
         lappend pts "$i,$bit"
         incr i
     }
-    puts $out "bs$k s$k 0 v = {vddd} * pwl(v(idx), [join $pts ,])"
-    puts $out "xb$k sel$k s$k vddd 0 sg13g2_buf_1"
+    puts $out "bs$k sel$k 0 v = {vddd} * pwl(v(idx), [join $pts ,])"
 }
 puts $out {vp_sleep p_sleep 0 0
 xbp_sleep sleep p_sleep vddd 0 sg13g2_buf_1

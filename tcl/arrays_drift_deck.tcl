@@ -28,7 +28,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref iref 0 1u}
 puts $out "
-* challenge index, swept from 0 to [expr {$n - 1}]; SEL at VDDD through the kit's buffers
+* challenge index, swept from 0 to [expr {$n - 1}]; SEL at VDDD straight from
+* the sources (a kit buffer sits at its rail at DC and flipping them took most of the sweep)
 * The bit sources read VDDD from its node, so that altering the supply moves them too."
 puts $out "vidx idx 0 0"
 for {set k 0} {$k < 64} {incr k} {
@@ -40,8 +41,7 @@ for {set k 0} {$k < 64} {incr k} {
         lappend pts "$i,$bit"
         incr i
     }
-    puts $out "bs$k s$k 0 v = v(vddd) * pwl(v(idx), [join $pts ,])"
-    puts $out "xb$k sel$k s$k vddd 0 sg13g2_buf_1"
+    puts $out "bs$k sel$k 0 v = v(vddd) * pwl(v(idx), [join $pts ,])"
 }
 puts $out {
 * SLEEP and CAL low

@@ -23,3 +23,24 @@ SEL bit's source follows a table over the index), which starts each point from t
 
 **Fix:** no deck sets `vdd` or `vddd`; the header alone does. The trim_span, sleep, wake and noise figures in
 the README come from runs after the fix.
+
+# The SEL buffers of the DC sweeps cost seven eighths of the run
+
+**Seen:** the arrays bench took about 27 s of CPU a run with eight runs side by side, against the 5 s
+that the architecture gives it, and arrays_drift about 77 s.
+
+**Cause:** each bench drove its 64 SEL lines through kit buffers. Between two points of the challenge
+sweep a bit jumps from 0 to VDDD, and each buffer that flips takes Newton iterations of its own. At a DC
+point a buffer's output sits at its rail, so it gives the arrays exactly the source's level.
+
+**Fix:** tcl/arrays_deck.tcl and tcl/arrays_drift_deck.tcl drive SEL straight from the index sources;
+SLEEP and CAL keep their buffers. On the deck of tt seed 1 (CI run of 734ce6e, `ngspice -b` on a copy of
+its run folder) the sweep took 29.7 s of CPU with the buffers and 3.8 s without. Removing instances changes
+the order of the mismatch draws, so a seed gives another die. A copy that keeps the 64 buffers after the
+arrays gives the arrays the same draws as the deck without them, and it read the same dv_rms_mv to 13 nV
+(4.29401 mV) and the same lowest node voltages to 0.3 uV. On the new dies, `signoff sim
+signoff/burrid.toml arrays --corner tt --samples 40 -j 8` read an array sigma of 4.73 mV (mean of 40,
+4.95 mV on the former dies) in 156 s of CPU, 3.9 s a run, and arrays_drift at tt took about 28 s a run
+(`--samples 2 -j 2`, 0.27 and 0.30 mV).
+At ss_hot, which had not finished within 30 minutes before, two runs of arrays_drift took 35 s side by side
+and read 0.20 and 0.22 mV; the arrays_dv_drift row now holds ss_hot too.

@@ -134,7 +134,8 @@ run after that commit).
 tb/arrays_drift.sp (written by tcl/arrays_drift_deck.tcl) sweeps the 256 challenges at the nine points in
 one process, with the bit sources reading VDDD from its node so that they follow the supply. On seeds 1
 and 2 at tt (`signoff sim signoff/burrid.toml arrays_drift --corner tt --samples 2 -j 1`, about 77 s a
-run), the worst point is 1.32 V and 70 C, and dv_drift_mv reads 0.287 and 0.347 mV against the 0.15 mV
+run, about 28 s since the SEL buffers left the deck, doc/notes/bench_buffer_pins.md), the worst point is
+1.32 V and 70 C, and dv_drift_mv reads 0.287 and 0.347 mV against the 0.15 mV
 stretch row. The point rms values range from 0.057 mV (1.32 V 0 C) to 0.347 mV.
 
 ## 8. Top bench trim session
