@@ -39,8 +39,8 @@ are in the README's table of results.
      - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
      - serious
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
-       worst of 40 dies x 8 points x 256 challenges, from measured terms: 9.8 to 10.6% with the inputs of the CI
-       run of 734ce6e, over the 8% limit, set by one die's drift of 0.95 mV. The check against the model is
+       worst of 40 dies x 8 points x 256 challenges, from measured terms: 10.2 to 10.9% with the inputs of the CI
+       run of 34bbc28, over the 8% limit, set by one die's drift of 0.95 mV. The check against the model is
        open: the model is not built (pending key ``model``).
    * - R4
      - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
@@ -137,7 +137,7 @@ are in the README's table of results.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim bench runs on one ngspice session a die and ends each comparison at the decision (36 to 52 s); the top bench trims in one session and drives SEL without kit buffers (7 to 8 minutes a run, was 13; ``doc/notes/top_bench_time.md``). The CI run of 734ce6e took 27 min 13 s and 164.2 CPU-minutes on 8 cores: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift).
+     - The trim bench runs on one ngspice session a die and ends each comparison at the decision (33 to 47 s); the top bench trims in one session and drives SEL without kit buffers (7 to 8 minutes a run, was 13; ``doc/notes/top_bench_time.md``). The arrays benches drive SEL without kit buffers (about 4 s a run, was 27). The CI run of 34bbc28 took 26 min 13 s and 148.5 CPU-minutes on 8 cores: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift).
    * - D10
      - The review table lacked its severity column.
      - minor

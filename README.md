@@ -34,42 +34,43 @@ challenge switches at VDDD level from the controller's kit buffers.
 
 ## Results
 
-The figures below come from the CI run of commit 734ce6e (a clean clone, `.ci/run`, abbreviated "CI
-734ce6e"), unless a row names another run. "Extracted" means the comparator core's extracted netlist was
+The figures below come from the CI run of commit 34bbc28 (a clean clone, `.ci/run`, abbreviated "CI
+34bbc28"), unless a row names another run. "Extracted" means the comparator core's extracted netlist was
 simulated with the other blocks as schematics; "schematic" means no block of the run is drawn. Every top-bench
 die is trimmed once at 1.2 V and 27 C of its process corner and keeps that code. Limits are the
 specification's; project rows are the project's own.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
-| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.51 mV | CI 734ce6e, trim tt, 20 seeds, extracted | met |
-| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI 734ce6e, noise ss_hot, extracted | met |
-| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.95 mV | CI 734ce6e, arrays tt, 40 seeds, schematic | met |
-| idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.68 uA | CI 734ce6e, top tt, 2 seeds, extracted | met |
-| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI 734ce6e, sleep ff_hot, extracted | met |
-| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 734ce6e, top, 2 seeds a corner, extracted | met |
-| wake (wake.settle_us) | at most 12.8 us | 3.76 us at ss_cold (1.94 to 3.76 over the corners) | CI 734ce6e, wake, every corner, extracted | met |
-| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI 734ce6e, trim_span, every corner, extracted | met |
-| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 9.8 to 10.6% worst intra-HD (over the 8% limit, set by one die's drift) and 0.498 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.51 mV | CI 34bbc28, trim tt, 20 seeds, extracted | met |
+| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI 34bbc28, noise ss_hot, extracted | met |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 34bbc28, arrays tt, 40 seeds, schematic | met |
+| idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.68 uA | CI 34bbc28, top tt, 2 seeds, extracted | met |
+| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI 34bbc28, sleep ff_hot, extracted | met |
+| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 34bbc28, top, 2 seeds a corner, extracted | met |
+| wake (wake.settle_us) | at most 12.8 us | 3.76 us at ss_cold (1.94 to 3.76 over the corners) | CI 34bbc28, wake, every corner, extracted | met |
+| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI 34bbc28, trim_span, every corner, extracted | met |
+| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 10.2 to 10.9% worst intra-HD (over the 8% limit, set by one die's drift) and 0.498 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
 | logic_bench (logic.failures) | 0 | not measured; the logic bench prints only the reset test so far, and `make test-rtl` passes 263 checks | the model is not built | pending |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | CI 734ce6e, logic | met |
-| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI 734ce6e, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
-| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot, both signs right | CI 734ce6e, signoff/core.toml, extracted; DRC 0, LVS match | met |
-| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot | CI 734ce6e, top, extracted | met |
-| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.07 to 0.95 mV, 3 seeds over at tt; 0.07 to 0.29 mV at ss_hot and 0.15 to 1.64 mV at ff_hot (4 seeds each, before the kickback capacitors, CI run of 345c0ab) | CI 734ce6e, drift tt, extracted | missed, pending |
-| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI 734ce6e, dac_steps, every corner, extracted | met |
-| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.29 to 0.35 mV at tt, 0.26 to 0.31 mV at ff_hot (2 seeds each) | CI 734ce6e, schematic | missed (stretch, gates nothing) |
-| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI 734ce6e, sleep ff_hot, extracted | met |
-| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 734ce6e, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
-| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 206.2 and 207.7 mV; 19.6 mV | CI 734ce6e, arrays tt, 40 seeds | met |
-| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 734ce6e, noise ss_hot, extracted | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | CI 34bbc28, logic | met |
+| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI 34bbc28, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
+| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot, both signs right | CI 34bbc28, signoff/core.toml, extracted; DRC 0, LVS match | met |
+| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot | CI 34bbc28, top, extracted | met |
+| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.07 to 0.95 mV, 3 seeds over at tt; 0.07 to 0.29 mV at ss_hot and 0.15 to 1.64 mV at ff_hot (4 seeds each, before the kickback capacitors, CI run of 345c0ab) | CI 34bbc28, drift tt, extracted | missed, pending |
+| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI 34bbc28, dac_steps, every corner, extracted | met |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 34bbc28, schematic | missed (stretch, gates nothing) |
+| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI 34bbc28, sleep ff_hot, extracted | met |
+| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 34bbc28, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
+| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 34bbc28, arrays tt, 40 seeds | met |
+| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 34bbc28, noise ss_hot, extracted | met |
 
-The CI run of 734ce6e (clean clone, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF
-PASS for core.toml, in 27 minutes 13 s and 164.2 CPU-minutes on 8 cores: under the 30 minutes, over the
+The CI run of 34bbc28 (clean clone, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF
+PASS for core.toml, in 26 minutes 13 s and 148.5 CPU-minutes on 8 cores: under the 30 minutes, over the
 100 CPU-minutes aimed at (pending row runtime-ci). Run times a run in that CI run, eight runs side by
-side: top 7 to 8 minutes (the 16-challenge transient 398 to 450 s, 770 s for an ss_cold run that ran
-again at a smaller time step and 730 s for one with VDDD at 1.32 V, the trim 26 to 31 s), drift 122 to 222 s, trim 36 to 52 s. The whole CI
-run prints its wall time and CPU minutes at its end.
+side: top 7 to 8 minutes (the 16-challenge transient 411 to 476 s, 819 s for an ss_cold run that ran
+again at a smaller time step and 768 s for one with VDDD at 1.32 V, the trim 27 to 32 s), drift 137 to
+252 s, trim 33 to 47 s, arrays about 4 s of CPU. The whole CI run prints its wall time and CPU minutes at
+its end.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each
 with its cause and fix, are in `doc/notes/`; the design review's findings and how each is closed are in

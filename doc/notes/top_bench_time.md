@@ -95,8 +95,9 @@ session and the challenge run still hold the same die.
 
 ## 6. Open
 
-In the CI run of 734ce6e, with eight runs side by side, the trim session took 26 to 31 s and the
-16-challenge transient 398 to 450 s a run; one ss_cold run stopped on a too small time step and ran
-again at a 50 ns largest step (770 s), and ss_cold seed 1 with VDDD at 1.32 V took 730 s. The bench stays over its 5 minute budget (pending key
-runtime-top). What remains is about 910 devices of the macro's own, about 4.2 Newton iterations a time
-point, and the time points at the clock edges under a trtol that XSPICE holds at 1.
+In the CI run of 34bbc28, with eight runs side by side, the trim session took 27 to 32 s and the
+16-challenge transient 411 to 476 s a run; one ss_cold run stopped on a too small time step and ran
+again at a 50 ns largest step (819 s), and ss_cold seed 1 with VDDD at 1.32 V took 768 s. The bench stays
+over its 5 minute budget (pending key runtime-top). What remains is about 910 devices of the macro's own,
+about 4.2 Newton iterations a time point, and the time points at the clock edges under a trtol that
+XSPICE holds at 1.
