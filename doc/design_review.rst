@@ -117,7 +117,7 @@ are in the README's table of results.
    * - D4
      - dV moves with supply and temperature, most at the fast corner; the arrays draw tens of uA at ff_hot.
      - moderate
-     - Measured by the arrays_drift bench: 0.29 to 0.35 mV rms over the challenges at 1.32 V 70 C at tt (2 seeds, schematic arrays). It enters the budget (``doc/notes/budget.md``), where setting it to zero leaves the worst intra-HD at 9.4 to 10.6%, so the offset drift sets that figure. Row arrays_dv_drift (stretch) at tt, ss_hot and ff_hot: 0.26 to 0.35 mV at tt and ff_hot against 0.15 mV (CI run of 734ce6e), 0.20 to 0.22 mV at ss_hot (``signoff sim``, after the SEL buffers left the sweep, ``doc/notes/bench_buffer_pins.md``). Not reduced: open.
+     - Measured by the arrays_drift bench (CI run of 34bbc28, 2 seeds a corner, schematic arrays loaded by the extracted core): 0.27 to 0.30 mV rms over the challenges at tt, 0.20 to 0.22 mV at ss_hot and 0.25 to 0.27 mV at ff_hot, worst at 1.32 V 70 C, against the stretch row arrays_dv_drift of 0.15 mV. It enters the budget (``doc/notes/budget.md``), where setting it to zero leaves the worst intra-HD at 9.4 to 11.3%, so the offset drift sets that figure. Not reduced: open (pending key arrays-dv-drift).
    * - D5
      - No check could fail on drift: the top bench trimmed again at every corner and the budget scaled to its target.
      - serious

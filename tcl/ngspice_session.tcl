@@ -7,6 +7,8 @@ package provide burrid_ngspice 1.0
 
 namespace eval ngspice {
     variable sessions
+    # the line a stop breakpoint prints when it halts a transient
+    variable halt {^\s*[0-9]+\s*:\s*condition met: stop\M}
     array set sessions {}
     variable next 0
 
@@ -42,14 +44,15 @@ proc ngspice::is_number {text} {
 # example "Too many iterations without convergence" after gmin stepping), so it is not a problem there.
 proc ngspice::problem_lines {lines} {
     variable problems
+    variable halt
     set lines [lsearch -all -inline -not -regexp $lines {^ngspice [0-9]+ ->|^\s*$}]
     set found {}
     set n [llength $lines]
     for {set i 0} {$i < $n} {incr i} {
         set line [lindex $lines $i]
-        if {[regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} $line]} {
+        if {[regexp $halt $line]} {
             set j [expr {$i + 1}]
-            while {$j < $n && [regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} [lindex $lines $j]]} {
+            while {$j < $n && [regexp $halt [lindex $lines $j]]} {
                 incr j
             }
             if {$j + 1 < $n && [regexp {^\s*doAnalyses:} [lindex $lines $j]]

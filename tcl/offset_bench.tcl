@@ -184,7 +184,7 @@ proc offset::stop_numbers {lines} {
 proc offset::halt_count {lines} {
     set n 0
     foreach line $lines {
-        if {[regexp {^\s*[0-9]+\s*:\s*condition met: stop\M} $line]} {
+        if {[regexp $ngspice::halt $line]} {
             incr n
         }
     }

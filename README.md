@@ -44,7 +44,7 @@ specification's; project rows are the project's own.
 |---|---|---|---|---|
 | residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.51 mV | CI 34bbc28, trim tt, 20 seeds, extracted | met |
 | noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI 34bbc28, noise ss_hot, extracted | met |
-| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 34bbc28, arrays tt, 40 seeds, schematic | met |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 34bbc28, arrays tt, 40 seeds, extracted | met |
 | idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.68 uA | CI 34bbc28, top tt, 2 seeds, extracted | met |
 | idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI 34bbc28, sleep ff_hot, extracted | met |
 | function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 34bbc28, top, 2 seeds a corner, extracted | met |
@@ -58,10 +58,10 @@ specification's; project rows are the project's own.
 | project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot | CI 34bbc28, top, extracted | met |
 | project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.07 to 0.95 mV, 3 seeds over at tt; 0.07 to 0.29 mV at ss_hot and 0.15 to 1.64 mV at ff_hot (4 seeds each, before the kickback capacitors, CI run of 345c0ab) | CI 34bbc28, drift tt, extracted | missed, pending |
 | project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI 34bbc28, dac_steps, every corner, extracted | met |
-| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 34bbc28, schematic | missed (stretch, gates nothing) |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 34bbc28, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
 | project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI 34bbc28, sleep ff_hot, extracted | met |
 | project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 34bbc28, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
-| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 34bbc28, arrays tt, 40 seeds | met |
+| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 34bbc28, arrays tt, 40 seeds, extracted | met |
 | project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 34bbc28, noise ss_hot, extracted | met |
 
 The CI run of 34bbc28 (clean clone, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF

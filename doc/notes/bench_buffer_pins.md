@@ -35,7 +35,7 @@ point a buffer's output sits at its rail, so it gives the arrays exactly the sou
 
 **Fix:** tcl/arrays_deck.tcl and tcl/arrays_drift_deck.tcl drive SEL straight from the index sources;
 SLEEP and CAL keep their buffers. On the deck of tt seed 1 (CI run of 734ce6e, `ngspice -b` on a copy of
-its run folder) the sweep took 29.7 s of CPU with the buffers and 3.8 s without. Removing instances changes
+its run folder, arrays as schematics, the core's tail, preamplifier and trim pair extracted) the sweep took 29.7 s of CPU with the buffers and 3.8 s without. Removing instances changes
 the order of the mismatch draws, so a seed gives another die. A copy that keeps the 64 buffers after the
 arrays gives the arrays the same draws as the deck without them, and it read the same dv_rms_mv to 13 nV
 (4.29401 mV) and the same lowest node voltages to 0.3 uV. On the new dies, `signoff sim

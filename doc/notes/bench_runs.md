@@ -28,4 +28,7 @@ ngspice to catch up after a rejected step, and CMP is sampled 100 ns after the l
 (first CI run). The same deck ran through with a 50 ns largest step, or with other gmin and charge
 tolerances. Fix: the top bench runs such a transient again with the largest step halved, up to twice, and
 counts it. In the CI run that the README names it ran one trim evaluation at ss_cold (seed 1) again twice,
-at 50 ns and then 25 ns (sim_retries = 2); no other run needed it.
+at 50 ns and then 25 ns (sim_retries = 2); no other run needed it. Since the top bench drives SEL without
+kit buffers its seeds hold other dies, and ss_cold seed 2 runs its challenge transient again once at
+50 ns in every CI run (734ce6e, 34bbc28 and d809abf), which adds about 6 minutes to that run. Its figures
+are those of the finished second run. The cause of the too small step has not been looked into.

@@ -18,7 +18,7 @@ kickback capacitors, the other blocks as schematics). The table lists each input
 | slow noise, common to the votes | 0.134 mV | the same run, vn_slow |
 | residual at 1.2 V 27 C | ten dies, -0.45 to +0.51 mV | drift bench, tt, 10 seeds |
 | offset drift at each point | ten measured dies, worst 0.95 mV (seed 10, 1.32 V 70 C) | the same run, Vos(point) - Vos(1.2 V 27 C) at the held code |
-| dV drift a challenge | 0.05 to 0.30 mV rms by point | arrays_drift bench, tt, 2 seeds, worst seed a point, with the first-cut preamplifier as the nodes' load |
+| dV drift a challenge | 0.05 to 0.30 mV rms by point | arrays_drift bench, tt, 2 seeds, worst seed a point |
 
 Die d of the 40 takes measured die d modulo 10 for its residual and drift, so four of the 40 carry the
 worst measured drift. The noise bench runs at ss_hot only, so its split is used at tt too. The ss_hot and

@@ -59,7 +59,7 @@ trtol to 1 for the whole circuit whenever the deck holds an XSPICE device (the b
 unless the control variable `xtrtol` is set, so the `.option trtol` values of section 2 never took effect.
 The trim session and the other benches, which hold no XSPICE device, run at ngspice's default of 7.
 
-The one-challenge deck of section 3 (tt, seed 1) was run twice side by side, as it is and with
+The one-challenge deck of section 3 (tt, seed 1, extracted core) was run twice side by side, as it is and with
 `set xtrtol=7` before the transient. The table gives both runs.
 
 | Variant           | Points | Rejected | Iterations | Analysis | dV before votes 2 to 7, change |
@@ -72,8 +72,8 @@ against 42.6 uV, so that figure moves by 7 uV next to a 50 uV row. The option wa
 
 ## 5. Drivers and solver
 
-Two changes that move no figure of a die were tried on the one-challenge deck (tt, seed 1), run side by
-side with other work on the machine, so the times compare only within a pair.
+Two changes that move no figure of a die were tried on the one-challenge deck (tt, seed 1, extracted core),
+run side by side with other work on the machine, so the times compare only within a pair.
 
 | Change                                      | Time, before / after     | Largest dV difference | Current, before / after |
 |---------------------------------------------|-------------------------:|----------------------:|------------------------:|
