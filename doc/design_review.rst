@@ -105,7 +105,7 @@ are in the README's table of results.
    * - D1
      - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
      - serious
-     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.07 to 0.95 mV against 0.25 mV, three seeds over, in the CI run of 734ce6e with the kickback capacitors (0.01 to 0.61 mV before them); open, pending after three attempts.
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.07 to 0.95 mV against 0.25 mV, three seeds over, in the CI run of 734ce6e with the kickback capacitors (0.01 to 0.61 mV on the ten dies of the same seeds before them, which are other dies); open, pending after three attempts.
    * - D2
      - The latch saw about half of the preamplifier's gain while it decided.
      - serious

@@ -34,21 +34,24 @@ section 1, with two of them set to zero, and with the drift measured before the 
 | measured inputs | 1.76% | 10.16, 10.94, 10.55% | 0.498 |
 | offset drift set to zero | 1.43% | 4.69, 5.47, 5.86% | 0.498 |
 | dV drift set to zero | 1.47% | 9.38, 11.33, 10.16% | 0.498 |
-| drift of the same seeds before the capacitors | 1.74% | 7.42, 8.20, 8.98% | 0.499 |
+| drift of ten dies before the capacitors | 1.74% | 7.42, 8.20, 8.98% | 0.499 |
 
 The worst is 10.94%, over the specification's 8% limit and the 6% design target. The offset drift is the
 term that sets it. The die that carries seed 10's drift (0.95 mV at 1.32 V 70 C) loses bits whose |dV| is
-under about that shift, which is about 8% of a die's challenges at an array sigma of 4.7 mV.
+under about that shift, which is about 8% of a die's challenges at an array sigma of 4.7 mV. With the ten
+dies measured before the capacitors (seeds 1 to 10 of that circuit, which are other dies, doc/notes/mismatch_draws.md)
+the worst is 8.98%, so ten dies do not pin the worst of 40 well.
 
 The previous version of this note gave 5.47 to 6.25%, from an older drift run (worst 0.49 mV), the noise
 before the capacitors (0.080 and 0.142 mV) and an array sigma of 5.20 mV taken from two seeds. The array
 sigma of 40 seeds and the larger drift account for the change. The 40 dies of the arrays bench changed
 when its SEL buffers left the deck (doc/notes/bench_buffer_pins.md); the former 40 read 4.95 mV.
 
-The comparison run before the capacitors was `signoff sim signoff/burrid.toml drift --corner tt --samples
-10 -j 8` on an export of commit 4b45ab5. It read 0.01 to 0.61 mV (0.36, 0.23, 0.61, 0.09, 0.34, 0.11,
-0.01, 0.17, 0.25 and 0.21 mV for seeds 1 to 10), against 0.26, 0.15, 0.09, 0.15, 0.15, 0.48, 0.13,
-0.10, 0.07 and 0.95 mV with the capacitors in the CI runs of 734ce6e and 34bbc28.
+The run before the capacitors was `signoff sim signoff/burrid.toml drift --corner tt --samples 10 -j 8` on
+an export of commit 4b45ab5. It read 0.36, 0.23, 0.61, 0.09, 0.34, 0.11, 0.01, 0.17, 0.25 and 0.21 mV for
+seeds 1 to 10, against 0.26, 0.15, 0.09, 0.15, 0.15, 0.48, 0.13, 0.10, 0.07 and 0.95 mV with the
+capacitors (CI runs of 734ce6e and 34bbc28). The capacitors' own mismatch draws re-deal the dies, so the
+two lists are two samples of ten, not the same dies twice.
 
 ## 3. Open
 

@@ -2,8 +2,9 @@
 
 Each first-stage output of the preamplifier (o1p, o1n) carries a 0.5 pF MIM capacitor to vssa, which holds
 the output still while the strong-arm latch evaluates and resets. With these capacitors, V(A) - V(B) read
-before votes 2 to 7 of a challenge differs from the reading before vote 1 by at most 20.5 uV, against the
-50 uV target for the decision-dependent part at the nodes.
+before votes 2 to 7 of a challenge differs from the reading before vote 1 by at most 46.8 uV in the top
+bench (ss_cold, CI run of 34bbc28, extracted core), against the row dv_shift's 50 uV. Almost all of it is
+one step between the first vote and the second; votes 2 to 7 agree within 10 uV (section 4).
 
 ## 1. Cause
 
@@ -42,7 +43,9 @@ The kickback figures come from a deck outside the project, built from the offset
 before each rising clock edge. The header is tt at 1.2 V and 27 C with mismatch seed 1. Before is the
 extracted core of commit 9d23e34, where this change starts, and after is the extracted core of this
 layout, taken from the cells.spice that `signoff sim signoff/burrid.toml noise --corner tt` writes. The
-table lists the largest change from vote 1 to votes 2 to 7.
+table lists the largest change from vote 1 to votes 2 to 7. The capacitors' own mismatch draws give the
+instances after them other values for seed 1 (doc/notes/mismatch_draws.md), so the comparator is not quite the
+same die before and after; the arrays, which come first, are.
 
 | Challenge | V(A) - V(B) at vote 1 | Change, before | Change, after |
 |----------:|----------------------:|---------------:|--------------:|
@@ -87,11 +90,13 @@ extracted core, each die trimmed once at 1.2 V and 27 C). The table gives each r
 | ff_hot  | 1    | 32   | 1.58        | 0     | 13     | 38.65  |
 | ff_hot  | 2    | 32   | 1.51        | 0     | 13     | 38.98  |
 
-Every run meets the 50 uV row. The first cut read 249 and 140 uV at tt on the same seeds. What is left is
+Every run meets the 50 uV row. The first cut read 249 and 140 uV at tt on seeds 1 and 2, which are other dies
+for the instances after the capacitors (section 5). What is left is
 almost all a single step between the first vote and the second: V(A) - V(B) before votes 2 to 7 agrees
-within 7 uV in every challenge, and the step mostly widens |dV| (challenge 0 of tt seed 1 reads 5.643 mV
-before vote 1 and 5.677 to 5.685 mV before the others). The decision-dependent part between later votes is
-therefore a few uV. The cause of the first step has not been looked into.
+within 10 uV in every challenge (5 to 10 uV at ss_hot, ss_cold and tt, 1 uV at ff_hot), and the step mostly widens |dV| (challenge 0 of tt seed 1 reads 5.643 mV
+before vote 1 and 5.677 to 5.685 mV before the others; over the ten top runs of the CI run of d809abf, the
+step widened |dV| by more than 1.5 uV in 116 challenges and narrowed it in 10). The decision-dependent part
+between later votes is therefore at most 10 uV. The cause of the first step has not been looked into.
 
 The CI run of 734ce6e, whose top bench drives SEL without the kit buffers and so holds other dies for the
 same seeds (doc/notes/top_bench_time.md, section 5), read 26.4 to 26.9 uV at tt, 34.4 to 34.9 uV at ss_hot,
@@ -99,11 +104,11 @@ same seeds (doc/notes/top_bench_time.md, section 5), read 26.4 to 26.9 uV at tt,
 
 ## 5. Effect on the drift
 
-The capacitors move the trimmed offset's drift of single dies in both directions. The drift bench on ten
-seeds at tt read 0.01 to 0.61 mV before them (`signoff sim signoff/burrid.toml drift --corner tt
---samples 10 -j 8`, export of commit 4b45ab5) and 0.07 to 0.95 mV with them (CI run of 734ce6e), with
-four and three seeds over the 0.25 mV row. Seed 10 went from 0.21 to 0.95 mV, most of it between 27 and
-70 C (Vos -0.11 mV at 1.2 V 27 C and +0.62 mV at 1.2 V 70 C), and seed 3 from 0.61 to 0.09 mV. The
-cause has not been looked into. The kickback that the capacitors remove was part of each die's decision,
-so its share of the offset, and that share's temperature coefficient, left with it.
-
+The drift bench on ten seeds at tt read 0.01 to 0.61 mV before the capacitors (`signoff sim
+signoff/burrid.toml drift --corner tt --samples 10 -j 8`, export of commit 4b45ab5) and 0.07 to 0.95 mV
+with them (CI run of 734ce6e), with four and three seeds over the 0.25 mV row. These are not the same
+dies. The kit's cap_cmim draws a mismatch value of its own under the mismatch corner, and ngspice deals
+the draws in instance order, so every instance after the two capacitors gets other values for the same
+seed (doc/notes/mismatch_draws.md). The two runs therefore compare two sets of ten dies, which cannot tell
+whether the capacitors change the drift. The worst of the ten (seed 10, 0.95 mV, most of it between 27 and
+70 C) belongs to a die that did not exist before.

@@ -37,7 +37,7 @@ more than the architecture's 0.25 mV for the worst of 40 dies allows together wi
 0.49 mV over the ten seeds, two of them over 0.25 mV (0.49 and 0.33 mV, both at 70 C). The first cut
 read 0.13 to 1.25 mV on the same seeds (the same bench, run before the change). With the 1598-segment DAC string the CI run of 345c0ab read 0.01 to 0.61 mV
 (four seeds over), and 0.15 to 1.64 mV at ff_hot. With the kickback capacitors (doc/notes/kickback.md) the CI run of 734ce6e read 0.07 to
-0.95 mV at tt (three seeds over). The drift row stays open with its best figure
+0.95 mV at tt (three seeds over), on other dies for the same seeds (doc/notes/mismatch_draws.md). The drift row stays open with its best figure
 after these three attempts. What is left moves with temperature, where the
 gain of both stages falls (rhigh at -2300 ppm/K and n Ut rising at a fixed bias current); a bias whose
 current tracks n Ut over the load resistance would hold the gain and is the next thing to try.
