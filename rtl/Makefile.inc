@@ -1,12 +1,8 @@
-# rtl/Makefile.inc: the controller, its Icarus bench and the digital side of the co-simulation.
-# Included by the top Makefile (`include rtl/Makefile.inc`); paths are relative to the repository
-# root. Until the top Makefile exists: make -f rtl/Makefile.inc rtl | test-rtl
-#
-#   make rtl        build/rtl/burrid_digital.vvp, the Icarus image that ngspice's d_cosim runs
-#                   (top module burrid_digital; its name is lowercase because ngspice lowers
-#                   the case of sim_args)
-#   make test-rtl   builds the above and runs tb/digital/ctrl_tb.sv; fails unless vvp exits 0
-#                   and the bench's last line reads "<N> passed, 0 failed"
+# ------------------------------------------------------------------------------
+# rtl/Makefile.inc  controller images for Icarus
+# ------------------------------------------------------------------------------
+# make rtl: build/rtl/burrid_replay.vvp, the top bench's controller
+# make test-rtl: runs tb/digital/ctrl_tb.sv, which must end "<N> passed, 0 failed"
 
 RTL_BUILD    ?= build/rtl
 RTL_IVERILOG ?= iverilog
@@ -16,14 +12,15 @@ RTL_IVFLAGS  := -g2012 -Wall
 RTL_CTRL_SRC := rtl/burrid_ctrl.sv
 RTL_DIG_SRC  := $(RTL_CTRL_SRC) tb/digital/burrid_digital.sv
 RTL_TB_SRC   := $(RTL_CTRL_SRC) tb/digital/ctrl_tb.sv
+RTL_RPL_SRC  := $(RTL_DIG_SRC) tb/digital/burrid_replay.sv
 
 .PHONY: rtl test-rtl
 
-rtl: $(RTL_BUILD)/burrid_digital.vvp
+rtl: $(RTL_BUILD)/burrid_replay.vvp
 
-$(RTL_BUILD)/burrid_digital.vvp: $(RTL_DIG_SRC)
+$(RTL_BUILD)/burrid_replay.vvp: $(RTL_RPL_SRC)
 	@mkdir -p $(@D)
-	$(RTL_IVERILOG) $(RTL_IVFLAGS) -s burrid_digital -o $@ $(RTL_DIG_SRC)
+	$(RTL_IVERILOG) $(RTL_IVFLAGS) -s burrid_replay -o $@ $(RTL_RPL_SRC)
 
 $(RTL_BUILD)/ctrl_tb.vvp: $(RTL_TB_SRC)
 	@mkdir -p $(@D)

@@ -8,65 +8,49 @@ source [file join $root tcl top_judge.tcl]
 source [file join $root tcl challenges.tcl]
 source [file join $root tcl bench_env.tcl]
 source [file join $root tcl ngspice_session.tcl]
+source [file join $root tcl replay.tcl]
 
 bench::require_env top_bench {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_CORNER}
 set dir $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set vddd $::env(SIGNOFF_VDDD)
 set temp $::env(SIGNOFF_TEMP)
-set vvp [file join $root build rtl burrid_digital.vvp]
+set vvp [file join $root build rtl burrid_replay.vvp]
 if {![file exists $vvp]} { error "top_bench: $vvp is missing: run make rtl" }
 set stdcells [bench::stdcells top_bench]
-# ngspice lowers the case of a path in sim_args, so the image is linked in under a plain name
-file delete [file join $dir burrid_digital.vvp]
-file link -symbolic [file join $dir burrid_digital.vvp] $vvp
 
 set challenges [lrange [challenges::read [file join $root tests cases challenges.txt]] 0 15]
-
-# output order of burrid_digital: sel63..sel0, cmp_clk, trim5..trim0, cal, sleep
-set outs {}
-for {set k 63} {$k >= 0} {incr k -1} { lappend outs sel$k }
-lappend outs cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 cal sleep
 
 # ------------------------------------------------------------------------------
 # Circuit
 # ------------------------------------------------------------------------------
 
 # The die is the same in both modes because the instances that draw mismatch (drivers, macro, receiver)
-# stand in the same order. Mode cosim runs the controller in Icarus; mode session drives the controller's
-# outputs from sources that the trim session alters, with CMP_CLK high from 10 ns to 60 ns.
-proc circuit {mode} {
-    global root vddd stdcells outs
+# stand in the same order. Mode replay drives the controller's outputs from the PWL sources in the dict
+# drive (pin to source value); mode session drives them from DC sources that the trim session alters,
+# with CMP_CLK high from 10 ns to 60 ns.
+proc circuit {mode {drive {}}} {
+    global root vddd stdcells
     set sel {}
     for {set k 0} {$k < 64} {incr k} { lappend sel sel$k }
     set c [bench::preamble "top bench circuit, $mode" $stdcells \
         [list $root/spice/puf_array.sp $root/spice/comparator.sp $root/spice/burrid.sp] {} $vddd]
-    if {$mode eq "cosim"} {
-        append c "* controller clock in the digital domain: an analog clock source put a breakpoint on every edge
-vcntl cntl 0 0.5
-aclk cntl clk_d osc10m
-.model osc10m d_osc(cntl_array=\[0 1\] freq_array=\[10e6 10e6\] duty_cycle=0.5 init_phase=180 rise_delay=1e-10 fall_delay=1e-10)
-* Tolerance 1e-3 against the project's 1e-4: dV is judged against 1.5 mV, and 1e-4 doubled the time
-* steps of each comparison.
-.option reltol=1e-3
-.model dig d_cosim simulation=\"ivlng\" sim_args=\[\"burrid_digital.vvp\"\]
+    if {$mode eq "replay"} {
+        append c "* Tolerance 1e-3 against the project's 1e-4: dV is judged against 1.5 mV, and 1e-4 doubled the time
+* steps of each comparison. trtol 1: at 7 the step of dV after the first vote read 13 uV more.
+.option reltol=1e-3 trtol=1
 "
-        set douts {}
-        foreach o $outs { lappend douts ${o}_d }
-        append c "adig \[clk_d cmp_d\] \[[join $douts]\] dig\n"
-        append c ".model adc_vddd adc_bridge in_low={vddd/2} in_high={vddd/2}\n"
-        append c ".model dac_vddd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n\n"
     } elseif {$mode ne "session"} {
         error "top_bench: no circuit mode $mode"
     }
-    # SEL is driven straight from the bridges or sources at the VDDD level, because the lines move once a
+    # SEL is driven straight from the sources at the VDDD level, because the lines move once a
     # challenge and their 64 kit buffers cost a quarter of the transient without moving dV or the current.
     append c "* controller drivers: SEL direct, the rest through kit buffers on VDDD\n"
-    foreach o $outs {
+    foreach o [replay::pins] {
         set node ${o}_b
         if {[string match sel* $o]} { set node $o }
-        if {$mode eq "cosim"} {
-            append c "ab_$o \[${o}_d\] \[$node\] dac_vddd\n"
+        if {$mode eq "replay"} {
+            append c "vs_$o $node 0 [dict get $drive $o]\n"
         } elseif {$o eq "cmp_clk"} {
             append c "vs_$o $node 0 pulse(0 {vddd} 10n 1n 1n 49n 100n)\n"
         } else {
@@ -77,9 +61,6 @@ aclk cntl clk_d osc10m
     append c "xdut vdda 0 vddd iref [join $sel] cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 cal sleep cmp burrid\n"
     append c "* CMP into the controller\n"
     append c "xrcv cmp_v cmp vddd 0 sg13g2_buf_1\n"
-    if {$mode eq "cosim"} {
-        append c "acmp \[cmp_v\] \[cmp_d\] adc_vddd\n"
-    }
     return $c
 }
 
@@ -174,54 +155,22 @@ proc evaluate {code} {
 }
 
 # ------------------------------------------------------------------------------
-# Challenge run
+# Challenge runs
 # ------------------------------------------------------------------------------
 
-# A transient that stops on "Timestep too small" is run again with the largest step halved (100, 50,
-# then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at a comparison's end.
-proc run_sim {name stim tstop extra} {
-    global retries
-    foreach tmax {100n 50n 25n} {
-        set r [run_sim_once $name $stim $tstop $extra $tmax]
-        if {[lindex $r 0] eq "ok"} { return [lindex $r 1] }
-        incr retries
-        puts "top_bench: $name: timestep too small with a largest step of $tmax; run again"
-    }
-    error "top_bench: $name: timestep too small even with a largest step of 25 ns (see [file join $::dir $name.err])"
-}
-
-proc run_sim_once {name stim tstop extra tmax} {
-    global dir reversals
-    set f [open [file join $dir stim.txt] w]
-    puts -nonewline $f $stim
-    close $f
-    set f [open [file join $dir $name.sp] w]
-    puts $f [circuit cosim]
-    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch\ntran 2n $tstop 0 $tmax\n$extra\n.endc\n.end"
-    close $f
-    # stdout and stderr apart: d_cosim writes to stderr unbuffered, which split the result lines
-    set log [file join $dir $name.log]
-    set errlog [file join $dir $name.err]
-    catch {exec ngspice -b $name.sp > $log 2> $errlog}
-    set f [open $log r]
-    set out [read $f]
-    close $f
-    set f [open $errlog r]
-    set err [read $f]
-    close $f
-    if {[regexp {BURRID error[^\n\r]*} $out line]} { error "top_bench: $name: $line" }
-    if {[regexp {Timestep too small} $err]} { return [list retry {}] }
-    # Icarus cannot go back when ngspice rejects a step after it, so the shim reports a time reversal and
-    # the logic acts up to one rejected step early. CMP settles within 4 ns of CMP_CLK and is sampled
-    # 100 ns later, so these are counted and any other error line fails the run.
-    foreach line [regexp -all -inline {(?:Error|ERROR)[^\n\r]*} "$out\n$err"] {
-        if {[regexp {^Error: time reversal \([-0-9.e+]+->[-0-9.e+]+\) in Icarus Shim VPI!} $line]} {
-            incr reversals
-        } elseif {![string match "*measure*" $line]} {
-            error "top_bench: $name: ngspice: $line (see $log and $errlog)"
-        }
-    }
-    return [list ok $out]
+# The controller's outputs to the macro do not depend on CMP, so each run is played in three passes: the
+# controller alone gives its output events, ngspice answers them from PWL sources, and the controller
+# alone again takes CMP as the transistors gave it. The second pass of the controller must give the same
+# output events as the first, which shows that the sequence did not depend on CMP.
+proc replay_controller {folder stop_ns args} {
+    global vvp
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec vvp -N $vvp +stop_ns=$stop_ns {*}$args 2>@1} out]
+    cd $here
+    if {$failed} { error "top_bench: vvp in $folder failed: $out" }
+    if {[regexp {BURRID error[^\n\r]*} $out line]} { error "top_bench: $folder: $line" }
+    return $out
 }
 
 proc results_of {out} {
@@ -232,7 +181,111 @@ proc results_of {out} {
     return $results
 }
 
-set reversals 0
+# Pass one and the deck of a segment of challenges, in its own folder. Returns the segment's dict.
+proc segment_prepare {name chals tmax} {
+    global dir code vddd
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set f [open [file join $folder stim.txt] w]
+    puts $f "trim $code\ncal 0"
+    foreach ch $chals { puts $f "chal $ch" }
+    close $f
+
+    # 16 challenges take about 235 us
+    set long [expr {2000.0 + 20000.0 * [llength $chals]}]
+    set out [replay_controller $folder $long +events=events.txt]
+    if {![string match "*BURRID done*" $out]} { error "top_bench: $name: the controller did not finish its challenges alone" }
+    set events [replay::read_events [file join $folder events.txt]]
+    set tstop [expr {[replay::last_event $events] + 1000.0}]
+
+    set changes [replay::changes $events]
+    set drive [dict create]
+    foreach pin [replay::pins] { dict set drive $pin [replay::pwl [dict get $changes $pin] "{vddd}"] }
+    set f [open [file join $folder run.sp] w]
+    puts $f [circuit replay $drive]
+    puts $f ".control\nsave xdut.nodea xdut.nodeb vdda#branch cmp_v\ntran 2n ${tstop}n 0 $tmax
+meas tran ivdda avg i(vdda) from=2u to=${tstop}n\nlet dv = v(xdut.nodea) - v(xdut.nodeb)
+wrdata dv.txt dv\nwrdata cmp.txt cmp_v\n.endc\n.end"
+    close $f
+    return [dict create name $name folder $folder chals $chals events $events tstop $tstop tmax $tmax]
+}
+
+# Starts ngspice on a prepared segment; stdout and stderr go to files.
+proc segment_start {segment} {
+    set here [pwd]
+    cd [dict get $segment folder]
+    set pipe [open [list |sh -c {ngspice -b run.sp > run.log 2> run.err; echo "rc=$?"}] r]
+    cd $here
+    dict set segment pipe $pipe
+    return $segment
+}
+
+# Waits for ngspice and reads its answer: {ok segment} or {retry segment} on a too small time step.
+proc segment_finish {segment} {
+    set folder [dict get $segment folder]
+    set pipe [dict get $segment pipe]
+    set status [string trim [read $pipe]]
+    close $pipe
+    dict unset segment pipe
+    set f [open [file join $folder run.log] r]
+    set out [read $f]
+    close $f
+    set f [open [file join $folder run.err] r]
+    set err [read $f]
+    close $f
+    if {[regexp {Timestep too small} $err]} { return [list retry $segment] }
+    if {$status ne "rc=0"} { error "top_bench: [dict get $segment name]: ngspice ended with $status (see $folder)" }
+    foreach line [regexp -all -inline {(?:Error|ERROR)[^\n\r]*} "$out\n$err"] {
+        if {![string match "*measure*" $line]} {
+            error "top_bench: [dict get $segment name]: ngspice: $line (see $folder)"
+        }
+    }
+    if {![regexp {ivdda\s*=\s*(\S+)} $out -> ivdda]} { error "top_bench: [dict get $segment name]: no supply current measured" }
+    dict set segment ivdda $ivdda
+
+    # CMP back through the controller
+    global vddd
+    set cmp [replay::crossings [top_judge::read_wave [file join $folder cmp.txt]] [expr {$vddd / 2.0}]]
+    set f [open [file join $folder cmp_in.txt] w]
+    if {[llength $cmp]} { puts $f [join $cmp \n] }
+    close $f
+    set out [replay_controller $folder [dict get $segment tstop] +events=events_check.txt +cmp=cmp_in.txt]
+    if {![string match "*BURRID done*" $out]} { error "top_bench: [dict get $segment name]: the controller did not finish its challenges" }
+    if {[replay::read_events [file join $folder events_check.txt]] ne [dict get $segment events]} {
+        error "top_bench: [dict get $segment name]: the controller's outputs changed with CMP, so the replay does not hold"
+    }
+    set results [results_of $out]
+    if {[llength $results] != [llength [dict get $segment chals]]} {
+        error "top_bench: [dict get $segment name]: [llength $results] results for [llength [dict get $segment chals]] challenges"
+    }
+    dict set segment results $results
+    dict set segment wave [top_judge::read_wave [file join $folder dv.txt]]
+    return [list ok $segment]
+}
+
+# Every segment side by side. A transient that stops on "Timestep too small" is run again alone with the
+# largest step halved (100, 50, then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at a
+# comparison's end.
+proc run_segments {plan} {
+    global retries
+    set running {}
+    foreach {name chals} $plan { lappend running [segment_start [segment_prepare $name $chals 100n]] }
+    set done {}
+    foreach segment $running {
+        lassign [segment_finish $segment] status segment
+        foreach tmax {50n 25n} {
+            if {$status eq "ok"} break
+            incr retries
+            puts "top_bench: [dict get $segment name]: timestep too small; run again with a largest step of $tmax"
+            set segment [segment_start [segment_prepare [dict get $segment name] [dict get $segment chals] $tmax]]
+            lassign [segment_finish $segment] status segment
+        }
+        if {$status ne "ok"} { error "top_bench: [dict get $segment name]: timestep too small even with a largest step of 25 ns" }
+        lappend done $segment
+    }
+    return $done
+}
+
 set retries 0
 cd $dir
 
@@ -259,27 +312,39 @@ set trim_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 # Challenges at the corner
 # ------------------------------------------------------------------------------
 
-set stim "trim $code\ncal 0\n"
-foreach ch $challenges { append stim "chal $ch\n" }
-# 16 challenges of about 147 cycles each after 8 cycles of reset
-set tstop 240u
+# Two segments side by side, challenges 0 to 7 and 8 to 15. Each challenge starts with every cell closed
+# for 16 cycles, which takes the history of the one before it off the nodes, so the second segment may
+# start from reset.
+set half 8
+set plan [list seg0 [lrange $challenges 0 [expr {$half - 1}]] seg1 [lrange $challenges $half end]]
 set t0 [clock milliseconds]
-set out [run_sim run $stim $tstop "meas tran ivdda avg i(vdda) from=2u to=$tstop\nlet dv = v(xdut.nodea) - v(xdut.nodeb)\nwrdata dv.txt dv"]
+lassign [run_segments $plan] first second
 set run_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {![string match "*BURRID done*" $out]} { error "top_bench: the challenge run did not finish its challenges (see run.log)" }
-if {![regexp {ivdda\s*=\s*(\S+)} $out -> ivdda]} { error "top_bench: no supply current measured (see run.log)" }
-set results [results_of $out]
-if {[llength $results] != [llength $challenges]} { error "top_bench: [llength $results] results for [llength $challenges] challenges" }
-set wave [top_judge::read_wave [file join $dir dv.txt]]
 
 # dV one clock period before each sample edge, when CMP_CLK rose, ahead of the latch's kickback
-set verdict [top_judge::judge $results $wave 100e-9]
-foreach row [dict get $verdict rows] {
-    puts "challenge [dict get $row k]: dV_mV [dict get $row dv_mv] judged [dict get $row judged] wrong [dict get $row wrong] [dict get $row why]"
+set lead 100e-9
+set judged 0
+set wrong 0
+set shift 0.0
+set charge 0.0
+set span 0.0
+foreach segment [list $first $second] offset [list 0 $half] {
+    set verdict [top_judge::judge [dict get $segment results] [dict get $segment wave] $lead]
+    incr judged [dict get $verdict judged]
+    incr wrong [dict get $verdict wrong]
+    set shift [expr {max($shift, [dict get $verdict dv_shift])}]
+    foreach row [dict get $verdict rows] {
+        puts "challenge [expr {$offset + [dict get $row k]}]: dV_mV [dict get $row dv_mv] judged [dict get $row judged]\
+            wrong [dict get $row wrong] [dict get $row why]"
+    }
+    set length [expr {[dict get $segment tstop] * 1e-9 - 2e-6}]
+    set charge [expr {$charge + [dict get $segment ivdda] * $length}]
+    set span [expr {$span + $length}]
 }
+set ivdda [expr {$charge / $span}]
 
 # same die
-set dv_run [top_judge::first_dv $results $wave 100e-9]
+set dv_run [top_judge::first_dv [dict get $first results] [dict get $first wave] $lead]
 set die_diff [expr {abs($dv_run - $dv_session)}]
 puts "same die: dV of challenge 0 at its first vote [format %.4f [expr {$dv_run * 1e3}]] mV in the run,\
     [format %.4f [expr {$dv_session * 1e3}]] mV at the session's operating point"
@@ -289,13 +354,12 @@ if {$die_diff > $top_judge::same_die_tolerance} {
 }
 
 puts "idd_ua = [format %.4f [expr {-$ivdda * 1e6}]]"
-puts "judged_bits = [dict get $verdict judged]"
-puts "wrong_bits = [dict get $verdict wrong]"
-puts "dv_shift_uv = [format %.2f [expr {[dict get $verdict dv_shift] * 1e6}]]"
+puts "judged_bits = $judged"
+puts "wrong_bits = $wrong"
+puts "dv_shift_uv = [format %.2f [expr {$shift * 1e6}]]"
 puts "same_die_uv = [format %.2f [expr {$die_diff * 1e6}]]"
 puts "trim_code = $code"
 puts "trim_reads = [dict get $trimmed reads]"
 puts "trim_s = $trim_s"
 puts "run_s = $run_s"
-puts "cosim_time_reversals = $reversals"
 puts "sim_retries = $retries"

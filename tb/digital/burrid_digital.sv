@@ -1,64 +1,26 @@
 `timescale 1ns/1ps
-// burrid_digital: the digital side of the transistor top bench, run inside ngspice by d_cosim.
-// It holds the controller (rtl/burrid_ctrl.sv) and a stimulus sequencer that plays stim.txt.
+// ------------------------------------------------------------------------------
+// burrid_digital.sv  controller and stimulus sequencer of the top bench
+// ------------------------------------------------------------------------------
 //
-// ---- How d_cosim (simulation="ivlng") maps the bit lists to the ports ----
-// Source read: ngspice src/xspice/verilog/vpi.c and icarus_shim.c (public repository imr/ngspice);
-// mapping measured on this machine (ngspice-45, Icarus 13) with a small module of a 64-bit, two
-// 32-bit, a 4-bit and a 1-bit output.
-//   * The top module (the only root: build with -s burrid_digital) is scanned in port-list order.
-//     Inputs fill the instance's first [ ] list, outputs the second, each in port-list order.
-//   * A bus takes as many list positions as it has bits, most significant bit first: for
-//     `output [5:0] trim` the six list entries are trim[5], trim[4], ..., trim[0].
-//   * A port wider than 32 bits is garbled (the shim keeps each port in one 32-bit VPI vector
-//     word; a 64-bit output showed bit 31 at the position of bit 63 and lost bits 0 and 62).
-//     So SEL leaves as two 32-bit ports, sel_hi = SEL[63:32] (array B) then sel_lo = SEL[31:0]
-//     (array A): the 64 list entries still read SEL[63], SEL[62], ..., SEL[0].
-//   * Inputs start at 0 in the digital model until the first bridge event.
-//   * Outputs reach ngspice after d_cosim's `delay` parameter (default 1 ns).
-// So the instance reads:
-//   adig [clk cmp]
-//   +    [sel63 ... sel32 sel31 ... sel0 cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 cal sleep] dig
-//   .model dig d_cosim simulation="ivlng" sim_args=["burrid_digital.vvp"]
-// (73 output entries: 64 SEL, CMP_CLK, 6 TRIM, CAL, SLEEP.) Other facts measured here:
-// the module needs a `timescale; one VVP image runs once per ngspice process (a second `tran`
-// fails), so each evaluation is one batch run; $display reaches ngspice's stdout; ngspice lowers
-// the case of a sim_args path.
-//
-// ---- stim.txt (read from the current folder, the run folder) ----
-// One statement a line; '#' starts a comment; blank lines are skipped; keywords in lower case:
+// stim.txt, read from the current folder, one statement a line ('#' starts a comment):
 //   trim N       trim code 0..63, held for the whole run (default 32)
 //   cal B        0 or 1, held for the whole run (default 0)
-//   wake N       SLEEP high for the first N clk cycles (default 0: SLEEP low from the start)
-//   chal H       a challenge, exactly 16 hex digits, SEL[63:0] bit order (MSB first); 1 to 64
-//                lines, played in order. A challenge that the controller must refuse is allowed:
-//                its line then reports err=1.
-// Each of trim, cal, wake at most once. Anything else (unknown keyword, missing or extra field,
-// bad digit, out of range, no or more than 64 challenges, no file) prints one line starting
-// "BURRID error" and calls $finish. VVP then stops, ngspice's transient carries on with the
-// digital outputs frozen, and "BURRID done" never appears: the caller must fail the run.
+//   wake N       SLEEP high for the first N clk cycles (default 0)
+//   chal H       a challenge, 16 hex digits, SEL[63:0] MSB first; 1 to 64 lines, played in order
+// Anything else prints one line starting "BURRID error" and calls $finish, so "BURRID done" never
+// appears and the caller must fail the run.
 //
-// ---- Sequence ----
-// RST_N low for the first 4 clk cycles; SLEEP as `wake` says. The first START is driven 4 cycles
-// after both are gone (the controller releases them through two flops). For each challenge k
-// (k = 0, 1, ...): START high for one cycle; the START edge is the rising clk edge that samples
-// it. Then wait, reading the outputs at falling edges, for VALID or ERR, at most 400 cycles from
-// the START edge (then timeout=1); print the line; two idle cycles; next challenge.
-//
-// ---- Printed lines ----
+// Printed lines:
 //   BURRID config trim=<n> cal=<b> wake=<n> challenges=<n>
 //   BURRID k=<index> chal=<hex16> start_ns=<t> resp=<0|1> valid=<0|1> err=<0|1> timeout=<0|1> votes=<7 chars> cmp_ns=<t1>,...,<t7>
 //   BURRID done
-//   BURRID error <reason>
-// Times are simulation times in ns with 3 decimals (ps resolution). chal is lower-case hex.
-// votes and cmp_ns come from the controller's own registers: each time its sample flag (smp_q)
-// is set, the vote it registered (cmp_q) and the time of the rising edge that registered it. A
-// vote not taken (refused, aborted, timed out) prints '-' in votes and in cmp_ns.
-// resp, valid and err are the controller's outputs when the wait ends.
+// votes and cmp_ns are the controller's own registers each time its sample flag is set; a vote not
+// taken prints '-'.
 
 module burrid_digital (
-    input  logic        clk,       // 10 MHz bench clock, through an adc_bridge
-    input  logic        cmp,       // comparator decision, through an adc_bridge
+    input  logic        clk,       // 10 MHz bench clock
+    input  logic        cmp,       // comparator decision
     output logic [31:0] sel_hi,    // SEL[63:32], array B
     output logic [31:0] sel_lo,    // SEL[31:0], array A
     output logic        cmp_clk,
@@ -77,10 +39,7 @@ module burrid_digital (
     logic [63:0] chal  = '0;
     logic [63:0] sel;
     logic        resp, valid, err, busy;
-    // Every output starts at 0, the value that d_cosim assumes before the first change it sees: a value
-    // given here at declaration reaches the shim before it watches the port, so ngspice never sees it.
-    // (A first cut declared trim_r = 32: "trim 32" then left TRIM at 0 in the transistors, code 0, while
-    // every other code arrived; doc/notes/cosim_initial_value.md.) The default code is set in read_stim.
+    // outputs start at 0, the default code is set in read_stim
     logic [5:0]  trim_r  = 6'd0;
     logic        cal_r   = 1'b0;
     logic        sleep_r = 1'b0;
@@ -136,7 +95,7 @@ module burrid_digital (
         string       line, kw, arg, extra;
         logic [64:0] c;
         why = "";
-        trim_r = 6'd32;                // the default code, set at time 0 so that d_cosim passes it on
+        trim_r = 6'd32;                // the default code
         seen_trim = 0; seen_cal = 0; seen_wake = 0;
         fd = $fopen("stim.txt", "r");
         if (fd == 0) begin

@@ -93,11 +93,66 @@ made on a deck that keeps the 64 buffers but places them after the macro, which 
 draws as the deck without them. The trim session drives SEL from its sources in the same way, so the
 session and the challenge run still hold the same die.
 
-## 6. Open
+## 6. Accuracy of the step after the first vote
 
-In the CI run of 34bbc28, with eight runs side by side, the trim session took 27 to 32 s and the
-16-challenge transient 411 to 476 s a run; one ss_cold run stopped on a too small time step and ran
-again at a 50 ns largest step (819 s), and ss_cold seed 1 with VDDD at 1.32 V took 768 s. The bench stays
-over its 5 minute budget (pending key runtime-top). What remains is about 910 devices of the macro's own,
-about 4.2 Newton iterations a time point, and the time points at the clock edges under a trtol that
-XSPICE holds at 1.
+The figure that limits every setting is dv_shift, the change of V(A) - V(B) before the later votes of a
+challenge from its value before the first. One challenge (the 14th of the fixed list, dV near -9.3 mV) was
+run alone on the die of tt seed 2 (code 33, extracted core) with the controller's outputs as PWL sources
+and no XSPICE device, so that the time-step tolerance takes the value set. Three or four runs went side by
+side, so the times compare only roughly. The PWL decks of this table close only the challenge's cells from
+0.9 us, without the 16 cycles of every cell closed that the controller gives first, so they compare with
+each other and not with the bench's figures.
+
+| Deck                                  | Accepted / rejected points | Iterations | Analysis | Step to vote 2 | Step to vote 7 |
+|---------------------------------------|---------------------------:|-----------:|---------:|---------------:|---------------:|
+| co-simulated, as committed (trtol 1)  | 1180 / 386                 | 7052       | 25.7 s   | -28.86 uV      | -20.54 uV      |
+| PWL, gear, reltol 1e-3, trtol 1       | 1151 / 372                 | 6349       | 22.6 s   | -29.60 uV      | -21.74 uV      |
+| PWL, gear, reltol 1e-3, trtol 2       | 904 / 244                  | 5389       | 18.0 s   | -32.42 uV      | -24.11 uV      |
+| PWL, gear, reltol 1e-3, trtol 3       | 773 / 176                  | 4410       | 15.2 s   | -34.39 uV      | -26.24 uV      |
+| PWL, gear, reltol 1e-3, trtol 7       | 590 / 92                   | 3332       | 11.9 s   | -41.95 uV      | -34.19 uV      |
+| PWL, gear, reltol 1e-3, trtol 0.3     | 1665 / 554                 | 8091       | 28.5 s   | -27.40 uV      | -20.15 uV      |
+| PWL, gear, reltol 1e-4, trtol 1       | 2332 / 784                 | 12995      | 42.8 s   | -26.16 uV      | -18.67 uV      |
+| PWL, trap, reltol 1e-4, trtol 1       | 1766 / 589                 | 10496      | 35.4 s   | -25.43 uV      | -18.05 uV      |
+| PWL, trap, reltol 1e-3, trtol 1       | 819 / 227                  | 4850       | 16.2 s   | -17.08 uV      | -9.18 uV       |
+| PWL, trap, reltol 1e-3, trtol 7       | 506 / 38                   | 2787       | 9.1 s    | +14.69 uV      | +19.93 uV      |
+
+Every run decided 0000000. The step converges from above as the tolerances tighten, to about 26 uV, so the
+bench's setting (reltol 1e-3, trtol 1) reads it 3 to 4 uV high, on the safe side of the row. Every looser
+setting reads it higher still, by up to 13 uV, and the trapezoidal rule at reltol 1e-3 moves V(A) - V(B)
+itself by 10 to 38 uV before the first vote. No looser setting was therefore taken.
+
+## 7. Controller replayed in three passes
+
+The controller's outputs to the macro (SEL, CMP_CLK, TRIM, CAL, SLEEP) follow its own sequence and never
+depend on CMP, so the top bench no longer co-simulates. The controller and its stimulus sequencer run in
+Icarus alone (tb/digital/burrid_replay.sv) and write every output change. ngspice then answers the
+challenges with PWL sources that copy the bridges of the co-simulation (each edge 1 ns long, starting 1 ns
+after the change) and sets trtol 1, the value that XSPICE forced. CMP is taken at half of VDDD, 1 ns later,
+and played back into the controller in Icarus, which prints RESP and the seven votes. The second Icarus
+pass must write exactly the output events of the first, or the run fails. tests/replay.test covers the
+event reader, the PWL sources, the crossings and the replay module.
+
+Without XSPICE the transient needs about 10% fewer Newton iterations, because the event-driven devices
+cost extra iterations at each event. The 16 challenges also run as two segments side by side (challenges
+0 to 7 and 8 to 15). Every challenge begins with all 64 cells closed for 16 cycles, so the second segment
+starts from reset. In a first version the second segment began with challenge 7 again, and its dV before
+the first vote read 6.8521 mV (tt seed 2) and 2.0678 mV (tt seed 1) both after reset and after challenge 6,
+so that challenge was dropped.
+
+The table below compares the replayed bench with the co-simulated one on the same dies (`signoff sim
+signoff/burrid.toml top --corner C --samples 2`, extracted core). The co-simulated tt runs are run
+`build/sim/top_alone` at commit a405d90, alone on the machine. The replayed runs went next to the two
+ngspice runs of another worker.
+
+| Corner, seed | Code | Judged, wrong | dv_shift, co-simulated / replayed | idd_ua, co-simulated / replayed | Wall time, co-simulated / replayed |
+|--------------|-----:|--------------:|----------------------------------:|--------------------------------:|-----------------------------------:|
+| tt, 1        | 31   | 14, 0         | 26.38 / 27.37 uV                  | 8.6833 / 8.6864                 | 409 s / 226 s                      |
+| tt, 2        | 33   | 9, 0          | 26.94 / 28.19 uV                  | 8.6255 / 8.6286                 | 392 s / 203 s                      |
+| ss_cold, 1   | 31   | 15, 0         | 44.1 to 46.8 / 45.10 uV           | - / 5.9129                      | - / 205 s                          |
+| ss_cold, 2   | 33   | 10, 0         | 44.1 to 46.8 / 47.57 uV           | - / 5.8500                      | - / 205 s                          |
+
+The wall time is trim_s plus run_s. The two replayed tt runs were made with the first version, whose
+second segment held nine challenges; the ss_cold runs with the final one. Every dV before every vote of the tt runs agrees within 2 uV, and
+the replay reads dv_shift 1.0 to 1.3 uV higher, still above the converged figure of section 6. The
+co-simulated ss_cold figures are the range of the CI run of 34bbc28 (both seeds), whose runs took 768 and
+819 s there.
