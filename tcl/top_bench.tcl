@@ -312,11 +312,11 @@ set trim_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 # Challenges at the corner
 # ------------------------------------------------------------------------------
 
-# Two segments side by side, challenges 0 to 7 and 8 to 15. Each challenge starts with every cell closed
-# for 16 cycles, which takes the history of the one before it off the nodes, so the second segment may
-# start from reset.
+# Two segments side by side, challenges 0 to 7 and 7 to 15. The second segment answers challenge 7 again
+# and does not judge it, so that challenge 8 follows its predecessor's votes: started from reset instead,
+# its step after the first vote read 5 uV more at ss_hot.
 set half 8
-set plan [list seg0 [lrange $challenges 0 [expr {$half - 1}]] seg1 [lrange $challenges $half end]]
+set plan [list seg0 [lrange $challenges 0 [expr {$half - 1}]] seg1 [lrange $challenges [expr {$half - 1}] end]]
 set t0 [clock milliseconds]
 lassign [run_segments $plan] first second
 set run_s [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -328,8 +328,8 @@ set wrong 0
 set shift 0.0
 set charge 0.0
 set span 0.0
-foreach segment [list $first $second] offset [list 0 $half] {
-    set verdict [top_judge::judge [dict get $segment results] [dict get $segment wave] $lead]
+foreach segment [list $first $second] offset [list 0 [expr {$half - 1}]] skip {0 1} {
+    set verdict [top_judge::judge [lrange [dict get $segment results] $skip end] [dict get $segment wave] $lead]
     incr judged [dict get $verdict judged]
     incr wrong [dict get $verdict wrong]
     set shift [expr {max($shift, [dict get $verdict dv_shift])}]
@@ -353,11 +353,23 @@ if {$die_diff > $top_judge::same_die_tolerance} {
         [format %.4f [expr {$die_diff * 1e3}]] mV: not the same die"
 }
 
+# the challenge both segments answer
+set dv_late [top_judge::first_dv [lrange [dict get $first results] end end] [dict get $first wave] $lead]
+set dv_warm [top_judge::first_dv [dict get $second results] [dict get $second wave] $lead]
+set warm_diff [expr {abs($dv_late - $dv_warm)}]
+puts "segments: dV of challenge [expr {$half - 1}] at its first vote [format %.4f [expr {$dv_late * 1e3}]] mV\
+    after challenge [expr {$half - 2}], [format %.4f [expr {$dv_warm * 1e3}]] mV after reset"
+if {$warm_diff > $top_judge::same_die_tolerance} {
+    error "top_bench: the two segments disagree on challenge [expr {$half - 1}]'s dV by\
+        [format %.4f [expr {$warm_diff * 1e3}]] mV"
+}
+
 puts "idd_ua = [format %.4f [expr {-$ivdda * 1e6}]]"
 puts "judged_bits = $judged"
 puts "wrong_bits = $wrong"
 puts "dv_shift_uv = [format %.2f [expr {$shift * 1e6}]]"
 puts "same_die_uv = [format %.2f [expr {$die_diff * 1e6}]]"
+puts "segment_uv = [format %.2f [expr {$warm_diff * 1e6}]]"
 puts "trim_code = $code"
 puts "trim_reads = [dict get $trimmed reads]"
 puts "trim_s = $trim_s"

@@ -13,7 +13,8 @@ Every analog block is hand-written SPICE on the kit's devices. The comparator co
 two-stage preamplifier, trim pair, latch) is drawn by `layout/core.tcl` and passes DRC and LVS in
 `signoff/core.toml`, and every bench simulates its extracted netlist; the other blocks carry estimated
 wire loads. The controller is synthesisable SystemVerilog, and the whole macro answers challenges in
-ngspice with the controller running in Icarus through d_cosim. The real-number model, the controller's
+ngspice, driven by the controller's own output sequence from Icarus, whose answers are played back into
+the controller. The real-number model, the controller's
 flow and the datasheet in its final form are not built yet.
 
 ## Block diagram
@@ -78,7 +79,7 @@ with its cause and fix, are in `doc/notes/`; the design review's findings and ho
 
 ## Set-up and the two commands
 
-On a fresh machine of this kind (Debian, with ngspice 45 and its d_cosim, Icarus Verilog 13, the IHP
+On a fresh machine of this kind (Debian, with ngspice 45, Icarus Verilog 13, the IHP
 SG13G2 kit under `$PDK_ROOT` and the `signoff` command on PATH), from the repository's root:
 
     .ci/setup && make answer     # the main job: the macro trims itself and answers 16 challenges at typical
@@ -111,7 +112,7 @@ OPEN means that everything that failed is on the pending list, which is where th
   `comparator` and `burrid`.
 - `layout/core.tcl` draws tail, preamp, trim_pair and latch (`make layout`, GDS in `build/layout/`).
 - `rtl/burrid_ctrl.sv` the controller; `tb/digital/` its Icarus bench, the reset test (`reset_tb.sv`,
-  bench `logic`) and the d_cosim side of the top bench.
+  bench `logic`) and the top bench's controller replay (`burrid_replay.sv`).
 - `flow/` the controller's flow for the stock OpenROAD-flow-scripts of ihp-sg13g2 (`make flow`, work and
   reports in `build/flow/`); the bench `flow` (`tcl/flow_bench.tcl`) reads its report.
 - `tb/` the ngspice decks (arrays, arrays_drift and wake are generated from the challenge list by the

@@ -133,26 +133,38 @@ pass must write exactly the output events of the first, or the run fails. tests/
 event reader, the PWL sources, the crossings and the replay module.
 
 Without XSPICE the transient needs about 10% fewer Newton iterations, because the event-driven devices
-cost extra iterations at each event. The 16 challenges also run as two segments side by side (challenges
-0 to 7 and 8 to 15). Every challenge begins with all 64 cells closed for 16 cycles, so the second segment
-starts from reset. In a first version the second segment began with challenge 7 again, and its dV before
-the first vote read 6.8521 mV (tt seed 2) and 2.0678 mV (tt seed 1) both after reset and after challenge 6,
-so that challenge was dropped.
+cost extra iterations at each event (section 6, first two rows). The 16 challenges also run as two segments
+side by side, challenges 0 to 7 and 7 to 15, and the second segment does not judge challenge 7 again. It
+answers it so that challenge 8 follows a challenge's votes, as in one run. In two runs at ss_hot seed 1
+with VDDD at 1.2 V, one with the second segment started at challenge 8 from reset and one started at
+challenge 7, challenge 8 read the same dV before its first vote and a step of 40 and 38 uV after it. In
+every run of the table below, the two segments read the same dV for challenge 7 before its first vote to
+0.1 uV. VTRIM - VMID before each challenge stayed at the same value to 10 nV in both segments (ss_hot seed 1
+with VDDD at 1.2 V, by hand on that run's decks with the DAC's outputs saved), so the DAC holds no memory
+of the decisions. The differences left against one run are of the size of section 6's integration error,
+which depends on the history of the time step.
 
-The table below compares the replayed bench with the co-simulated one on the same dies (`signoff sim
-signoff/burrid.toml top --corner C --samples 2`, extracted core). The co-simulated tt runs are run
-`build/sim/top_alone` at commit a405d90, alone on the machine. The replayed runs went next to the two
-ngspice runs of another worker.
+The table below compares the replayed bench (runs `build/sim/warm_C`, commit 129449f with the second
+segment starting at challenge 7, `signoff sim signoff/burrid.toml top --corner C --samples 2 -j 1 --at
+vddd=V`, V the corner's own VDDD: 1.2 V at tt, 1.08 V at ss_hot and ss_cold, 1.32 V at ff_hot) with the
+co-simulated one on the same dies (the CI run of a405d90, eight runs side by side). The replayed runs went
+with two to six other ngspice runs on the machine. Both are extracted.
 
 | Corner, seed | Code | Judged, wrong | dv_shift, co-simulated / replayed | idd_ua, co-simulated / replayed | Wall time, co-simulated / replayed |
 |--------------|-----:|--------------:|----------------------------------:|--------------------------------:|-----------------------------------:|
-| tt, 1        | 31   | 14, 0         | 26.38 / 27.37 uV                  | 8.6833 / 8.6864                 | 409 s / 226 s                      |
-| tt, 2        | 33   | 9, 0          | 26.94 / 28.19 uV                  | 8.6255 / 8.6286                 | 392 s / 203 s                      |
-| ss_cold, 1   | 31   | 15, 0         | 44.1 to 46.8 / 45.10 uV           | - / 5.9129                      | - / 205 s                          |
-| ss_cold, 2   | 33   | 10, 0         | 44.1 to 46.8 / 47.57 uV           | - / 5.8500                      | - / 205 s                          |
+| tt, 1        | 31   | 14, 0         | 26.38 / 27.37 uV                  | 8.6833 / 8.6864                 | 386 s / 226 s                      |
+| tt, 2        | 33   | 9, 0          | 26.94 / 28.19 uV                  | 8.6255 / 8.6286                 | 392 s / 236 s                      |
+| ss_hot, 1    | 31   | 14, 0         | 34.93 / 37.26 uV                  | 6.6285 / 6.6309                 | 446 s / 302 s                      |
+| ss_hot, 2    | 33   | 10, 0         | 34.44 / 37.14 uV                  | 6.5745 / 6.5771                 | 437 s / 271 s                      |
+| ss_cold, 1   | 31   | 15, 0         | 44.10 / 45.10 uV                  | 5.9106 / 5.9128                 | 421 s / 260 s                      |
+| ss_cold, 2   | 33   | 10, 0         | 46.84 / 47.57 uV                  | 5.8475 / 5.8501                 | 726 s / 255 s                      |
+| ff_hot, 1    | 31   | 14, 0         | 2.17 / 2.35 uV                    | 38.8821 / 38.8862               | 400 s / 256 s                      |
+| ff_hot, 2    | 33   | 9, 0          | 1.86 / 1.91 uV                    | 38.8798 / 38.8839               | 425 s / 265 s                      |
 
-The wall time is trim_s plus run_s. The two replayed tt runs were made with the first version, whose
-second segment held nine challenges; the ss_cold runs with the final one. Every dV before every vote of the tt runs agrees within 2 uV, and
-the replay reads dv_shift 1.0 to 1.3 uV higher, still above the converged figure of section 6. The
-co-simulated ss_cold figures are the range of the CI run of 34bbc28 (both seeds), whose runs took 768 and
-819 s there.
+The wall time is trim_s plus run_s. The co-simulated ss_cold seed 2 run stopped on a too small time step
+and ran again at a 50 ns largest step; no replayed run did. The decisions and codes are the same, every
+dV before every vote agrees within 4 uV, each challenge's step after its first vote within 2 uV (as
+printed, to 1 uV), and the current within 0.05%. dv_shift reads 0.05 to 2.7 uV higher replayed, within the
+3 to 4 uV by which the setting itself reads it high (section 6); the co-simulation's clock put a breakpoint
+on every bench clock edge, which the replayed deck does not have. Alone on the machine, the co-simulated
+tt runs of a405d90 took 409 and 392 s (run `build/sim/top_alone`).
