@@ -144,8 +144,8 @@ with VDDD at 1.2 V, by hand on that run's decks with the DAC's outputs saved), s
 of the decisions. The differences left against one run are of the size of section 6's integration error,
 which depends on the history of the time step.
 
-The table below compares the replayed bench (runs `build/sim/warm_C`, commit 129449f with the second
-segment starting at challenge 7, `signoff sim signoff/burrid.toml top --corner C --samples 2 -j 1 --at
+The table below compares the replayed bench (runs `build/sim/warm_C`, the bench of commit ddf3bf8,
+`signoff sim signoff/burrid.toml top --corner C --samples 2 -j 1 --at
 vddd=V`, V the corner's own VDDD: 1.2 V at tt, 1.08 V at ss_hot and ss_cold, 1.32 V at ff_hot) with the
 co-simulated one on the same dies (the CI run of a405d90, eight runs side by side). The replayed runs went
 with two to six other ngspice runs on the machine. Both are extracted.
