@@ -29,21 +29,38 @@ namespace eval offset {
 
 # The arrays with challenge chal as the source, the input switches, the bias, the trim DAC with its level
 # shifters and the comparator. Every source that a search moves is a plain DC value, altered in the session.
+#
+# ngspice deals the kit's mismatch draws in instance order (doc/notes/mismatch_draws.md), so the instances
+# that a decision depends on while the clock runs come first, and the arrays, the DAC and the static logic
+# inputs last. The reduced deck keeps the leading part line for line, so it draws the same die there.
 proc offset::deck {root stdcells chal} {
-    lassign [challenges::cells $chal] acells bcells
+    return "[Lead $root $stdcells][Rest $chal].end\n"
+}
+
+# Comparator, input switches, bias, clock and the CMP receiver
+proc offset::Lead {root stdcells} {
     set c [bench::preamble "offset bench circuit" $stdcells \
         [list $root/spice/puf_array.sp $root/spice/comparator.sp] {} 1.2]
-    append c "* logic levels through the kit's buffers on VDDD, then the macro's level shifters\n"
-    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
-        append c "vp_$pin p_$pin 0 dc 0\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\n"
-        append c "xls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
-    }
-    append c "* comparator clock: one evaluation, high from 10 ns to 60 ns, 1 ns edges (the transient starts from the
+    append c "xcmp vdda 0 pbias slpb inp inn vtrim vmid ckb cmp comparator
+xcal vdda 0 nodea nodeb_s cal calb inp inn cal_sw
+xbias vdda 0 iref slp slpb pbias bias
+* comparator clock: one evaluation, high from 10 ns to 60 ns, 1 ns edges (the transient starts from the
 * operating point, so the nodes are settled from the start)
 vp_ck p_ck 0 pulse(0 1.2 10n 1n 1n 49n 100n)
 xb_ck ck_d p_ck vddd 0 sg13g2_buf_1
 xls_ck vddd vdda 0 ck_d ck ckb lvl_shift
-* SEL is static: one kit buffer drives every closed switch's gate and one every open one's
+* the controller's input that CMP drives
+xrcv cmp_v cmp vddd 0 sg13g2_buf_1
+* differential step in series with node B's side
+vstep nodeb_s nodeb dc 0
+"
+    return $c
+}
+
+# Arrays, DAC and the static logic inputs
+proc offset::Rest {chal} {
+    lassign [challenges::cells $chal] acells bcells
+    set c "* SEL is static: one kit buffer drives every closed switch's gate and one every open one's
 vp_on p_on 0 dc 1.2
 xbs_on sel_on p_on vddd 0 sg13g2_buf_1
 xbs_off sel_off 0 vddd 0 sg13g2_buf_1
@@ -56,16 +73,13 @@ xbs_off sel_off 0 vddd 0 sg13g2_buf_1
     }
     append c "xarra vdda 0 slp nodea [join $sa] puf_array
 xarrb vdda 0 slp nodeb [join $sb] puf_array
-* differential step in series with node B's side
-vstep nodeb_s nodeb dc 0
-xcal vdda 0 nodea nodeb_s cal calb inp inn cal_sw
-xbias vdda 0 iref slp slpb pbias bias
 xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac
-xcmp vdda 0 pbias slpb inp inn vtrim vmid ckb cmp comparator
-* the controller's input that CMP drives
-xrcv cmp_v cmp vddd 0 sg13g2_buf_1
-.end
+* logic levels through the kit's buffers on VDDD, then the macro's level shifters
 "
+    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
+        append c "vp_$pin p_$pin 0 dc 0\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\n"
+        append c "xls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
+    }
     return $c
 }
 
