@@ -30,14 +30,32 @@ namespace eval offset {
 # The arrays with challenge chal as the source, the input switches, the bias, the trim DAC with its level
 # shifters and the comparator. Every source that a search moves is a plain DC value, altered in the session.
 #
-# ngspice deals the kit's mismatch draws in instance order (doc/notes/mismatch_draws.md), so the instances
-# that a decision depends on while the clock runs come first, and the arrays, the DAC and the static logic
-# inputs last. The reduced deck keeps the leading part line for line, so it draws the same die there.
+# ngspice deals the kit's mismatch draws in instance order (doc/notes/mismatch_draws.md). The instances that
+# a decision depends on come first (comparator, input switches, bias, clock, CMP receiver, DAC) and the
+# arrays and the static logic inputs last, so the reduced deck, which keeps the leading part line for line,
+# draws the same die there.
 proc offset::deck {root stdcells chal} {
     return "[Lead $root $stdcells][Rest $chal].end\n"
 }
 
-# Comparator, input switches, bias, clock and the CMP receiver
+# The leading part alone, with stand-ins for the rest: each array node a Thevenin source with its resistance
+# and capacitance, and the code bits, CAL and SLEEP at the VDDA rail. The values are placeholders until the
+# session sets them from the full deck.
+proc offset::reduced_deck {root stdcells} {
+    set c [Lead $root $stdcells]
+    append c "* array stand-ins\n"
+    foreach {port node} {a nodea b nodeb} {
+        append c "vth_$port th_$port 0 dc 0.2\nrth_$port th_$port $node 1meg\ncth_$port $node 0 1f\n"
+    }
+    append c "* static logic at the VDDA rail\n"
+    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
+        append c "vl_$pin $pin 0 dc 0\nvl_${pin}b ${pin}b 0 dc 1.2\n"
+    }
+    append c ".end\n"
+    return $c
+}
+
+# Comparator, input switches, bias, clock, CMP receiver and DAC
 proc offset::Lead {root stdcells} {
     set c [bench::preamble "offset bench circuit" $stdcells \
         [list $root/spice/puf_array.sp $root/spice/comparator.sp] {} 1.2]
@@ -51,13 +69,14 @@ xb_ck ck_d p_ck vddd 0 sg13g2_buf_1
 xls_ck vddd vdda 0 ck_d ck ckb lvl_shift
 * the controller's input that CMP drives
 xrcv cmp_v cmp vddd 0 sg13g2_buf_1
+xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac
 * differential step in series with node B's side
 vstep nodeb_s nodeb dc 0
 "
     return $c
 }
 
-# Arrays, DAC and the static logic inputs
+# Arrays and the static logic inputs
 proc offset::Rest {chal} {
     lassign [challenges::cells $chal] acells bcells
     set c "* SEL is static: one kit buffer drives every closed switch's gate and one every open one's
@@ -73,7 +92,6 @@ xbs_off sel_off 0 vddd 0 sg13g2_buf_1
     }
     append c "xarra vdda 0 slp nodea [join $sa] puf_array
 xarrb vdda 0 slp nodeb [join $sb] puf_array
-xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac
 * logic levels through the kit's buffers on VDDD, then the macro's level shifters
 "
     foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
