@@ -21,6 +21,14 @@ namespace eval offset {
     # the production reads' answers by code at the present supply and temperature, and the re-reads answered
     variable reads {}
     variable reused 0
+    # the sessions by deck (full, reduced), the deck that compare uses, and each idle deck's state
+    variable decks {}
+    variable kind full
+    variable idle
+    array set idle {}
+    variable runs {full 0 reduced 0}
+    # each deck's last comparison: code, cal, step and compare's values
+    variable latest {}
 }
 
 #------------------------------------------------------------------------------
@@ -51,6 +59,7 @@ proc offset::reduced_deck {root stdcells} {
     foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
         append c "vl_$pin $pin 0 dc 0\nvl_${pin}b ${pin}b 0 dc 1.2\n"
     }
+    append c [Probes]
     append c ".end\n"
     return $c
 }
@@ -98,40 +107,101 @@ xarrb vdda 0 slp nodeb [join $sb] puf_array
         append c "vp_$pin p_$pin 0 dc 0\nxb_$pin ${pin}_d p_$pin vddd 0 sg13g2_buf_1\n"
         append c "xls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
     }
+    append c "* test current from node B into node A, for the arrays' resistance\nitest nodeb nodea dc 0\n"
+    append c [Probes]
     return $c
+}
+
+# AC current sources on the array nodes, for their capacitance
+proc offset::Probes {} {
+    return "iac_a 0 nodea dc 0 ac 0\niac_b 0 nodeb dc 0 ac 0\n"
 }
 
 #------------------------------------------------------------------------------
 # Session
 #------------------------------------------------------------------------------
 
-# Writes the deck into dir and starts its session at 1.2 V and the header's temperature. With quick set,
-# each operating point skips the direct Newton iteration, which never converges on this circuit (the
-# latches), and starts with gmin stepping: a third less time, but a slightly different operating point, which
-# moves a flip by up to about 30 uV against a run without it.
-proc offset::start {dir text log {quick 0}} {
-    variable session
-    variable sent {}
+# Writes the deck into dir and starts its session at 1.2 V and the header's temperature; the session is the
+# one that compare uses from then on. kind is full or reduced, and each deck has its own file and session.
+# With quick set, each operating point skips the direct Newton iteration, which never converges on this
+# circuit (the latches), and starts with gmin stepping: a third less time, but a slightly different
+# operating point, which moves a flip by up to about 30 uV against a run without it.
+proc offset::start {dir text log {quick 0} {kind full}} {
+    variable decks
     variable comparisons 0
-    variable stops {}
     variable halted 0
-    variable reads {}
     variable reused 0
-    set f [open [file join $dir offset_bench.sp] w]
+    variable runs {full 0 reduced 0}
+    if {$kind ni {full reduced}} {
+        error "offset: no deck kind $kind"
+    }
+    set name [expr {$kind eq "full" ? "offset_bench.sp" : "offset_reduced.sp"}]
+    set f [open [file join $dir $name] w]
     puts -nonewline $f $text
     close $f
-    set session [ngspice::start offset_bench.sp $dir -timeout 300 -log $log]
-    ngspice::run $session {{option noinit} {save nodea nodeb cmp vdda#branch xcmp.outp xcmp.outn}}
+    set id [ngspice::start $name $dir -timeout 300 -log $log]
+    ngspice::run $id {{option noinit} {save nodea nodeb cmp vdda#branch xcmp.outp xcmp.outn xcmp.op xcmp.on}}
     if {$quick} {
-        ngspice::run $session {{option noopiter}}
+        ngspice::run $id {{option noopiter}}
     }
+    if {[dict size $decks]} {
+        Park
+    }
+    dict set decks $kind $id
+    Take $kind [dict create sent {} stops {} reads {}]
+}
+
+# Makes kind the deck that compare uses, keeping the other's state for its return.
+proc offset::use {kind} {
+    variable decks
+    variable idle
+    if {![dict exists $decks $kind]} {
+        error "offset: no $kind session"
+    }
+    if {$kind eq $offset::kind} return
+    Park
+    Take $kind $idle($kind)
+}
+
+proc offset::Park {} {
+    variable kind
+    variable idle
+    variable sent
+    variable stops
+    variable reads
+    set idle($kind) [dict create sent $sent stops $stops reads $reads]
+}
+
+proc offset::Take {which state} {
+    variable session
+    variable kind $which
+    variable decks
+    variable sent [dict get $state sent]
+    variable stops [dict get $state stops]
+    variable reads [dict get $state reads]
+    set session [dict get $decks $which]
+}
+
+# Runs body with each started deck in use in turn, then returns to the deck in use before.
+proc offset::Each {body} {
+    variable decks
+    set was $offset::kind
+    foreach which [dict keys $decks] {
+        use $which
+        uplevel 1 $body
+    }
+    use $was
 }
 
 # Newton iterations of every analysis the session has run, as ngspice counts them: the cost of a run
 # without the load of the machine in it.
 proc offset::iterations {} {
-    variable session
-    return [iteration_count [ngspice::run $session {{rusage totiter}}]]
+    variable decks
+    set n 0
+    dict for {which id} $decks {
+        incr n [iteration_count [ngspice::run $id {{rusage totiter}}]]
+    }
+    return $n
 }
 
 proc offset::iteration_count {lines} {
@@ -149,7 +219,11 @@ proc offset::iteration_count {lines} {
 
 proc offset::finish {} {
     variable session
-    ngspice::finish $session
+    variable decks
+    dict for {which id} $decks {
+        ngspice::finish $id
+    }
+    set decks {}
     set session ""
 }
 
@@ -157,20 +231,29 @@ proc offset::finish {} {
 proc offset::supply {volts {logic ""}} {
     variable vdd $volts
     variable vddd [expr {$logic eq "" ? $volts : $logic}]
-    variable sent {}
-    variable reads {}
-    ngspice::run $offset::session [list \
-        "alter vdda dc=$vdd" "alter vddd dc=$vddd" "alter vp_on dc=$vddd" \
-        "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
-    Stops
+    Each {
+        variable sent {}
+        variable reads {}
+        set commands [list "alter vdda dc=$vdd" "alter vddd dc=$vddd" \
+            "alter @vp_ck\[pulse\] = \[ 0 $vddd 10n 1n 1n 49n 100n \]"]
+        if {$offset::kind eq "full"} {
+            lappend commands "alter vp_on dc=$vddd"
+        } else {
+            lappend commands "alter vl_slpb dc=$vdd"
+        }
+        ngspice::run $offset::session $commands
+        Stops
+    }
 }
 
 # The circuit temperature. ngspice applies option temp to the next analysis without a reset, and a reset
 # would bring back the header's temperature.
 proc offset::temperature {celsius} {
     variable temp $celsius
-    variable reads {}
-    ngspice::run $offset::session [list "option temp=$celsius"]
+    Each {
+        variable reads {}
+        ngspice::run $offset::session [list "option temp=$celsius"]
+    }
 }
 
 #------------------------------------------------------------------------------
@@ -246,18 +329,27 @@ proc offset::Advance {commands nodes} {
 #------------------------------------------------------------------------------
 
 # The alter commands that set code, CAL and step, for the sources that moved since the last batch.
+# The full deck drives the level shifters' inputs at VDDD, the reduced deck both outputs at VDDA.
 proc offset::Sources {code cal step} {
+    variable vdd
     variable vddd
     variable sent
     variable pins
-    set want [dict create cal [expr {$cal * $vddd}]]
+    variable kind
+    set high [expr {$kind eq "full" ? $vddd : $vdd}]
+    set want [dict create cal [expr {$cal * $high}]]
     for {set i 0} {$i < 6} {incr i} {
-        dict set want t$i [expr {(($code >> $i) & 1) * $vddd}]
+        dict set want t$i [expr {(($code >> $i) & 1) * $high}]
     }
     set commands {}
     foreach pin $pins {
         if {![dict exists $sent $pin] || [dict get $sent $pin] != [dict get $want $pin]} {
-            lappend commands "alter vp_$pin dc=[dict get $want $pin]"
+            if {$kind eq "full"} {
+                lappend commands "alter vp_$pin dc=[dict get $want $pin]"
+            } else {
+                lappend commands "alter vl_$pin dc=[dict get $want $pin]" \
+                    "alter vl_${pin}b dc=[expr {$high - [dict get $want $pin]}]"
+            }
         }
     }
     set sent $want
@@ -265,7 +357,8 @@ proc offset::Sources {code cal step} {
     return $commands
 }
 
-# One evaluation: returns a dict of vcmp, va, vb (V, just before the clock edge) and idd (A).
+# One evaluation: returns a dict of vcmp, va, vb and vlatch (the latch's input, V(op) - V(on)), all just
+# before the clock edge, and idd (A).
 # The transient runs to 59 ns with the largest step of a run to 62 ns (1.24 ns). The decision near the
 # flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
 # full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
@@ -278,7 +371,9 @@ proc offset::compare {code cal step} {
     variable halted
     variable vdd
     variable stops
+    variable runs
     incr comparisons
+    dict incr runs $offset::kind
     set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n"]
     set v [Advance $start {{outp v(xcmp.outp)} {outn v(xcmp.outn)}}]
     set paused [dict get $v halted]
@@ -300,7 +395,7 @@ proc offset::compare {code cal step} {
 
     # Nodes before the clock edge, and CMP at 58 ns unless read at the second halt
     set commands {}
-    set names {va vb idd}
+    set names {va vb idd vlatch}
     if {!$read} {
         if {[llength $stops]} {
             lappend commands "delete [join $stops]"
@@ -313,7 +408,8 @@ proc offset::compare {code cal step} {
         lappend names vcmp
     }
     lappend commands "meas tran va find v(nodea) at=9n" "meas tran vb find v(nodeb) at=9n" \
-        "meas tran idd find i(vdda) at=9n"
+        "meas tran idd find i(vdda) at=9n" "let latch_in = v(xcmp.op) - v(xcmp.on)" \
+        "meas tran vlatch find latch_in at=9n"
     set v [ngspice::values [ngspice::run $session $commands] $names]
     if {$read} {
         dict set v vcmp $vcmp
@@ -321,6 +417,8 @@ proc offset::compare {code cal step} {
     Stops
     dict set v idd [expr {-[dict get $v idd]}]
     variable last $v
+    variable latest
+    dict set latest $offset::kind [dict create code $code cal $cal step $step values $v]
     return $v
 }
 
@@ -445,6 +543,179 @@ proc offset::arrays_dv {code} {
         "let va = v(nodea)" "let vb = v(nodeb)" "print va vb"]
     set v [ngspice::values [ngspice::run $session $commands] {va vb}]
     return [expr {[dict get $v va] - [dict get $v vb]}]
+}
+
+#------------------------------------------------------------------------------
+# Array stand-ins
+#------------------------------------------------------------------------------
+
+# The arrays' nodes on the full deck at code with CAL low and no step: a DC sweep of the test current from
+# 0 to current. Its first point is the operating point, and the second, one continuation step on, gives each
+# array's resistance. Returns a dict of va, vb, ra, rb, dv (V(A) - V(B) at the first point) and idd.
+proc offset::arrays_port {code {current 1e-9}} {
+    variable session
+    use full
+    set commands [list {destroy all} {*}[Sources $code 0 0] "dc itest 0 $current $current" \
+        "let points = length(v(nodea))" \
+        {let va0 = v(nodea)[0]} {let va1 = v(nodea)[1]} {let vb0 = v(nodeb)[0]} {let vb1 = v(nodeb)[1]} \
+        {let idd0 = i(vdda)[0]} "print points va0 va1 vb0 vb1 idd0"]
+    set v [ngspice::values [ngspice::run $session $commands] {points va0 va1 vb0 vb1 idd0}]
+    if {[dict get $v points] != 2} {
+        error "offset: the test current's sweep has [dict get $v points] points, not 2"
+    }
+    set result [thevenin [dict get $v va0] [dict get $v va1] [dict get $v vb0] [dict get $v vb1] $current]
+    dict set result idd [expr {-[dict get $v idd0]}]
+    return $result
+}
+
+# Each node's voltage without and with a current into node A and out of node B: the Thevenin voltages,
+# resistances and V(A) - V(B). Both resistances must be positive.
+proc offset::thevenin {va0 va1 vb0 vb1 current} {
+    foreach value [list $va0 $va1 $vb0 $vb1 $current] {
+        if {![ngspice::is_number $value]} {
+            error "offset: $value is not a number"
+        }
+    }
+    if {$current <= 0} {
+        error "offset: the test current must be positive, not $current"
+    }
+    set ra [expr {($va1 - $va0) / $current}]
+    set rb [expr {($vb0 - $vb1) / $current}]
+    if {$ra <= 0 || $rb <= 0} {
+        error "offset: array resistance not positive (node A [format %.4g $ra], node B [format %.4g $rb] Ohm)"
+    }
+    return [dict create va $va0 vb $vb0 ra $ra rb $rb dv [expr {$va0 - $vb0}]]
+}
+
+# The capacitance at node (nodea or nodeb) in the deck in use, from its impedance at 1 kHz, where the
+# arrays' resistance and the capacitance are both in it.
+proc offset::node_capacitance {port} {
+    variable session
+    set node [dict get {a nodea b nodeb} $port]
+    set commands [list "alter @iac_$port\[acmag\]=1" "ac lin 1 1k 1k" \
+        "let zr = real(v($node))" "let zi = imag(v($node))" "print zr zi" "alter @iac_$port\[acmag\]=0"]
+    set v [ngspice::values [ngspice::run $session $commands] {zr zi}]
+    return [capacitance [dict get $v zr] [dict get $v zi] 1e3]
+}
+
+# C from a node's impedance zr + j zi at f: the imaginary part of the admittance over 2 pi f.
+proc offset::capacitance {zr zi f} {
+    set m [expr {$zr * $zr + $zi * $zi}]
+    if {$m == 0 || $f <= 0} {
+        error "offset: no admittance from $zr + j $zi at $f Hz"
+    }
+    return [expr {-$zi / $m / (2 * acos(-1) * $f)}]
+}
+
+# Sets the reduced deck's stand-ins from ports (arrays_port's dict) and, when given, the arrays' own
+# capacitances ca and cb.
+proc offset::stand_in {ports {ca ""} {cb ""}} {
+    variable decks
+    set commands {}
+    foreach port {a b} c [list $ca $cb] {
+        lappend commands "alter vth_$port dc=[format %.12g [dict get $ports v$port]]" \
+            "alter rth_$port [format %.8g [dict get $ports r$port]]"
+        if {$c ne ""} {
+            lappend commands "alter cth_$port [format %.8g $c]"
+        }
+    }
+    ngspice::run [dict get $decks reduced] $commands
+}
+
+# The arrays' own capacitance on each node: the full deck's capacitance at the node less the reduced
+# deck's with a negligible stand-in capacitance, both at code with CAL low at the present point. Sets the
+# stand-ins and returns {ca cb}.
+proc offset::arrays_capacitance {code ports} {
+    use full
+    ngspice::run $offset::session [Sources $code 0 0]
+    set full [list [node_capacitance a] [node_capacitance b]]
+    stand_in $ports 1e-18 1e-18
+    use reduced
+    ngspice::run $offset::session [Sources $code 0 0]
+    set rest [list [node_capacitance a] [node_capacitance b]]
+    set own {}
+    foreach f $full r $rest port {a b} {
+        set c [expr {$f - $r}]
+        if {$c <= 0} {
+            error "offset: node $port has no array capacitance ([format %.4g $f] F on the full deck,\
+                [format %.4g $r] F without the array)"
+        }
+        lappend own $c
+    }
+    stand_in $ports {*}$own
+    return $own
+}
+
+#------------------------------------------------------------------------------
+# A die's offset at a point
+#------------------------------------------------------------------------------
+
+# Starts both sessions of a die in dir at 1.2 V and the header's temperature, the reduced deck in use.
+proc offset::open_die {dir root stdcells chal log} {
+    start $dir [deck $root $stdcells $chal] $log 1 full
+    start $dir [reduced_deck $root $stdcells] $log 1 reduced
+}
+
+# Moves both decks to a point and sets the stand-ins there (offset::arrays).
+proc offset::point {volts celsius code} {
+    supply $volts
+    temperature $celsius
+    return [arrays $code]
+}
+
+# Measures the arrays on the full deck at code at the present point and sets the reduced deck's stand-ins
+# (the capacitances stay as arrays_capacitance set them). Returns arrays_port's dict.
+proc offset::arrays {code} {
+    set ports [arrays_port $code]
+    stand_in $ports
+    use reduced
+    return $ports
+}
+
+# The offset at code from a flip search on the reduced deck around guess (V) with a first bracket of width:
+# a dict of vos, flip, lo, hi and probes. ports is the point's arrays_port dict.
+proc offset::vos_at {code ports guess width} {
+    use reduced
+    set found [flip $code [expr {[dict get $ports dv] + $guess}] $width]
+    dict set found vos [vos [dict get $found flip] [dict get $ports dv]]
+    return $found
+}
+
+# Same-die check of a flip found on the reduced deck: the full deck must read 1 at margin below it and 0 at
+# margin above it.
+proc offset::check_flip {code flip {margin 30e-6}} {
+    set was $offset::kind
+    use full
+    set below [decide $code 0 [expr {$flip - $margin}]]
+    set above [decide $code 0 [expr {$flip + $margin}]]
+    use $was
+    if {$below != 1 || $above != 0} {
+        set at [format %.4f [expr {$flip * 1e3}]]
+        error "offset: the full deck reads $below at $at mV - [expr {$margin * 1e6}] uV and $above at\
+            $at mV + [expr {$margin * 1e6}] uV, so the reduced deck is not the same die"
+    }
+}
+
+# Same-die check of the static state: one comparison on the reduced deck with the code, CAL and step of the
+# full deck's last one. V(A) - V(B) must agree within 1 uV and the latch's input within limit (V), which a
+# die of other draws misses by millivolts.
+proc offset::check_static {{limit 50e-6}} {
+    variable latest
+    if {![dict exists $latest full]} {
+        error "offset: no comparison on the full deck to check against"
+    }
+    dict with latest full {}
+    set full $values
+    use reduced
+    set reduced [compare $code $cal $step]
+    set dvf [expr {[dict get $full va] - [dict get $full vb]}]
+    set dvr [expr {[dict get $reduced va] - [dict get $reduced vb]}]
+    set latch [expr {[dict get $reduced vlatch] - [dict get $full vlatch]}]
+    if {abs($dvr - $dvf) > 1e-6 || abs($latch) > $limit} {
+        error "offset: the reduced deck is not the same die: V(A) - V(B) [format %.4f [expr {$dvr * 1e3}]]\
+            against [format %.4f [expr {$dvf * 1e3}]] mV, latch input [format %.4f [expr {$latch * 1e3}]] mV off"
+    }
+    return [dict create dv [expr {$dvr - $dvf}] latch $latch]
 }
 
 #------------------------------------------------------------------------------

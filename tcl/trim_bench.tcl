@@ -15,26 +15,35 @@ set stdcells [bench::stdcells trim_bench]
 set chal [lindex [challenges::read [file join $root tests cases challenges.txt]] 0]
 set t0 [clock milliseconds]
 
-# Session
-offset::start $dir [offset::deck $root $stdcells $chal] [file join $dir session.log] 1
+# Sessions
+# The full deck and the reduced deck of the same die (tcl/offset_bench.tcl).
+offset::open_die $dir $root $stdcells $chal [file join $dir session.log]
 offset::supply $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD)
 
-# Production search, CAL high
+# Production search on the full deck, CAL high
+offset::use full
 set trimmed [trim::search offset::evaluate -log stdout]
 set code [dict get $trimmed code]
 
-# Flip with CAL low
+# Same die on the reduced deck
+# The full deck's last read once more on the reduced deck, with the arrays' stand-ins measured at the
+# trimmed code.
+set ports [offset::arrays $code]
+set dv [dict get $ports dv]
+lassign [offset::arrays_capacitance $code $ports] ca cb
+set same [offset::check_static]
+
+# Flip with CAL low, on the reduced deck
 # RESP = 1 while V(A) - V(B) - step + Vos + K > 0, so the residual is the flip step less V(A) - V(B). The
 # search leaves it within about half a code step, so the first bracket is 0.64 mV wide (five halvings to
 # 20 uV).
-set dv [offset::arrays_dv $code]
-set found [offset::flip $code $dv 0.00064]
+set found [offset::vos_at $code $ports 0.0 0.00064]
 set flip [dict get $found flip]
 
 # Same die check
-# The operating point once more, after the search has altered every source: the session must still hold
-# the same die.
-set again [offset::arrays_dv $code]
+# The arrays once more on the full deck, after the search has altered every source: the session must still
+# hold the same die.
+set again [dict get [offset::arrays_port $code] dv]
 if {abs($again - $dv) > 1e-7} {
     error "trim_bench: V(A) - V(B) moved from $dv to $again between two equal operating points"
 }
@@ -44,7 +53,11 @@ offset::finish
 puts "residual_offset_mv = [format %.4f [expr {[offset::vos $flip $dv] * 1e3}]]"
 puts "trim_code = $code"
 puts "dv_arrays_mv = [format %.4f [expr {$dv * 1e3}]]"
+puts "array_r_kohm = [format %.1f [expr {[dict get $ports ra] * 1e-3}]] [format %.1f [expr {[dict get $ports rb] * 1e-3}]]"
+puts "array_c_ff = [format %.2f [expr {$ca * 1e15}]] [format %.2f [expr {$cb * 1e15}]]"
+puts "same_die_latch_uv = [format %.2f [expr {[dict get $same latch] * 1e6}]]"
 puts "evaluations = $offset::comparisons"
+puts "evaluations_full = [dict get $offset::runs full]"
 puts "stopped_early = $offset::halted"
 puts "reused_reads = $offset::reused"
 puts "iterations = $iterations"

@@ -216,6 +216,8 @@ test offset-4.2 {a new supply or temperature reads again} -body {
     set calls {}
     proc ngspice::run {id commands} { return {{1    stop when v(cmp) > 1} {2    stop when v(cmp) < 1}} }
     set offset::session fake
+    set offset::decks {full fake}
+    set offset::kind full
     set offset::stops {}
     offset::evaluate 33
     offset::supply 1.08
@@ -260,6 +262,8 @@ proc compare_with {replies} {
     set ::fake::replies $replies
     set ::fake::batches {}
     set offset::session fake
+    set offset::decks {full fake}
+    set offset::kind full
     set offset::vdd 1.2
     set offset::vddd 1.2
     set offset::stops {7 8}
@@ -269,7 +273,7 @@ proc compare_with {replies} {
     list [format %.4f [dict get $v vcmp]] [format %.3f [expr {[dict get $v idd] * 1e6}]] $offset::halted
 }
 set latch_stops {{10    stop when v(xcmp.outp) > 1.08} {11    stop when v(xcmp.outn) > 1.08}}
-set nodes {{va = 2.225132e-01} {vb = 2.211798e-01} {idd = -1.040686e-05}}
+set nodes {{va = 2.225132e-01} {vb = 2.211798e-01} {idd = -1.040686e-05} {vlatch = -2.5e-03}}
 
 test offset-3.1 {stop numbers from a status listing} -body {
     offset::stop_numbers {{1    save nodea} {6    save xcmp.outn} {9    stop when v(cmp) > 0.96}
@@ -306,7 +310,7 @@ test offset-3.5 {a transient that never halts is read at 58 ns} -body {
     list [compare_with [list \
         {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
         [concat $nodes {{vcmp = 0.6}}] $latch_stops]] [lindex $::fake::batches 1]
-} -result {{0.6000 10.407 0} {{delete 7 8} {meas tran vcmp find v(cmp) at=58n} {meas tran va find v(nodea) at=9n} {meas tran vb find v(nodeb) at=9n} {meas tran idd find i(vdda) at=9n}}}
+} -result {{0.6000 10.407 0} {{delete 7 8} {meas tran vcmp find v(cmp) at=58n} {meas tran va find v(nodea) at=9n} {meas tran vb find v(nodeb) at=9n} {meas tran idd find i(vdda) at=9n} {let latch_in = v(xcmp.op) - v(xcmp.on)} {meas tran vlatch find latch_in at=9n}}}
 
 test offset-3.6 {CMP not clean at the second halt: the stops are lifted and the run resumed} -body {
     list [compare_with [list \
@@ -339,5 +343,127 @@ test offset-3.10 {a status that lists no stop fails} -body {
     set offset::stops {}
     offset::Stops
 } -returnCodes error -result {offset: 2 stop breakpoints set, status lists {}}
+
+# ---- Array stand-ins ----
+
+test offset-6.1 {Thevenin resistances of both nodes from one test current} -body {
+    set t [offset::thevenin 0.2200 0.22015 0.2180 0.21785 1e-9]
+    list [format %.6f [dict get $t va]] [format %.6f [dict get $t vb]] [format %.1f [dict get $t ra]] \
+        [format %.1f [dict get $t rb]] [format %.4f [expr {[dict get $t dv] * 1e3}]]
+} -result {0.220000 0.218000 150000.0 150000.0 2.0000}
+
+test offset-6.2 {unequal resistances stay with their nodes} -body {
+    set t [offset::thevenin 0.2200 0.22030 0.2180 0.21790 1e-9]
+    list [format %.1f [dict get $t ra]] [format %.1f [dict get $t rb]]
+} -result {300000.0 100000.0}
+
+test offset-6.3 {a node that moves the wrong way fails} -body {
+    offset::thevenin 0.2200 0.21985 0.2180 0.21785 1e-9
+} -returnCodes error -match glob -result {offset: array resistance not positive (node A -1.5e+05*}
+
+test offset-6.4 {node B moving with the current fails} -body {
+    offset::thevenin 0.2200 0.22015 0.2180 0.21815 1e-9
+} -returnCodes error -match glob -result {offset: array resistance not positive (node A 1.5e+05, node B -1.5e+05 Ohm)}
+
+test offset-6.5 {a garbled voltage fails} -body {
+    offset::thevenin 0.2200 nan 0.2180 0.21785 1e-9
+} -returnCodes error -result {offset: nan is not a number}
+
+test offset-6.6 {capacitance from an impedance at 1 kHz} -body {
+    # 150 kOhm in parallel with 160 fF
+    set w [expr {2 * acos(-1) * 1e3}]
+    set r 1.5e5
+    set c 160e-15
+    set d [expr {1 + pow($w * $r * $c, 2)}]
+    set zr [expr {$r / $d}]
+    set zi [expr {-$w * $r * $r * $c / $d}]
+    format %.3f [expr {[offset::capacitance $zr $zi 1e3] * 1e15}]
+} -result 160.000
+
+test offset-6.7 {an inductive reading gives a negative capacitance} -body {
+    format %.1f [expr {[offset::capacitance 1.5e5 20.0 1e3] * 1e15}]
+} -result -141.5
+
+test offset-6.8 {a zero impedance fails} -body {
+    offset::capacitance 0 0 1e3
+} -returnCodes error -match glob -result {offset: no admittance *}
+
+test offset-6.9 {the test current's sweep is read at both points} -body {
+    set ::fake::replies [list {{points = 2} {va0 = 0.2200} {va1 = 0.22015} {vb0 = 0.2180} {vb1 = 0.21795}
+        {idd0 = -8.4e-06}}]
+    set ::fake::batches {}
+    set offset::decks {full fake}
+    set offset::kind full
+    set offset::session fake
+    set offset::sent {}
+    set t [offset::arrays_port 33]
+    list [format %.1f [dict get $t ra]] [format %.1f [dict get $t rb]] [format %.2f [expr {[dict get $t idd] * 1e6}]] \
+        [lsearch -inline [lindex $::fake::batches 0] {dc *}]
+} -result {150000.0 50000.0 8.40 {dc itest 0 1e-9 1e-9}}
+
+test offset-6.10 {a sweep of another length fails} -body {
+    set ::fake::replies [list {{points = 3} {va0 = 0.2200} {va1 = 0.22015} {vb0 = 0.2180} {vb1 = 0.21795}
+        {idd0 = -8.4e-06}}]
+    set offset::sent {}
+    offset::arrays_port 33
+} -returnCodes error -result {offset: the test current's sweep has 3.0 points, not 2}
+
+test offset-6.11 {a missing point fails} -body {
+    set ::fake::replies [list {{points = 2} {va0 = 0.2200} {vb0 = 0.2180} {vb1 = 0.21795} {idd0 = -8.4e-06}}]
+    set offset::sent {}
+    offset::arrays_port 33
+} -returnCodes error -result {ngspice: no value printed for va1}
+
+test offset-6.12 {the reduced deck drives both level shifter outputs at VDDA} -body {
+    set offset::kind reduced
+    set offset::sent {}
+    set offset::vdd 1.32
+    set offset::vddd 1.2
+    set c [offset::Sources 33 1 0]
+    set offset::kind full
+    set offset::vdd 1.2
+    set c
+} -result {{alter vl_cal dc=1.32} {alter vl_calb dc=0.0} {alter vl_t0 dc=1.32} {alter vl_t0b dc=0.0} {alter vl_t1 dc=0.0} {alter vl_t1b dc=1.32} {alter vl_t2 dc=0.0} {alter vl_t2b dc=1.32} {alter vl_t3 dc=0.0} {alter vl_t3b dc=1.32} {alter vl_t4 dc=0.0} {alter vl_t4b dc=1.32} {alter vl_t5 dc=1.32} {alter vl_t5b dc=0.0} {alter vstep dc=0}}
+
+# ---- Same-die checks ----
+
+test offset-7.1 {the static check passes the same die and fails another} -body {
+    set offset::decks {full fake reduced fake}
+    set offset::kind full
+    array set offset::idle {reduced {sent {} stops {} reads {}} full {sent {} stops {} reads {}}}
+    set offset::latest [dict create full [dict create code 33 cal 1 step 0 \
+        values [dict create va 0.2200 vb 0.2180 vlatch -2.5000e-3]]]
+    set results {}
+    foreach latch {-2.5100e-3 -4.0e-3} {
+        proc offset::compare {code cal step} [list return [dict create va 0.2200004 vb 0.2180 vlatch $latch]]
+        set failed [catch {offset::check_static} message]
+        if {!$failed} {
+            set message [format "%.2f %.2f" [expr {[dict get $message dv] * 1e6}] [expr {[dict get $message latch] * 1e6}]]
+        }
+        lappend results $failed $message
+    }
+    set results
+} -cleanup {
+    rename offset::compare {}
+    source [file join $root tcl offset_bench.tcl]
+} -match glob -result {0 {0.40 -10.00} 1 {offset: the reduced deck is not the same die: * latch input -1.5000 mV off}}
+
+test offset-7.2 {the static check fails without a full-deck comparison} -body {
+    set offset::latest {}
+    offset::check_static
+} -returnCodes error -result {offset: no comparison on the full deck to check against}
+
+test offset-7.3 {the flip check: the full deck must read 1 below and 0 above} -body {
+    proc offset::decide {code cal step} { expr {$step < $::standin::threshold ? 1 : 0} }
+    set offset::decks {full fake reduced fake}
+    set offset::kind reduced
+    array set offset::idle {reduced {sent {} stops {} reads {}} full {sent {} stops {} reads {}}}
+    set results {}
+    foreach threshold {1.010e-3 1.040e-3 0.965e-3} {
+        set ::standin::threshold $threshold
+        lappend results [catch {offset::check_flip 33 1.0e-3} message]
+    }
+    list $results $offset::kind
+} -result {{0 1 1} reduced}
 
 cleanupTests
