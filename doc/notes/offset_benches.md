@@ -1,7 +1,8 @@
 # Offset benches: one ngspice session a die
 
-The trim and drift benches (tcl/trim_bench.tcl, tcl/drift_bench.tcl) drive one ngspice process a die
-through tcl/ngspice_session.tcl, and share their circuit and search in tcl/offset_bench.tcl. The circuit is
+The trim and drift benches (tcl/trim_bench.tcl, tcl/drift_bench.tcl) drive ngspice through
+tcl/ngspice_session.tcl, one process a deck and two a die (the full deck and a reduced deck of the same die,
+section 10), and share their circuits and search in tcl/offset_bench.tcl. The circuit is
 the trim bench's: both arrays with the first challenge closed as the source, the input switches, the bias,
 the DAC with its level shifters and the comparator with its latch, and a series step on node B's side.
 Every figure below is from the schematic, ngspice-45, one thread, `signoff sim` runs in this worktree on a
@@ -239,7 +240,7 @@ breakpoints alone) also gave the reference figures, in 48.5 to 69.2 s and 190.7 
 
 The stop breakpoints save little (563 against 583 iterations in the profile above), and most of the saving
 comes from the comparisons left out. The trim bench is 0.2 to 5.6 s over the 40 s asked for. The drift bench is about five
-times over its 30 s, because 37 to 42 comparisons of about 820 iterations each remain (6 production reads,
+times over its 30 s (section 10.2 for the times with the reduced deck), because 37 to 42 comparisons of about 820 iterations each remain (6 production reads,
 6 probes at the reference point, about 3 at each other point), besides 10 operating points of 250.
 
 ### 9.3 Change tried and dropped
@@ -261,13 +262,149 @@ The following were considered and not run.
   (about a third). Each evaluation leaves up to 20 uV of decision-dependent residual at the array nodes for
   the next one (doc/notes/kickback.md), so its decisions would not be those of a fresh operating point.
 - A cheaper circuit for the drift points would replace the arrays by their Thevenin equivalent and the
-  static logic inputs by ideal levels. In one hand-started session on the deck of run `build/sim/ref_trim`
+  static logic inputs by ideal levels (since run in the benches, section 10). In one hand-started session on the deck of run `build/sim/ref_trim`
   (seed 1), the arrays replaced by 1 MOhm and 150 fF on each node and the eight static inputs by ideal
   sources, a 59 ns comparison took 853 iterations and 1.14 s against about 830 iterations and 3.8 s for
   the full deck, since the iterations cost about a third as much. Removing instances shifts the mismatch
   draws of every later instance, so that deck is another die. The benches' own version would need the
-  draws kept (instances that draw and evaluate nothing) and a same-die check against the full deck, and
-  the trim and the ten operating points of V(A) - V(B) would stay on the full deck, about 30 s of every run.
+  draws kept and a same-die check against the full deck. Section 10 keeps the draws by putting the
+  instances that stay first in both decks, and keeps the DAC in the reduced deck.
 - A first bracket narrower than 80 uV moves the bisection grid and with it the figures within the band of
   section 3. In run `build/sim/ref_drift` the first probe missed the flip by 10 to 50 uV at most points and
   by 70 to 162 uV at 1.2 V and 70 C, so a 40 uV bracket would have widened at 10 of the 24 points.
+
+## 10. Reduced deck
+
+Since commit d79926c each die runs in two sessions. The full deck is the circuit of section 1 and measures
+the arrays at each point, and the reduced deck of the same die makes the comparisons that need no full
+deck. ngspice deals the mismatch draws in instance order (doc/notes/mismatch_draws.md), so both decks open
+with the same instances in the same order: the comparator, the input switches, the bias, the clock's kit
+buffer and level shifter, the CMP receiver and the DAC. The full deck continues with the SEL buffers, the
+arrays and the buffers and level shifters of SLEEP, CAL and the code bits. The reduced deck has none of
+these and stands in for them as follows.
+
+| Stand-in | Element | Value |
+|----------|---------|-------|
+| node A, node B | DC source, series resistor, capacitor to ground | V and R of the full deck at the point, the array's own C |
+| SLEEP, CAL, code bits | DC source on each level shifter output | 0 or VDDA |
+
+At each point the full deck runs `dc itest 0 1n 1n` at the held code with CAL low, where `itest` drives
+1 nA from node B into node A. The first point is the operating point and gives V(A), V(B), V(A) - V(B) and
+the supply current, and the second, one continuation step on, gives each array's resistance. V(A) - V(B)
+from the first point equals that of `op` to 0.24 nV (seed 1, tt), and it moves by 23 nV between codes 33
+and 36, so the arrays' stand-ins do not depend on the code or on CAL. The capacitance is measured once a
+die, at 1.2 V and 27 C, from the impedance at 1 kHz of an AC current source on the node. The array's own
+capacitance is the full deck's less the reduced deck's with a 1 aF stand-in. Node B's step source stays in
+both decks.
+
+The values in the next table are those of the trim bench's runs at tt (`build/sim/red_trim`, extracted
+core, 1.2 V and 27 C).
+
+| Seed | R, node A  | R, node B  | C, node A | C, node B |
+|-----:|-----------:|-----------:|----------:|----------:|
+| 1    | 148.2 kOhm | 149.1 kOhm | 24.57 fF  | 24.56 fF  |
+| 2    | 142.3 kOhm | 144.3 kOhm | 24.61 fF  | 24.63 fF  |
+| 3    | 147.9 kOhm | 153.3 kOhm | 24.63 fF  | 24.60 fF  |
+
+Most of a node's capacitance is the input switches and the preamplifier's input pair, which both decks
+contain. In a hand-started session on seed 1 the full deck read 154.7 and 160.0 fF at nodes A and B, and
+the reduced deck 130.1 and 135.5 fF. The array's own time constant is therefore about 3.6 ns and the
+node's about 23 ns.
+
+The benches use the two decks as the following table lists.
+
+| Bench | Full deck | Reduced deck |
+|-------|-----------|--------------|
+| trim  | production search (8 reads), the arrays at the trimmed code, the final V(A) - V(B) | the flip search, one read for the static check |
+| drift | the arrays at each of the nine points and at the end, the flip check at the reference | production search, every flip search |
+
+Three same-die checks run in every bench run, and each fails the run when it is out.
+
+- Static (trim bench): the reduced deck repeats the full deck's last production read. V(A) - V(B) at 9 ns
+  must agree within 1 uV and the latch input, V(op) - V(on), within 50 uV. Runs `red_trim` read -0.01 to
+  0.00 uV on the latch input. A die of other draws misses by millivolts.
+- Flip (drift bench): at 1.2 V and 27 C the full deck must read 1 at 30 uV below the reduced deck's flip
+  and 0 at 30 uV above it, which costs two full-deck comparisons.
+- Repeat (both): V(A) - V(B) on the full deck at the end of the run must equal the first reading within
+  0.1 uV.
+
+The API for another bench is `offset::open_die` (both sessions), `offset::point volts celsius code`
+(supply, temperature and the stand-ins, returning V(A) - V(B) and the rest) and `offset::vos_at code
+values guess width` (the flip search on the reduced deck, returning Vos). `offset::capacitances` sets the
+capacitances once a die.
+
+### 10.1 Reference runs on the reordered deck
+
+Reordering the instances re-deals every die, so the references were taken again on the full deck with the
+new order (commit d979085, the search and the deck of section 9 otherwise). The trim references are run
+`build/sim/ref3_trim` of this worktree. The drift references are runs `ref_drift_tt`, `ref_drift_ss_hot`
+and `ref_drift_ff_hot` of an export of commit d979085 outside this worktree, because a drift run reads the bench's
+files when each sample starts. Every run is `signoff sim signoff/burrid.toml BENCH --corner C --samples N
+-j 1` on the extracted core, mostly with two runs side by side on a machine with a load of about 3. Two samples is
+the smallest count `signoff sim` runs at a corner. An earlier order with the DAC after the arrays (commit
+5776d9b, run `build/sim/ref2_trim`) was given up before its drift references were complete.
+
+The next table lists the reference figures.
+
+| Corner | Seed | Trim code | Residual (trim bench) | vos_shift_mv (worst point) | trim_s | drift_s |
+|--------|-----:|----------:|----------------------:|---------------------------:|-------:|--------:|
+| tt     | 1    | 33        | +0.0100 mV            | 0.4725 (1.32 V, 70 C)      | 35.9 s | 200.5 s |
+| tt     | 2    | 32        | -0.4900 mV            | 0.0900 (1.32 V, 70 C)      | 35.4 s | 111.5 s |
+| tt     | 3    | 31        | +0.0300 mV            | 0.4350 (1.32 V, 70 C)      | 39.7 s | 205.2 s |
+| ss_hot | 1    | 33        | -                     | 0.2325 (1.32 V, 70 C)      | -      | 163.2 s |
+| ss_hot | 2    | 32        | -                     | 0.0300 (1.32 V, 70 C)      | -      | 125.9 s |
+| ff_hot | 1    | 33        | -                     | 1.2225 (1.32 V, 70 C)      | -      | 261.4 s |
+| ff_hot | 2    | 33        | -                     | 0.2175 (1.08 V, 70 C)      | -      | 164.6 s |
+
+These are other dies than those of sections 5 and 9 and of the CI run of 34bbc28, so their drift figures
+are not comparable with those. Seeds 1 to 3 at tt give 0.09 to 0.47 mV, two of three over the 0.25 mV row.
+
+### 10.2 Same dies on the reduced deck
+
+The new benches are runs `build/sim/red_trim`, `red_drift`, `red_drift_ss_hot` and `red_drift_ff_hot`
+(commit d79926c), each run alone on the same machine. Every trim code, every production read, every
+residual and, at each of the nine points, every V(A) - V(B) and Vos equals the reference to the printed
+digit (0.1 uV for V(A) - V(B), 2.5 uV for Vos). The flips, which are Vos plus V(A) - V(B), are therefore
+equal too. The next table gives the counts and times.
+
+| Corner | Seed | Comparisons, reference / new (full deck) | Iterations, reference / new | trim_s, reference / new | drift_s, reference / new |
+|--------|-----:|-----------------------------------------:|----------------------------:|------------------------:|-------------------------:|
+| tt     | 1    | 61 / 63 (2)                              | 55081 / 56330               | 35.9 s / 37.4 s         | 200.5 s / 105.7 s        |
+| tt     | 2    | 36 / 38 (2)                              | 31273 / 34132               | 35.4 s / 36.4 s         | 111.5 s / 66.9 s         |
+| tt     | 3    | 63 / 65 (2)                              | 54337 / 57399               | 39.7 s / 36.0 s         | 205.2 s / 94.4 s         |
+| ss_hot | 1    | 48 / 50 (2)                              | 46699 / 46803               | -                       | 163.2 s / 115.9 s        |
+| ss_hot | 2    | 36 / 38 (2)                              | 31059 / 34391               | -                       | 125.9 s / 65.5 s         |
+| ff_hot | 1    | 80 / 82 (2)                              | 66831 / 71623               | -                       | 261.4 s / 137.5 s        |
+| ff_hot | 2    | 44 / 46 (2)                              | 39001 / 41425               | -                       | 164.6 s / 81.0 s         |
+
+The comparisons are those of the drift bench. The trim bench made 12 comparisons before and makes 13 now,
+6 of them on the full deck. The iterations are the sum over both sessions, and an iteration of the reduced
+deck costs about a third of one of the full deck. The reference times were taken next to one other run and
+the new ones alone, so the time ratio flatters the new drift bench somewhat.
+
+Only the trim bench's goal is met. The drift bench takes 66.9 to 105.7 s at tt (65.5 to 137.5 s at the
+corners) against 30 s, and the trim bench 36.0 to 37.4 s alone, within the 40 s asked for but no faster
+than before. A hand profile on the decks of seed 1 (tt,
+code 33, four comparisons each, one session at a time) read 3.1 s a comparison on the full deck and 1.12 s
+on the reduced deck. The DAC is about 60% of the reduced deck's time, since the same deck without it read
+0.44 s. A drift run at tt therefore spends about 45 to 80 s in 36 to 63 comparisons on the reduced deck,
+about 13 s in eleven DC sweeps on the full deck, 7 s in the flip check and about 4 s in the capacitance
+and the two sessions' start. The trim bench spends about 21 s in the six production reads on the full
+deck, which the specification's procedure fixes.
+
+### 10.3 Tried and dropped
+
+- Stand-ins for VTRIM and VMID, with the DAC out of the reduced deck. The DAC's outputs share the string:
+  on seed 1 at code 33 the output impedance at DC read 739 kOhm at VTRIM, 714 kOhm at VMID and 709 kOhm
+  between them, so two independent sources of those resistances put 1.45 MOhm instead of about 35 kOhm in
+  the path of a differential disturbance. In a first hand test with such sources, V(VTRIM) - V(VMID) was
+  16 uV off the full deck's at 12.5 ns. The stand-ins were then given the resistance to the string from a
+  second test current from VMID into VTRIM in the same sweep (30.2 and 5.3 kOhm on seed 1), and the own
+  capacitances 229 to 252 fF. Every production read then needs a full-deck operating point at its code. In
+  runs `build/sim/red2_drift` (tt, seeds 1 to 3, not committed) the drift bench took 58.3 to 74.7 s and gave
+  the same codes and vos_shift_mv, but seed 1 moved by +15 uV at 1.32 V and 27 C and by -5 uV at 1.32 V and
+  0 C. It was dropped because it moves figures, if within the band of section 3, and saves less than the
+  profile promised, as the full-deck sweeps grew from 11 to 17.
+- Production search on the reduced deck in the trim bench. It gave the reference reads on all seven dies of
+  the drift runs and would bring the trim bench to about 22 s, but it was not run in the trim bench, whose
+  row binds 20 seeds, and the production reads stay on the full deck.
