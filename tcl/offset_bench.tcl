@@ -535,16 +535,6 @@ proc offset::Halve {code lo hi resolution} {
     return [list $lo $hi $probes]
 }
 
-# V(A) - V(B) from an operating point at code with CAL low and no step (the nodes as the latch sees them
-# before it evaluates).
-proc offset::arrays_dv {code} {
-    variable session
-    set commands [list {destroy all} {*}[Sources $code 0 0] op \
-        "let va = v(nodea)" "let vb = v(nodeb)" "print va vb"]
-    set v [ngspice::values [ngspice::run $session $commands] {va vb}]
-    return [expr {[dict get $v va] - [dict get $v vb]}]
-}
-
 #------------------------------------------------------------------------------
 # Array stand-ins
 #------------------------------------------------------------------------------
