@@ -25,7 +25,7 @@ set points {{1.2 27} {1.08 27} {1.32 27} {1.2 0} {1.08 0} {1.32 0} {1.2 70} {1.0
 # The full deck measures the arrays at each point and the reduced deck of the same die makes every
 # comparison (tcl/offset_bench.tcl). The production trim runs at 1.2 V and 27 C of the run's process corner
 # on the reduced deck, with the stand-ins measured at code 32 (V(A) - V(B) moves by less than 0.1 uV with
-# the code), and the code is then held.
+# the code), and the code is then held once the full deck has read c and c + 1 alike.
 offset::open_die $dir $root $stdcells $chal [file join $dir session.log]
 offset::supply 1.2
 offset::temperature 27
@@ -33,6 +33,7 @@ set ports [offset::arrays 32]
 lassign [offset::arrays_capacitance 32 $ports] ca cb
 set trimmed [trim::search offset::evaluate -log stdout]
 set code [dict get $trimmed code]
+offset::check_code $trimmed
 
 # Offset at each point
 # Vos = flip - (V(A) - V(B)). The first bracket is centred on Vos predicted from the points already

@@ -671,6 +671,36 @@ proc offset::vos_at {code ports guess width} {
     return $found
 }
 
+# Same-die check of a production search made on the reduced deck (trim::search's dict): the full deck
+# must read codes c and c + 1 as the reduced deck first did. Every other code the search reads sits at least
+# a code step (about 1 mV) from the decision threshold, far outside the band in which the two decks may
+# differ, so the search on the full deck would then end on the same code.
+proc offset::check_code {trimmed} {
+    set code [dict get $trimmed code]
+    set first {}
+    foreach read [dict get $trimmed history] {
+        lassign $read c r
+        if {![dict exists $first $c]} {
+            dict set first $c $r
+        }
+    }
+    foreach c [list $code [expr {$code + 1}]] {
+        if {![dict exists $first $c]} {
+            error "offset: the search never read code $c"
+        }
+    }
+    set was $offset::kind
+    use full
+    foreach c [list $code [expr {$code + 1}]] {
+        set r [decide $c 1 0]
+        if {$r != [dict get $first $c]} {
+            use $was
+            error "offset: code $c reads $r on the full deck and [dict get $first $c] on the reduced deck"
+        }
+    }
+    use $was
+}
+
 # Same-die check of a flip found on the reduced deck: the full deck must read 1 at margin below it and 0 at
 # margin above it.
 proc offset::check_flip {code flip {margin 30e-6}} {

@@ -20,18 +20,23 @@ set t0 [clock milliseconds]
 offset::open_die $dir $root $stdcells $chal [file join $dir session.log]
 offset::supply $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDD)
 
-# Production search on the full deck, CAL high
-offset::use full
+# Stand-ins
+# The arrays do not depend on the code (V(A) - V(B) moves by less than 0.1 uV), so their stand-ins are
+# measured once at code 32 before the search.
+set ports [offset::arrays 32]
+lassign [offset::arrays_capacitance 32 $ports] ca cb
+
+# Production search on the reduced deck, CAL high
 set trimmed [trim::search offset::evaluate -log stdout]
 set code [dict get $trimmed code]
 
-# Same die on the reduced deck
-# The full deck's last read once more on the reduced deck, with the arrays' stand-ins measured at the
-# trimmed code.
+# Same die on the full deck
+# The full deck reads codes c and c + 1 as the reduced deck did (offset::check_code), and its last read is
+# then repeated on the reduced deck, whose operating point must be the full deck's.
+offset::check_code $trimmed
+set same [offset::check_static]
 set ports [offset::arrays $code]
 set dv [dict get $ports dv]
-lassign [offset::arrays_capacitance $code $ports] ca cb
-set same [offset::check_static]
 
 # Flip with CAL low, on the reduced deck
 # RESP = 1 while V(A) - V(B) - step + Vos + K > 0, so the residual is the flip step less V(A) - V(B). The

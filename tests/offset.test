@@ -466,4 +466,36 @@ test offset-7.3 {the flip check: the full deck must read 1 below and 0 above} -b
     list $results $offset::kind
 } -result {{0 1 1} reduced}
 
+test offset-7.4 {the offset at a point is the reduced deck's flip less the full deck's V(A) - V(B)} -body {
+    proc offset::decide {code cal step} { expr {$step < $::standin::threshold ? 1 : 0} }
+    set offset::decks {full fake reduced fake}
+    set offset::kind full
+    array set offset::idle {reduced {sent {} stops {} reads {}} full {sent {} stops {} reads {}}}
+    set ::standin::threshold 3.45e-3
+    set found [offset::vos_at 33 {dv 3.0e-3} 0.0 0.00064]
+    list [expr {abs([dict get $found vos] - 0.45e-3) <= 10e-6}] $offset::kind
+} -result {1 reduced}
+
+test offset-7.5 {the code check: the full deck must read c and c + 1 as the reduced deck did} -body {
+    proc offset::decide {code cal step} {
+        lappend ::calls $code
+        expr {$code > $::standin::edge ? 1 : 0}
+    }
+    set offset::decks {full fake reduced fake}
+    set offset::kind reduced
+    array set offset::idle {reduced {sent {} stops {} reads {}} full {sent {} stops {} reads {}}}
+    set trimmed {code 33 history {{32 0} {48 1} {40 1} {36 1} {34 1} {33 0} {33 0} {34 1}}}
+    set results {}
+    foreach edge {33 32 34} {
+        set ::standin::edge $edge
+        set ::calls {}
+        lappend results [catch {offset::check_code $trimmed} message] $::calls
+    }
+    list $results $message $offset::kind
+} -result {{0 {33 34} 1 33 1 {33 34}} {offset: code 34 reads 0 on the full deck and 1 on the reduced deck} reduced}
+
+test offset-7.6 {a search that never read c + 1 fails the code check} -body {
+    offset::check_code {code 33 history {{33 0}}}
+} -returnCodes error -result {offset: the search never read code 34}
+
 cleanupTests
