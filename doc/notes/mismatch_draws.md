@@ -17,3 +17,6 @@ moves them after everything else (doc/notes/top_bench_time.md section 5, doc/not
 Figures of the same seed before and after such a change are compared as two samples, never as one die.
 The comparisons affected are the drift before and after the capacitors (doc/notes/kickback.md section 5,
 doc/notes/budget.md), the first cut's dv_shift (same section 4), and the array sigma of 40 seeds.
+
+The offset benches' full and reduced decks open with the same instances in the same order, so the
+reduced deck, which leaves out what follows, draws the same die (doc/notes/offset_benches.md section 10).

@@ -276,9 +276,8 @@ The following were considered and not run.
 ## 10. Reduced deck
 
 Since commit d79926c each die runs in two sessions, and since commit 13f350e both production searches run
-on the reduced deck. The full deck is the circuit of section 1 and measures
-the arrays at each point, and the reduced deck of the same die makes the comparisons that need no full
-deck. ngspice deals the mismatch draws in instance order (doc/notes/mismatch_draws.md), so both decks open
+on the reduced deck. The full deck is the circuit of section 1 and measures the arrays at each point, and
+the reduced deck of the same die makes the comparisons that need no full deck. ngspice deals the mismatch draws in instance order (doc/notes/mismatch_draws.md), so both decks open
 with the same instances in the same order: the comparator, the input switches, the bias, the clock's kit
 buffer and level shifter, the CMP receiver and the DAC. The full deck continues with the SEL buffers, the
 arrays and the buffers and level shifters of SLEEP, CAL and the code bits. The reduced deck has none of
@@ -335,8 +334,8 @@ Four same-die checks run in the benches, and each fails the run when it is out.
 
 The API for another bench is `offset::open_die` (both sessions), `offset::point volts celsius code`
 (supply, temperature and the stand-ins, returning V(A) - V(B) and the rest) and `offset::vos_at code
-values guess width` (the flip search on the reduced deck, returning Vos). `offset::capacitances` sets the
-capacitances once a die.
+values guess width` (the flip search on the reduced deck, returning Vos). `offset::arrays_capacitance`
+sets the capacitances once a die, and `offset::check_code` and `offset::check_flip` are the checks above.
 
 ### 10.1 Reference runs on the reordered deck
 
@@ -401,6 +400,9 @@ ratios flatter the new benches somewhat. The first cut's trim bench ran again at
 `build/sim/final2_trim`, commit 1ec88dd) in 41.3 to 43.2 s, over the 40 s, which is why the second cut
 moved its production search. The drift bench of that commit (run `build/sim/final2_drift`) took 80.1 to
 108.4 s with the same figures.
+
+After the stand-ins' figures were split to one a line (commit 0010684), runs `build/sim/final3_trim` and
+`final3_drift` at tt gave the same figures again in 27.8 to 36.7 s and 70.7 to 111.8 s.
 
 The trim bench meets its goal at 29.7 to 35.8 s. The drift bench takes 76.2 to 114.3 s at tt (67.0 to
 127.6 s at the corners) against 30 s, which is not met. A hand profile on the decks of seed 1 (tt, code 33,
