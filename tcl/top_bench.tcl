@@ -263,27 +263,39 @@ proc segment_finish {segment} {
     return [list ok $segment]
 }
 
-# Every segment side by side. A transient that stops on "Timestep too small" is run again alone with the
-# largest step halved (100, 50, then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at a
-# comparison's end.
+# The segments run side by side, or one after the other when BURRID_TOP_JOBS is 1 (CI, where eight
+# benches already share the cores). A transient that stops on "Timestep too small" is run again alone
+# with the largest step halved (100, 50, then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at
+# a comparison's end.
 proc run_segments {plan} {
-    global retries
+    set jobs 2
+    if {[info exists ::env(BURRID_TOP_JOBS)]} { set jobs $::env(BURRID_TOP_JOBS) }
+    if {$jobs ni {1 2}} { error "top_bench: BURRID_TOP_JOBS must be 1 or 2, not '$jobs'" }
+    puts "segments side by side = $jobs"
     set running {}
-    foreach {name chals} $plan { lappend running [segment_start [segment_prepare $name $chals 100n]] }
     set done {}
-    foreach segment $running {
-        lassign [segment_finish $segment] status segment
-        foreach tmax {50n 25n} {
-            if {$status eq "ok"} break
-            incr retries
-            puts "top_bench: [dict get $segment name]: timestep too small; run again with a largest step of $tmax"
-            set segment [segment_start [segment_prepare [dict get $segment name] [dict get $segment chals] $tmax]]
-            lassign [segment_finish $segment] status segment
-        }
-        if {$status ne "ok"} { error "top_bench: [dict get $segment name]: timestep too small even with a largest step of 25 ns" }
-        lappend done $segment
+    foreach {name chals} $plan {
+        lappend running [segment_start [segment_prepare $name $chals 100n]]
+        if {$jobs == 1} { lappend done [segment_settle [lindex $running end]] }
+    }
+    if {$jobs == 2} {
+        foreach segment $running { lappend done [segment_settle $segment] }
     }
     return $done
+}
+
+proc segment_settle {segment} {
+    global retries
+    lassign [segment_finish $segment] status segment
+    foreach tmax {50n 25n} {
+        if {$status eq "ok"} break
+        incr retries
+        puts "top_bench: [dict get $segment name]: timestep too small; run again with a largest step of $tmax"
+        set segment [segment_start [segment_prepare [dict get $segment name] [dict get $segment chals] $tmax]]
+        lassign [segment_finish $segment] status segment
+    }
+    if {$status ne "ok"} { error "top_bench: [dict get $segment name]: timestep too small even with a largest step of 25 ns" }
+    return $segment
 }
 
 set retries 0
