@@ -40,11 +40,10 @@ layout:
 	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "layout: $$f was not written"; exit 1; }; done
 
 # signoff exits 1 on SIGNOFF FAIL (and 2 on a configuration it can't read): make stops there. The pending
-# list is printed either way. signoff runs eight benches at once, so each top run plays its two segments
-# one after the other: side by side, sixteen ngspice runs on eight cores cost 60% more CPU time.
+# list is printed either way.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
-	@rc=0; for c in $(CONFIGS); do BURRID_TOP_JOBS=1 signoff run $$c || rc=$$?; done; \
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=$$?; done; \
 	echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$rc
 
 answer: $(ANALOG)

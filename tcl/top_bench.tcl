@@ -263,24 +263,14 @@ proc segment_finish {segment} {
     return [list ok $segment]
 }
 
-# The segments run side by side, or one after the other when BURRID_TOP_JOBS is 1 (CI, where eight
-# benches already share the cores). A transient that stops on "Timestep too small" is run again alone
-# with the largest step halved (100, 50, then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at
-# a comparison's end.
+# Every segment side by side. A transient that stops on "Timestep too small" is run again alone with the
+# largest step halved (100, 50, then 25 ns). The first seen was at ss_cold with VDDD 1.32 V at a
+# comparison's end.
 proc run_segments {plan} {
-    set jobs 2
-    if {[info exists ::env(BURRID_TOP_JOBS)]} { set jobs $::env(BURRID_TOP_JOBS) }
-    if {$jobs ni {1 2}} { error "top_bench: BURRID_TOP_JOBS must be 1 or 2, not '$jobs'" }
-    puts "segments side by side = $jobs"
     set running {}
+    foreach {name chals} $plan { lappend running [segment_start [segment_prepare $name $chals 100n]] }
     set done {}
-    foreach {name chals} $plan {
-        lappend running [segment_start [segment_prepare $name $chals 100n]]
-        if {$jobs == 1} { lappend done [segment_settle [lindex $running end]] }
-    }
-    if {$jobs == 2} {
-        foreach segment $running { lappend done [segment_settle $segment] }
-    }
+    foreach segment $running { lappend done [segment_settle $segment] }
     return $done
 }
 
