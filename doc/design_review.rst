@@ -39,8 +39,9 @@ are in the README's table of results.
      - The intra-HD budget was set for a typical die; the drift budget missed the latch's share.
      - serious
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
-       worst of 40 dies x 8 points x 256 challenges, from measured terms: 10.2 to 10.9% with the inputs of the CI
-       run of 34bbc28, over the 8% limit, set by one die's drift of 0.95 mV. The check against the model is
+       worst of 40 dies x 8 points x 256 challenges, from measured terms: 5.9 to 7.4% with the drift of the CI
+       run of 8293648 (worst die 0.47 mV), under the 8% limit and over the 6% design target; 10.2 to 10.9% with
+       the drift of the CI run of 34bbc28 (worst die 0.95 mV, other dies). The check against the model is
        open: the model is not built (pending key ``model``).
    * - R4
      - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
@@ -105,7 +106,7 @@ are in the README's table of results.
    * - D1
      - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
      - serious
-     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.07 to 0.95 mV against 0.25 mV, three seeds over, in the CI run of 734ce6e with the kickback capacitors (0.01 to 0.61 mV on the ten dies of the same seeds before them, which are other dies); open, pending after three attempts.
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.09 to 0.47 mV against 0.25 mV, four seeds over, in the CI run of 8293648 (0.07 to 0.95 mV in the CI run of 734ce6e, other dies before the offset deck was reordered); 0.22 to 1.22 mV at ff_hot (stretch row drift_hot, 2 seeds); open, pending after three attempts.
    * - D2
      - The latch saw about half of the preamplifier's gain while it decided.
      - serious
@@ -133,11 +134,11 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot (2 seeds a corner, extracted core, CI run of 734ce6e; the first cut read 249 and 140 uV at tt). Met, with 3 uV of margin at ss_cold.
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot (2 seeds a corner, extracted core, CI run of 8293648; the first cut read 249 and 140 uV at tt). Met, with 2.4 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim bench runs on one ngspice session a die and ends each comparison at the decision (33 to 47 s); the top bench trims in one session and drives SEL without kit buffers (7 to 8 minutes a run, was 13; ``doc/notes/top_bench_time.md``). The arrays benches drive SEL without kit buffers (about 4 s a run, was 27). The CI run of 34bbc28 took 26 min 13 s and 148.5 CPU-minutes on 8 cores: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift).
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s (``doc/notes/top_bench_time.md``, sections 6 to 8). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-trim, runtime-drift).
    * - D10
      - The review table lacked its severity column.
      - minor

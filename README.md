@@ -35,43 +35,45 @@ challenge switches at VDDD level from the controller's kit buffers.
 
 ## Results
 
-The figures below come from the CI run of commit 34bbc28 (a clean clone, `.ci/run`, abbreviated "CI
-34bbc28"), unless a row names another run. "Extracted" means the comparator core's extracted netlist was
-simulated with the other blocks as schematics; "schematic" means no block of the run is drawn. Every top-bench
-die is trimmed once at 1.2 V and 27 C of its process corner and keeps that code. Limits are the
-specification's; project rows are the project's own.
+The figures below come from the CI run of commit 8293648 (a clean clone, `.ci/run`, abbreviated "CI
+8293648"); the CI run of 9e099f3 gave every figure of the table again to the printed digit. "Extracted" means the comparator core's extracted netlist was simulated with the other blocks as
+schematics. Every top-bench die is trimmed once at 1.2 V and 27 C of its process corner and keeps that
+code. Limits are the specification's; project rows are the project's own.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
-| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.51 mV | CI 34bbc28, trim tt, 20 seeds, extracted | met |
-| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI 34bbc28, noise ss_hot, extracted | met |
-| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 34bbc28, arrays tt, 40 seeds, extracted | met |
-| idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.68 uA | CI 34bbc28, top tt, 2 seeds, extracted | met |
-| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI 34bbc28, sleep ff_hot, extracted | met |
-| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 34bbc28, top, 2 seeds a corner, extracted | met |
-| wake (wake.settle_us) | at most 12.8 us | 3.76 us at ss_cold (1.94 to 3.76 over the corners) | CI 34bbc28, wake, every corner, extracted | met |
-| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI 34bbc28, trim_span, every corner, extracted | met |
-| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 10.2 to 10.9% worst intra-HD (over the 8% limit, set by one die's drift) and 0.498 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.43 mV | CI 8293648, trim tt, 20 seeds, extracted | met |
+| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI 8293648, noise ss_hot, extracted | met |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 8293648, arrays tt, 40 seeds, extracted | met |
+| idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.69 uA | CI 8293648, top tt, 2 seeds, extracted | met |
+| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI 8293648, sleep ff_hot, extracted | met |
+| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 8293648, top, 2 seeds a corner, extracted | met |
+| wake (wake.settle_us) | at most 12.8 us | 3.76 us at ss_cold (1.94 to 3.76 over the corners) | CI 8293648, wake, every corner, extracted | met |
+| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI 8293648, trim_span, every corner, extracted | met |
+| intra_hd, intra_hd_stretch, inter_hd, model_agreement | see the specification | not measured; the budget on measured terms gives 5.9 to 7.4% worst intra-HD (under the 8% limit, over the 6% design target, set by the worst die's drift) and 0.501 inter-HD at tt (`doc/notes/budget.md`) | the model is not built | pending |
 | logic_bench (logic.failures) | 0 | not measured; the logic bench prints only the reset test so far, and `make test-rtl` passes 263 checks | the model is not built | pending |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | CI 34bbc28, logic | met |
-| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI 34bbc28, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
-| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot, both signs right | CI 34bbc28, signoff/core.toml, extracted; DRC 0, LVS match | met |
-| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 26.4 to 26.9 uV at tt, 34.4 to 34.9 at ss_hot, 44.1 to 46.8 at ss_cold, 1.9 to 2.2 at ff_hot | CI 34bbc28, top, extracted | met |
-| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.07 to 0.95 mV, 3 seeds over at tt; 0.07 to 0.29 mV at ss_hot and 0.15 to 1.64 mV at ff_hot (4 seeds each, before the kickback capacitors, CI run of 345c0ab) | CI 34bbc28, drift tt, extracted | missed, pending |
-| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI 34bbc28, dac_steps, every corner, extracted | met |
-| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 34bbc28, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
-| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI 34bbc28, sleep ff_hot, extracted | met |
-| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 34bbc28, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
-| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 34bbc28, arrays tt, 40 seeds, extracted | met |
-| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 34bbc28, noise ss_hot, extracted | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | CI 8293648, logic | met |
+| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI 8293648, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
+| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot, both signs right | CI 8293648, signoff/core.toml, extracted; DRC 0, LVS match | met |
+| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold (either VDDD), 1.9 to 2.4 at ff_hot | CI 8293648, top, extracted | met |
+| project: drift (drift.vos_shift_mv) | at most 0.25 mV, 10 seeds | 0.09 to 0.47 mV at tt, 4 seeds over | CI 8293648, drift tt, extracted | missed, pending |
+| project: drift_hot (stretch) | at most 0.25 mV | 0.03 to 0.23 mV at ss_hot, 0.22 to 1.22 mV at ff_hot (2 seeds each) | CI 8293648, drift, extracted | missed (stretch, gates nothing; pending key drift-hot) |
+| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI 8293648, dac_steps, every corner, extracted | met |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 8293648, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
+| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI 8293648, sleep ff_hot, extracted | met |
+| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 8293648, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
+| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 8293648, arrays tt, 40 seeds, extracted | met |
+| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 8293648, noise ss_hot, extracted | met |
 
-The CI run of 34bbc28 (clean clone, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF
-PASS for core.toml, in 26 minutes 13 s and 148.5 CPU-minutes on 8 cores: under the 30 minutes, over the
-100 CPU-minutes aimed at (pending row runtime-ci). Run times a run in that CI run, eight runs side by
-side: top 7 to 8 minutes (the 16-challenge transient 411 to 476 s, 819 s for an ss_cold run that ran
-again at a smaller time step and 768 s for one with VDDD at 1.32 V, the trim 27 to 32 s), drift 137 to
-252 s, trim 33 to 47 s, arrays about 4 s of CPU. The whole CI run prints its wall time and CPU minutes at
-its end.
+Both CI runs (clean clones, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF PASS for
+core.toml. The run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores: under the 30 minutes, over
+the 100 CPU-minutes aimed at (pending row runtime-ci). Its top runs took 576 to 662 s each, the trim
+session 31 to 56 s and the two segments side by side, next to seven other top runs. The run of 9e099f3
+played the two segments one after the other and took 36 min 57 s and 195.7 CPU-minutes, so the segments
+run side by side. The machine was slower in both than in the CI run of a405d90 (24 min 34 s, 133.3
+CPU-minutes, co-simulated top bench): a one-challenge deck of that bench took 33.5 s of analysis after
+these runs against 25.7 s before them (doc/notes/top_bench_time.md, section 8). The whole CI run prints
+its wall time and CPU minutes at its end.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each
 with its cause and fix, are in `doc/notes/`; the design review's findings and how each is closed are in
@@ -90,11 +92,12 @@ missing, and stops with a message when a tool that comes with the machine is not
 Icarus, Magic, KLayout with its Python module in `$PYTHON_EXE`, the kit, signoff, OpenROAD and
 Yosys, and OpenROAD-flow-scripts under `$FLOW_HOME`). `make answer`
 builds the controller's Icarus image and runs the top bench at tt on the two mismatch seeds of the
-function rows (two dies, side by side, about 8 minutes): for each it prints the trim code, each
-challenge's dV and decisions, `idd_ua`, `judged_bits` and `wrong_bits`.
+function rows (two dies side by side, each playing its 16 challenges as two segments side by side, so
+four ngspice runs; about 4 to 5 minutes): for each it prints the trim code, each challenge's dV and decisions,
+`idd_ua`, `judged_bits` and `wrong_bits`.
 `.ci/run` is CI: `make check` builds from source (the controller's flow, `make flow`, included), runs the project's tests (`make test`: tcltest cases
-of the trim procedure, the challenge list, the budget, the top bench's measurements, the flow report's
-reader and the reset test's count, and the controller's Icarus bench), then `signoff run` on each configuration in `signoff/` (`burrid.toml`, kind
+of the trim procedure, the challenge list, the budget, the top bench's measurements and controller
+replay, the flow report's reader and the reset test's count, and the controller's Icarus bench), then `signoff run` on each configuration in `signoff/` (`burrid.toml`, kind
 models, and `core.toml`, the drawn core, kind analog), prints `signoff/pending`, and ends with its wall
 time and CPU minutes. It passes with an empty HOME.
 

@@ -59,8 +59,8 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 ## Supply current while answering challenges
 
 Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, 2 seeds
-each, extracted core, CI run of 734ce6e): 8.63 to 8.68 uA at tt (limit 11 uA at tt), 5.85 to 5.91 uA at
-ss_cold, 6.57 to 6.63 uA at ss_hot, 38.88 uA at ff_hot. The specification limits it at tt only. The ff_hot
+each, extracted core, CI run of 8293648): 8.63 to 8.69 uA at tt (limit 11 uA at tt), 5.85 to 5.91 uA at
+ss_cold, 6.58 to 6.63 uA at ss_hot, 38.88 to 38.89 uA at ff_hot. The specification limits it at tt only. The ff_hot
 figure is not yet split by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast
 process and heat, are the likely part, which is not measured here.
 
@@ -96,9 +96,12 @@ folder (generated file; matplotlib, not used by CI); the first microsecond is cl
 ## Figures of the specification and the benches
 
 See the README's table of results, which names each run. The trimmed offset of a die moves by up to
-0.95 mV over supply and temperature (drift bench, ten seeds at tt, extracted core, CI run of 734ce6e), which
-is an open item in `signoff/pending`. The top bench trims each die once at 1.2 V and 27 C of its process
-corner and answers its challenges at the corner with that code (`doc/notes/offset_benches.md`).
+0.47 mV over supply and temperature at tt and 1.22 mV at ff_hot (drift bench, ten seeds at tt and two at
+ff_hot, extracted core, CI run of 8293648), which is an open item in `signoff/pending`. The top bench trims
+each die once at 1.2 V and 27 C of its process corner and answers its challenges at the corner with that
+code (`doc/notes/offset_benches.md`). Its transistors answer the controller's own output sequence, played
+from Icarus, and the controller takes their decisions back in a second Icarus pass
+(`doc/notes/top_bench_time.md`, section 7).
 
 ## Comparator core layout
 

@@ -22,7 +22,8 @@ in hand copies of the bench's deck at tt, the first 4 us took 32 s with the anal
 unbuffered; with stdout and stderr in one file it once landed inside a `BURRID k=...` line, which the
 measurement then refused (top, tt and ss_cold with VDDD 1.32 V). Fix: ngspice's stdout and stderr go to
 separate files; the messages are counted (cosim_time_reversals). They are benign here: Icarus waits for
-ngspice to catch up after a rejected step, and CMP is sampled 100 ns after the latch decides.
+ngspice to catch up after a rejected step, and CMP is sampled 100 ns after the latch decides. The top
+bench no longer co-simulates (doc/notes/top_bench_time.md, section 7), so the shim is gone from it.
 
 **Timestep too small.** One trim evaluation at ss_cold with VDDD 1.32 V stopped at the end of a comparison
 (first CI run). The same deck ran through with a 50 ns largest step, or with other gmin and charge

@@ -1,8 +1,10 @@
 # Top bench run time
 
-The top bench trims the die in one ngspice session and then runs the 16 challenges as one co-simulated
-transient. The session costs about a minute. The transient costs 12 to 13 minutes at tt, which is what keeps
-the bench over its 5 minute budget.
+The top bench trims the die in one ngspice session and then answers the 16 challenges in two transients
+driven by the controller's own output sequence, which run side by side (section 7). A run takes about 4
+minutes at tt against the 5 minute budget: the session about 30 s, each transient about 3 minutes.
+Sections 1 to 5 describe the co-simulated bench that came before, whose single transient took 12 to 13
+minutes at first and 6 minutes at the end.
 
 ## 1. Where the time goes
 
@@ -168,3 +170,23 @@ printed, to 1 uV), and the current within 0.05%. dv_shift reads 0.05 to 2.7 uV h
 3 to 4 uV by which the setting itself reads it high (section 6); the co-simulation's clock put a breakpoint
 on every bench clock edge, which the replayed deck does not have. Alone on the machine, the co-simulated
 tt runs of a405d90 took 409 and 392 s (run `build/sim/top_alone`).
+
+## 8. Run time in CI
+
+In CI, eight benches run at once. The table below gives the two CI runs of the replayed bench (clean
+clones, empty HOME, every figure the same to the printed digit) against the last CI run of the
+co-simulated one.
+
+| CI run                                      | Wall time     | CPU time       | Top run, trim session plus transients |
+|---------------------------------------------|--------------:|---------------:|--------------------------------------:|
+| a405d90, co-simulated, one transient        | 24 min 34 s   | 133.3 minutes  | 386 to 749 s                          |
+| 8293648, replayed, segments side by side    | 27 min 5 s    | 175.8 minutes  | 576 to 662 s                          |
+| 9e099f3, replayed, segments one by one      | 36 min 57 s   | 195.7 minutes  | 674 to 1089 s                         |
+
+The machine was slower during the two later runs. After them, the one-challenge decks of section 6 took
+33.5 s (co-simulated) and 32.7 s (PWL, trtol 1) of analysis side by side, against 25.7 and 22.6 s when
+that table was made, and the first segment of tt seed 2 (8 challenges) took 254.6 s of analysis alone, where both segments
+side by side had taken 200 s (run `build/sim/warm_tt`). The times of different hours therefore do not compare, and how much
+of the CPU time the replay itself adds in CI is not known. Side by side, the two segments of a top run give
+sixteen ngspice runs on eight cores for the first ten minutes; one by one, the last two top runs to start
+took their two segments in turn and set the wall time, so the segments stay side by side.
