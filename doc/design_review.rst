@@ -138,7 +138,7 @@ are in the README's table of results.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s (``doc/notes/top_bench_time.md``, sections 6 to 8). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-trim, runtime-drift).
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift). The CI run of 79592b5 took 26 min 20 s and 173.5 CPU-minutes.
    * - D10
      - The review table lacked its severity column.
      - minor

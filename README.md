@@ -36,7 +36,7 @@ challenge switches at VDDD level from the controller's kit buffers.
 ## Results
 
 The figures below come from the CI run of commit 8293648 (a clean clone, `.ci/run`, abbreviated "CI
-8293648"); the CI run of 9e099f3 gave every figure of the table again to the printed digit. "Extracted" means the comparator core's extracted netlist was simulated with the other blocks as
+8293648"); the CI runs of 9e099f3 and 79592b5 gave every figure of the table again to the printed digit. "Extracted" means the comparator core's extracted netlist was simulated with the other blocks as
 schematics. Every top-bench die is trimmed once at 1.2 V and 27 C of its process corner and keeps that
 code. Limits are the specification's; project rows are the project's own.
 
@@ -65,15 +65,16 @@ code. Limits are the specification's; project rows are the project's own.
 | project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 8293648, arrays tt, 40 seeds, extracted | met |
 | project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI 8293648, noise ss_hot, extracted | met |
 
-Both CI runs (clean clones, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF PASS for
-core.toml. The run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores: under the 30 minutes, over
-the 100 CPU-minutes aimed at (pending row runtime-ci). Its top runs took 576 to 662 s each, the trim
+The three CI runs (clean clones, empty HOME, exit 0) ended SIGNOFF OPEN for burrid.toml and SIGNOFF PASS
+for core.toml. The run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores: under the 30 minutes,
+over the 100 CPU-minutes aimed at (pending row runtime-ci). Its top runs took 576 to 662 s each, the trim
 session 31 to 56 s and the two segments side by side, next to seven other top runs. The run of 9e099f3
 played the two segments one after the other and took 36 min 57 s and 195.7 CPU-minutes, so the segments
-run side by side. The machine was slower in both than in the CI run of a405d90 (24 min 34 s, 133.3
-CPU-minutes, co-simulated top bench): a one-challenge deck of that bench took 33.5 s of analysis after
-these runs against 25.7 s before them (doc/notes/top_bench_time.md, section 8). The whole CI run prints
-its wall time and CPU minutes at its end.
+run side by side. The run of 79592b5 took 26 min 20 s and 173.5 CPU-minutes. The machine was slower in
+these than in the CI run of a405d90 (24 min 34 s, 133.3 CPU-minutes, co-simulated top bench): a
+one-challenge deck of that bench took 33.5 s of analysis after these runs against 25.7 s before them
+(doc/notes/top_bench_time.md, section 8). The whole CI run prints its wall time and CPU minutes at its
+end.
 
 Open items, with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each
 with its cause and fix, are in `doc/notes/`; the design review's findings and how each is closed are in

@@ -190,3 +190,8 @@ side by side had taken 200 s (run `build/sim/warm_tt`). The times of different h
 of the CPU time the replay itself adds in CI is not known. Side by side, the two segments of a top run give
 sixteen ngspice runs on eight cores for the first ten minutes; one by one, the last two top runs to start
 took their two segments in turn and set the wall time, so the segments stay side by side.
+
+After the last of these CI runs (79592b5), the bench ran alone at tt on the same slow machine: 294 s for
+seed 2 and 331 s for seed 1 (trim_s plus run_s, run `build/sim/final_top_tt`), against 226 to 236 s an
+hour and a half earlier next to other runs. The 5 minute budget is met on the faster machine only (pending
+key runtime-top).
