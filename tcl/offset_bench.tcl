@@ -802,3 +802,134 @@ proc offset::predict {vos volts celsius reference} {
     }
     return $guess
 }
+
+#------------------------------------------------------------------------------
+# A die trimmed once, over supply and temperature
+#------------------------------------------------------------------------------
+
+# The reference first, then the supplies at 27 C, then each temperature, so that every prediction below
+# has its neighbours measured.
+namespace eval offset {
+    variable reference {1.2 27}
+    variable points {{1.2 27} {1.08 27} {1.32 27} {1.2 0} {1.08 0} {1.32 0} {1.2 70} {1.08 70} {1.32 70}}
+}
+
+# The production trim at 1.2 V and 27 C, then the offset at the held code at every point, on the sessions
+# that open_die started. The trim runs on the reduced deck with the stand-ins measured at code 32 (V(A) -
+# V(B) moves by less than 0.1 uV with the code), and the code is held once the full deck has read c and
+# c + 1 alike. At each point, Vos = flip - (V(A) - V(B)), its first bracket centred on the Vos predicted
+# from the points already measured; at the reference the full deck must read the flip as the reduced deck
+# does. With each set, the script runs at every point with the variables point, name and code set, while
+# the full deck is at that point. Returns a dict: code, trimmed (trim::search's dict), ca, cb, and the dicts
+# vos, dv and idd by point name.
+proc offset::drift_die {{each ""}} {
+    variable reference
+    variable points
+    supply 1.2
+    temperature 27
+    set ports [arrays 32]
+    lassign [arrays_capacitance 32 $ports] ca cb
+    set trimmed [trim::search offset::evaluate -log stdout]
+    set code [dict get $trimmed code]
+    check_code $trimmed
+
+    # Offset at each point
+    set vos {}
+    set dvs {}
+    set idds {}
+    foreach point $points {
+        lassign $point volts celsius
+        set name [point_name $volts $celsius]
+        set ports [offset::point $volts $celsius $code]
+        if {$point eq $reference} {
+            set guess 0.0
+            set width 0.00064
+        } else {
+            set guess [predict $vos $volts $celsius $reference]
+            set width 80e-6
+        }
+        set found [vos_at $code $ports $guess $width]
+        if {$point eq $reference} {
+            check_flip $code [dict get $found flip]
+        }
+        dict set vos $name [dict get $found vos]
+        dict set dvs $name [dict get $ports dv]
+        dict set idds $name [dict get $ports idd]
+        if {$each ne ""} {
+            apply [list {point name code} $each] $point $name $code
+        }
+    }
+
+    # Same die check
+    # Back at the reference, the arrays' difference must come back exactly: the temperature and the supplies
+    # were restored and the session holds the same mismatch.
+    supply 1.2
+    temperature 27
+    set again [dict get [arrays_port $code] dv]
+    set first [dict get $dvs [point_name {*}$reference]]
+    if {abs($again - $first) > 1e-7} {
+        error "offset: V(A) - V(B) at the reference moved from $first to $again"
+    }
+    return [dict create code $code trimmed $trimmed ca $ca cb $cb vos $vos dv $dvs idd $idds]
+}
+
+#------------------------------------------------------------------------------
+# Noise
+#------------------------------------------------------------------------------
+
+# Latch estimate, as the noise deck states it: the input pair's gm at the start of evaluation, the
+# integration time before regeneration, and its noise factor.
+namespace eval offset {
+    variable latch_gm 100e-6
+    variable latch_time 1e-9
+    variable latch_factor 1.4
+}
+
+# Input-referred noise on the full deck at code with CAL low, at the present point, the latch in reset as
+# the preamplifier's load (the clock is low at the operating point). The output noise at the preamplifier's
+# differential output over 1 Hz to 10 GHz and over 1 Hz to 1 MHz, each over the low-frequency gain from
+# the step source in series with node B's side. The sparse solver serves the noise runs because KLU breaks
+# .noise; the session returns to KLU after them. Returns a dict of gain, total, slow and latch (V rms).
+proc offset::noise {code} {
+    variable session
+    variable temp
+    variable latch_gm
+    variable latch_time
+    variable latch_factor
+    variable stops
+    use full
+    # The session saves a few nodes for the transients, and a noise run needs every vector saved. The
+    # stop breakpoints would be tested in the noise run too, where the latch's nodes are no vectors.
+    set commands [list "save all" status]
+    if {[llength $stops]} {
+        set commands [linsert $commands 0 "delete [join $stops]"]
+        set stops {}
+    }
+    set listed [ngspice::run $session $commands]
+    set numbers {}
+    foreach line $listed {
+        if {[regexp {^\s*([0-9]+)\s+save\s+all\s*$} $line -> n]} {
+            lappend numbers $n
+        }
+    }
+    if {[llength $numbers] != 1} {
+        error "offset: status lists {$numbers} for save all"
+    }
+    set commands [list {destroy all} {*}[Sources $code 0 0] {alter @vstep[acmag]=1} {option sparse} \
+        "ac dec 10 1 1k" {let gain = abs(v(xcmp.op) - v(xcmp.on))[0]} "print gain"]
+    set gain [dict get [ngspice::values [ngspice::run $session $commands] gain] gain]
+    if {$gain <= 0} {
+        error "offset: no gain for the noise ($gain)"
+    }
+    set integrated {}
+    foreach stop {10g 1meg} {
+        set lines [ngspice::run $session [list "noise v(xcmp.op, xcmp.on) vstep dec 10 1 $stop" "print onoise_total"]]
+        lappend integrated [dict get [ngspice::values $lines onoise_total] onoise_total]
+    }
+    ngspice::run $session [list {alter @vstep[acmag]=0} {option klu} {destroy all} "delete [lindex $numbers 0]"]
+    Stops
+    lassign $integrated total slow
+    set kt [expr {1.380649e-23 * ($temp + 273.15)}]
+    set latch [expr {sqrt(4 * $kt * $latch_factor / ($latch_gm * $latch_time)) / $gain}]
+    return [dict create gain $gain total [expr {$total / $gain}] slow [expr {$slow / $gain}] latch $latch]
+}

@@ -1,0 +1,99 @@
+#------------------------------------------------------------------------------
+# model_bench.tcl  intra- and inter-HD of a die from the model
+#------------------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root tcl trim.tcl]
+source [file join $root tcl challenges.tcl]
+source [file join $root tcl bench_env.tcl]
+source [file join $root tcl ngspice_session.tcl]
+source [file join $root tcl offset_bench.tcl]
+source [file join $root tcl cells.tcl]
+source [file join $root tcl model.tcl]
+source [file join $root tcl hd.tcl]
+
+bench::require_env model_bench {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+set dir $::env(SIGNOFF_DIR)
+set stdcells [bench::stdcells model_bench]
+set chal_file [file join $root tests cases challenges.txt]
+set words [challenges::read $chal_file]
+set t0 [clock milliseconds]
+# a run without mismatch has no seed; its noise draws take seed 0
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 0}]
+
+# Cells at every point
+# The die's arrays and its partner's, in one deck of their own (tcl/cells.tcl).
+set id [cells::start $dir [cells::deck $root $stdcells $words 1] [file join $dir cells.log]]
+set laws {}
+foreach point $offset::points {
+    cells::point $id {*}$point
+    dict set laws [offset::point_name {*}$point] [cells::measure $id $dir 1]
+}
+ngspice::finish $id
+set t_cells [clock milliseconds]
+
+# Comparator trimmed once
+# The drift bench's method on the offset decks of the same seed (tcl/offset_bench.tcl), and the noise at
+# each point on the full deck at the held code.
+set noise {}
+offset::open_die $dir $root $stdcells [lindex $words 0] [file join $dir session.log]
+set die [offset::drift_die {dict set ::noise $name [offset::noise $code]}]
+offset::finish
+set t_offset [clock milliseconds]
+
+# Die file
+# White noise of a vote: the preamplifier's noise above 1 MHz and the latch's estimate. The part below
+# 1 MHz is common to the seven votes.
+set points {}
+set names {}
+set index 0
+foreach point $offset::points {
+    lassign $point volts celsius
+    set name [offset::point_name $volts $celsius]
+    set n [dict get $noise $name]
+    set white [expr {sqrt(max(0.0, [dict get $n total] ** 2 - [dict get $n slow] ** 2) + [dict get $n latch] ** 2)}]
+    set law [dict get $laws $name]
+    lappend points [dict create index $index vdd $volts temp $celsius vos [dict get $die vos $name] \
+        slow [dict get $n slow] white $white rsw [dict get $law rsw] cells [cells::records $index $law]]
+    lappend names $name
+    incr index
+}
+set die_file [file join $dir die.txt]
+model::write $die_file [model::die_text $seed $points]
+
+# Model with the controller
+set image [model::compile $dir model_run]
+set out [file join $dir model_run.txt]
+model::simulate $image [dict create die $die_file chal $chal_file] $out
+set responses_file [file join $dir responses.txt]
+model::write $responses_file [model::responses $out $names]
+set responses [hd::read $responses_file]
+set t_model [clock milliseconds]
+
+# Figures
+set reference [offset::point_name {*}$offset::reference]
+lassign [hd::intra $responses die $reference] intra where
+lassign [offset::worst_shift [dict get $die vos] $reference] shift shift_where
+puts "intra_hd_pct = [format %.3f [expr {100.0 * $intra}]]"
+puts "worst point: $where"
+foreach name $names {
+    if {$name eq $reference} continue
+    puts "hd_${name}_pct = [format %.3f [expr {100.0 * [hd::distance [dict get $responses [list die $reference]] \
+        [dict get $responses [list die $name]]]}]]"
+}
+puts "inter_hd = [format %.4f [hd::inter $responses die partner $reference]]"
+puts "uniformity = [format %.4f [hd::uniformity [dict get $responses [list die $reference]]]]"
+puts "uniformity_partner = [format %.4f [hd::uniformity [dict get $responses [list partner $reference]]]]"
+puts "trim_code = [dict get $die code]"
+puts "vos_shift_mv = [format %.4f [expr {$shift * 1e3}]]"
+puts "worst offset point: $shift_where"
+foreach name $names {
+    set n [dict get $noise $name]
+    puts "vos_${name}_mv = [format %.4f [expr {[dict get $die vos $name] * 1e3}]]"
+    puts "noise_slow_${name}_mv = [format %.4f [expr {[dict get $n slow] * 1e3}]]"
+    puts "noise_total_${name}_mv = [format %.4f [expr {[dict get $n total] * 1e3}]]"
+}
+puts "cells_s = [expr {($t_cells - $t0) / 1000.0}]"
+puts "offset_s = [expr {($t_offset - $t_cells) / 1000.0}]"
+puts "icarus_s = [expr {($t_model - $t_offset) / 1000.0}]"
+puts "model_s = [expr {($t_model - $t0) / 1000.0}]"
