@@ -27,7 +27,7 @@ arrays-drift-deck: tb/arrays_drift.sp
 wake-deck: tb/wake.sp
 trim-dac: spice/trim_dac.sp
 
-test: test-tcl test-rtl
+test: test-tcl test-rtl test-logic
 
 # The script is quick, so the layout is always redrawn; old GDS go first so that a failed run leaves none.
 MAGIC       ?= magic
