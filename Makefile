@@ -2,7 +2,7 @@
 # Makefile  build, tests and the longer records
 # ------------------------------------------------------------------------------
 
-.PHONY: all test check answer arrays-deck arrays-drift-deck wake-deck trim-dac layout crossings
+.PHONY: all test check answer arrays-deck arrays-drift-deck wake-deck trim-dac layout crossings hd-record
 ANALOG := rtl tb/arrays.sp tb/arrays_drift.sp tb/wake.sp spice/trim_dac.sp layout
 all: $(ANALOG) flow
 
@@ -51,3 +51,18 @@ answer: $(ANALOG)
 
 crossings: all
 	$(TCLSH) tcl/crossings.tcl 3
+
+# The model's record on 4096 challenges over the die files that the model bench left in HD_RUNS (the runs of
+# make check by default; signoff sim ... model leaves them under build/signoff/burrid.sim.model/spec/model).
+HD_RUNS ?= build/signoff/burrid/spec/model
+HD_JOBS ?= 8
+hd-record:
+	@mkdir -p build/hd_record
+	$(TCLSH) tcl/hd_record.tcl challenges build/hd_record/challenges_4096.txt
+	iverilog -g2012 -Wall -s model_answer -o build/hd_record/model_answer.vvp rtl/burrid_ctrl.sv \
+	    model/burrid_model.sv tb/digital/model_answer.sv
+	@ls $(HD_RUNS)/*/die.txt > /dev/null
+	ls $(HD_RUNS)/*/die.txt | xargs -P $(HD_JOBS) -I{} sh -c 'd=$$(dirname {}); \
+	    vvp -N build/hd_record/model_answer.vvp +die={} +chal=build/hd_record/challenges_4096.txt \
+	    +out=$$d/answers_4096.txt > $$d/answers_4096.log 2>&1 || { cat $$d/answers_4096.log; exit 255; }'
+	$(TCLSH) tcl/hd_record.tcl report $(HD_RUNS)

@@ -29,11 +29,13 @@ module burrid_model #(
     real white  [NPOINTS];            // noise of each vote (rms)
     real rsw    [NPOINTS];            // challenge switch on-resistance
     longint unsigned seed;
+    bit    have_set [NPOINTS][NSETS]; // a set's 64 cells given at a point
     bit    loaded = 1'b0;
 
     // Reads a die file: "seed S", then "point P VDD TEMP VOS SLOW WHITE RSW" and
     // "cell P SET K E I A" lines; '#' lines and empty lines are skipped. Every
-    // point and cell must be given exactly once.
+    // point must be given once, with set 0's 64 cells; another set's cells are
+    // given at a point all 64 or none, each cell once.
     task automatic load(input string path);
         int    fd, lineno, n, p, s, k, filled;
         string line, word;
@@ -79,13 +81,17 @@ module burrid_model #(
             end
         end
         $fclose(fd);
-        filled = 0;
-        foreach (seen_cell[i, j, m]) filled += seen_cell[i][j][m];
         foreach (seen_point[i])
             if (!seen_point[i]) $fatal(1, "burrid_model: %s has no point %0d", path, i);
-        if (!have_seed || filled != NPOINTS * NSETS * 64)
-            $fatal(1, "burrid_model: %s: seed missing or %0d of %0d cells given", path, filled,
-                   NPOINTS * NSETS * 64);
+        if (!have_seed) $fatal(1, "burrid_model: %s: no seed line", path);
+        for (int i = 0; i < NPOINTS; i++)
+            for (int j = 0; j < NSETS; j++) begin
+                filled = 0;
+                for (int m = 0; m < 64; m++) filled += seen_cell[i][j][m];
+                if (filled != 64 && (filled != 0 || j == 0))
+                    $fatal(1, "burrid_model: %s: point %0d set %0d: %0d of 64 cells given", path, i, j, filled);
+                have_set[i][j] = (filled == 64);
+            end
         loaded = 1'b1;
     endtask
 
@@ -151,6 +157,7 @@ module burrid_model #(
     endfunction
 
     function automatic real dv(input int p, input int s, input logic [63:0] closed);
+        if (!have_set[p][s]) $fatal(1, "burrid_model: the die file gives no set %0d at point %0d", s, p);
         return node(p, s, closed, 0) - node(p, s, closed, 1);
     endfunction
 

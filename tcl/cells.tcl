@@ -94,11 +94,11 @@ proc cells::taps {partner} {
 # Session
 #------------------------------------------------------------------------------
 
-proc cells::start {dir text log} {
-    set f [open [file join $dir cells.sp] w]
+proc cells::start {dir text log {name cells.sp}} {
+    set f [open [file join $dir $name] w]
     puts -nonewline $f $text
     close $f
-    set id [ngspice::start cells.sp $dir -timeout 300 -log $log]
+    set id [ngspice::start $name $dir -timeout 300 -log $log]
     ngspice::run $id {{option noinit}}
     return $id
 }

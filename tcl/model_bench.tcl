@@ -22,14 +22,30 @@ set t0 [clock milliseconds]
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 0}]
 
 # Cells at every point
-# The die's arrays and its partner's, in one deck of their own (tcl/cells.tcl).
-set id [cells::start $dir [cells::deck $root $stdcells $words 1] [file join $dir cells.log]]
+# The die's arrays in a deck of their own at the nine points, then the die's and its partner's in one deck
+# at the reference only, where the partner is answered (tcl/cells.tcl). The partner's arrays follow the
+# die's, so the die's draw the same mismatch in both decks; a die cell that reads otherwise there fails.
+set id [cells::start $dir [cells::deck $root $stdcells $words 0] [file join $dir cells.log]]
 set laws {}
 foreach point $offset::points {
     cells::point $id {*}$point
-    dict set laws [offset::point_name {*}$point] [cells::measure $id $dir 1]
+    dict set laws [offset::point_name {*}$point] [cells::measure $id $dir 0]
 }
 ngspice::finish $id
+set id [cells::start $dir [cells::deck $root $stdcells $words 1] [file join $dir cells_partner.log] cells_partner.sp]
+cells::point $id {*}$offset::reference
+set both [cells::measure $id $dir 1]
+ngspice::finish $id
+set reference_law [dict get $laws [offset::point_name {*}$offset::reference]]
+foreach mine [dict get $reference_law e] again [lrange [dict get $both e] 0 63] {
+    if {abs($mine - $again) > 1e-6} {
+        error "model_bench: a die cell's tap reads $mine V alone and $again V beside the partner: other mismatch"
+    }
+}
+foreach key {e i a} {
+    dict set reference_law $key [concat [dict get $reference_law $key] [lrange [dict get $both $key] 64 end]]
+}
+dict set laws [offset::point_name {*}$offset::reference] $reference_law
 set t_cells [clock milliseconds]
 
 # Comparator trimmed once

@@ -29,6 +29,8 @@ namespace eval offset {
     variable runs {full 0 reduced 0}
     # each deck's last comparison: code, cal, step and compare's values
     variable latest {}
+    # the sessions' run folder
+    variable folder ""
 }
 
 #------------------------------------------------------------------------------
@@ -128,6 +130,7 @@ proc offset::Probes {} {
 # operating point, which moves a flip by up to about 30 uV against a run without it.
 proc offset::start {dir text log {quick 0} {kind full}} {
     variable decks
+    variable folder [file normalize $dir]
     variable comparisons 0
     variable halted 0
     variable reused 0
@@ -886,10 +889,12 @@ namespace eval offset {
 }
 
 # Input-referred noise on the full deck at code with CAL low, at the present point, the latch in reset as
-# the preamplifier's load (the clock is low at the operating point). The output noise at the preamplifier's
-# differential output over 1 Hz to 10 GHz and over 1 Hz to 1 MHz, each over the low-frequency gain from
-# the step source in series with node B's side. The sparse solver serves the noise runs because KLU breaks
-# .noise; the session returns to KLU after them. Returns a dict of gain, total, slow and latch (V rms).
+# the preamplifier's load (the clock is low at the operating point). One noise run from 1 Hz to 10 GHz: the
+# output density at the preamplifier's differential output, integrated over the whole band and up to 1 MHz
+# (offset::integrate), each over the low-frequency gain from the step source in series with node B's side,
+# which is the ratio of the output and input densities at 1 Hz. The run's own integral must agree with
+# ngspice's onoise_total within 0.5%. The sparse solver serves the noise runs because KLU breaks .noise;
+# the session returns to KLU after them. Returns a dict of gain, total, slow and latch (V rms).
 proc offset::noise {code} {
     variable session
     variable temp
@@ -897,6 +902,7 @@ proc offset::noise {code} {
     variable latch_time
     variable latch_factor
     variable stops
+    variable folder
     use full
     # The session saves a few nodes for the transients, and a noise run needs every vector saved. The
     # stop breakpoints would be tested in the noise run too, where the latch's nodes are no vectors.
@@ -915,21 +921,81 @@ proc offset::noise {code} {
     if {[llength $numbers] != 1} {
         error "offset: status lists {$numbers} for save all"
     }
+    set spectrum [file join $folder noise_spectrum.txt]
+    file delete $spectrum
+    # destroy all first, so that the run's plots are noise1 (densities) and noise2 (integrals)
     set commands [list {destroy all} {*}[Sources $code 0 0] {alter @vstep[acmag]=1} {option sparse} \
-        "ac dec 10 1 1k" {let gain = abs(v(xcmp.op) - v(xcmp.on))[0]} "print gain"]
-    set gain [dict get [ngspice::values [ngspice::run $session $commands] gain] gain]
-    if {$gain <= 0} {
-        error "offset: no gain for the noise ($gain)"
-    }
-    set integrated {}
-    foreach stop {10g 1meg} {
-        set lines [ngspice::run $session [list "noise v(xcmp.op, xcmp.on) vstep dec 10 1 $stop" "print onoise_total"]]
-        lappend integrated [dict get [ngspice::values $lines onoise_total] onoise_total]
-    }
+        "noise v(xcmp.op, xcmp.on) vstep dec 10 1 10g" "print onoise_total" \
+        "setplot noise1" "wrdata $spectrum onoise_spectrum inoise_spectrum"]
+    set lines [ngspice::run $session $commands]
+    set reported [dict get [ngspice::values $lines onoise_total] onoise_total]
     ngspice::run $session [list {alter @vstep[acmag]=0} {option klu} {destroy all} "delete [lindex $numbers 0]"]
     Stops
-    lassign $integrated total slow
+
+    set rows [read_spectrum $spectrum]
+    lassign [lindex $rows 0] f0 out0 in0
+    if {$f0 != 1.0 || $in0 <= 0} {
+        error "offset: the noise spectrum does not start at 1 Hz with an input density: [lindex $rows 0]"
+    }
+    set gain [expr {$out0 / $in0}]
+    set total [integrate $rows 1e10]
+    set slow [integrate $rows 1e6]
+    if {abs($total - $reported) > 0.005 * $reported} {
+        error "offset: the spectrum integrates to $total V, ngspice's onoise_total is $reported V"
+    }
     set kt [expr {1.380649e-23 * ($temp + 273.15)}]
     set latch [expr {sqrt(4 * $kt * $latch_factor / ($latch_gm * $latch_time)) / $gain}]
     return [dict create gain $gain total [expr {$total / $gain}] slow [expr {$slow / $gain}] latch $latch]
+}
+
+# Rows of frequency, output density and input density from wrdata's file of two vectors (each vector's
+# scale column before its values). Any other line is an error, as are fewer than two rows, frequencies
+# that do not rise, or scales that differ.
+proc offset::read_spectrum {path} {
+    if {![file exists $path]} { error "offset: no noise spectrum $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set last 0.0
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]} {
+            error "offset: noise spectrum line '$line'"
+        }
+        lassign $line f out g in
+        foreach v [list $out $g $in] {
+            if {![string is double -strict $v]} { error "offset: noise spectrum line '$line'" }
+        }
+        if {$f != $g || $f <= $last || $out <= 0} { error "offset: noise spectrum line '$line'" }
+        set last $f
+        lappend rows [list $f $out $in]
+    }
+    if {[llength $rows] < 2} { error "offset: noise spectrum $path has [llength $rows] rows" }
+    return $rows
+}
+
+# sqrt of the integral of the squared density (V/sqrt(Hz)) from the first row to stop (Hz), the density a
+# power of frequency between rows, as ngspice integrates it. An error when stop lies outside the rows.
+proc offset::integrate {rows stop} {
+    set first [lindex $rows 0 0]
+    if {$stop <= $first || $stop > [lindex $rows end 0] * (1 + 1e-9)} {
+        error "offset: integration to $stop Hz outside [lindex $rows 0 0] to [lindex $rows end 0] Hz"
+    }
+    set sum 0.0
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        lassign [lindex $rows [expr {$i - 1}]] f1 v1
+        lassign [lindex $rows $i] f2 v2
+        if {$f1 >= $stop} break
+        # exponent of the squared density
+        set a [expr {2.0 * log($v2 / $v1) / log($f2 / $f1)}]
+        set f2 [expr {min($f2, $stop)}]
+        set s1 [expr {$v1 * $v1}]
+        set r [expr {$f2 / $f1}]
+        if {abs($a + 1) < 1e-9} {
+            set sum [expr {$sum + $s1 * $f1 * log($r)}]
+        } else {
+            set sum [expr {$sum + $s1 * $f1 / ($a + 1) * ($r ** ($a + 1) - 1)}]
+        }
+    }
+    return [expr {sqrt($sum)}]
 }

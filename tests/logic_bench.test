@@ -137,7 +137,21 @@ test run-4 {a die file with a cell missing} -constraints {iverilog} -body {
     set text [edited [read_file [file join $cases logic_die.txt]] {^cell 1 1 63 .*$} {}]
     logic_bench::simulate [file join $work short_die] [write_file short_die.txt $text] \
         [file join $cases challenges.txt]
-} -returnCodes error -match glob -result {*vvp failed*255 of 256 cells*}
+} -returnCodes error -match glob -result {*vvp failed*point 1 set 1: 63 of 64 cells*}
+
+test run-4a {a die file without the partner at the noisy point, where the bench asks for it} -constraints {iverilog} -body {
+    set text [read_file [file join $cases logic_die.txt]]
+    regsub -all -line {^cell 1 1 .*$} $text {} text
+    logic_bench::simulate [file join $work no_partner] [write_file no_partner_die.txt $text] \
+        [file join $cases challenges.txt]
+} -returnCodes error -match glob -result {*vvp failed*gives no set 1 at point 1*}
+
+test run-4b {a die file without the die's own cells at a point} -constraints {iverilog} -body {
+    set text [read_file [file join $cases logic_die.txt]]
+    regsub -all -line {^cell 1 0 .*$} $text {} text
+    logic_bench::simulate [file join $work no_die_cells] [write_file no_die_cells.txt $text] \
+        [file join $cases challenges.txt]
+} -returnCodes error -match glob -result {*vvp failed*point 1 set 0: 0 of 64 cells*}
 
 test run-5 {a garbled challenge} -constraints {iverilog} -body {
     set text [edited [read_file [file join $cases challenges.txt]] {^0068000100184010$} {00680001001840zz}]

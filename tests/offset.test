@@ -498,4 +498,65 @@ test offset-7.6 {a search that never read c + 1 fails the code check} -body {
     offset::check_code {code 33 history {{33 0}}}
 } -returnCodes error -result {offset: the search never read code 34}
 
+# ---- Noise spectrum ----
+
+# spectra in a folder of this run's own, outside the project
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] burrid_offset_test_[pid]]
+file mkdir $scratch
+
+proc spectrum_file {name text} {
+    set path [file join $::scratch $name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+proc near {a b} { expr {abs($a - $b) <= 1e-6 * abs($b)} }
+
+test offset-8.1 {a flat density: the square root of its power times the band} -body {
+    near [offset::integrate {{1 1e-6 0} {10 1e-6 0} {100 1e-6 0}} 100] [expr {sqrt(1e-12 * 99)}]
+} -result 1
+
+test offset-8.2 {a 1/f density: its power times the band's log, not a trapezoid} -body {
+    set rows [list {1 1e-6 0} [list 10 [expr {1e-6 / sqrt(10)}] 0] {100 1e-7 0}]
+    near [offset::integrate $rows 100] [expr {sqrt(1e-12 * log(100))}]
+} -result 1
+
+test offset-8.3 {a density that rises as sqrt(f), squared before the integral} -body {
+    near [offset::integrate [list {1 1e-6 0} [list 10 [expr {1e-6 * sqrt(10)}] 0]] 10] [expr {sqrt(1e-12 * 99 / 2.0)}]
+} -result 1
+
+test offset-8.4 {a stop inside an interval} -body {
+    near [offset::integrate {{1 1e-6 0} {10 1e-6 0} {100 1e-6 0}} 50] [expr {sqrt(1e-12 * 49)}]
+} -result 1
+
+test offset-8.5 {a stop beyond the last row fails} -body {
+    offset::integrate {{1 1e-6 0} {10 1e-6 0}} 100
+} -returnCodes error -match glob -result {*outside 1 to 10 Hz*}
+
+test offset-8.6 {wrdata's rows of two vectors} -body {
+    offset::read_spectrum [spectrum_file s1.txt " 1.0e+00  6.0e-04  1.0e+00  2.0e-05 \n 1.0e+01  5.0e-04  1.0e+01  1.8e-05 \n"]
+} -result {{1.0e+00 6.0e-04 2.0e-05} {1.0e+01 5.0e-04 1.8e-05}}
+
+test offset-8.7 {a missing spectrum fails} -body {
+    offset::read_spectrum [file join $scratch no_such_spectrum.txt]
+} -returnCodes error -match glob -result {*no noise spectrum*}
+
+test offset-8.8 {a garbled value fails} -body {
+    offset::read_spectrum [spectrum_file s2.txt " 1.0e+00  6.0e-04  1.0e+00  2.0e-05 \n 1.0e+01  5.0e-0x  1.0e+01  1.8e-05 \n"]
+} -returnCodes error -match glob -result {*noise spectrum line*}
+
+test offset-8.9 {scales that differ fail} -body {
+    offset::read_spectrum [spectrum_file s3.txt " 1.0e+00  6.0e-04  1.0e+00  2.0e-05 \n 1.0e+01  5.0e-04  2.0e+01  1.8e-05 \n"]
+} -returnCodes error -match glob -result {*noise spectrum line*}
+
+test offset-8.10 {frequencies that fall fail} -body {
+    offset::read_spectrum [spectrum_file s4.txt " 1.0e+01  6.0e-04  1.0e+01  2.0e-05 \n 1.0e+00  5.0e-04  1.0e+00  1.8e-05 \n"]
+} -returnCodes error -match glob -result {*noise spectrum line*}
+
+test offset-8.11 {one row fails} -body {
+    offset::read_spectrum [spectrum_file s5.txt " 1.0e+00  6.0e-04  1.0e+00  2.0e-05 \n"]
+} -returnCodes error -match glob -result {*has 1 rows*}
+
 cleanupTests
+file delete -force $scratch
