@@ -128,5 +128,13 @@ end
 let k0_mv = 1000 * (vx[0] - vx[32])
 let k63_mv = 1000 * (vx[63] - vx[32])
 print step_min_mv code_min step_max_mv code_max k0_mv k63_mv
+* the transfer curve for the datasheet's plot (doc/plots/trim_transfer.py): each code's balance point from
+* code 32's, mV, as "transfer CODE MV" lines
+let c = 0
+while c < 64
+  let kc_mv = 1000 * (vx[c] - vx[32])
+  echo transfer $&c $&kc_mv
+  let c = c + 1
+end
 .endc
 .end

@@ -117,6 +117,9 @@ let kt = 1.380649e-23 * v(tkel)
 ac dec 10 1 1k
 let gain_lf = abs(v(xcmp.op) - v(xcmp.on))[0]
 noise v(xcmp.op, xcmp.on) vac dec 10 1 10g
+setplot noise1
+* the output density over the band, for the datasheet's spectrum (doc/plots/noise.py)
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let vout_all = onoise_total
 noise v(xcmp.op, xcmp.on) vac dec 10 1 1meg

@@ -72,10 +72,13 @@ proc hd_record::report {dir} {
         if {![regexp {^(.+)_sample_\d+$} $run -> corner]} { error "hd_record: run folder $run is not <corner>_sample_<n>" }
         dict lappend corners $corner $path
     }
+    set results [dict create]
+    dict for {corner paths} $corners {
+        dict set results $corner [corner $paths]
+    }
     puts [format "%-8s %5s %9s %-26s %9s %24s %24s %24s" corner dies intra_max "worst die, point" intra_mean \
         "inter mean (min..max)" "uniformity mean (min..max)" "aliasing mean (min..max)"]
-    dict for {corner paths} $corners {
-        set r [corner $paths]
+    dict for {corner r} $results {
         set i [dict get $r inter]
         set u [dict get $r uniformity]
         set a [dict get $r aliasing]

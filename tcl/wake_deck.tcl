@@ -78,6 +78,8 @@ let ea = abs(v(xdut.nodea) - op1.fa)
 let eb = abs(v(xdut.nodeb) - op1.fb)
 let ed = abs(v(xdut.vtrim) - v(xdut.vmid) - op1.fd) / abs(op1.fd)
 let ep = abs(v(xdut.pbias) - op1.fp) / abs(op1.fp)
+* the four errors over the run, for the datasheet's settling plot (doc/plots/wake.py)
+wrdata wake_settle.txt ea eb ed ep
 * each: the last time its error falls into its band, or the run length if it ends outside
 let tend = 14u
 let tsl = 200n

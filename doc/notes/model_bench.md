@@ -1,0 +1,46 @@
+# Model bench: method and run time
+
+## 1. What a run does
+
+A run of `tcl/model_bench.tcl` measures one die and its partner and answers the 256 fixed challenges
+from the model. It opens three ngspice sessions on the netlists that signoff supplies.
+
+1. The cells deck (`cells.sp`, the die's two arrays) at the nine points: every cell's law and the switch
+   resistance (tcl/cells.tcl).
+2. The partner deck (`cells_partner.sp`, the die's arrays and then the partner's) at 1.2 V 27 C only.
+   The partner's arrays follow the die's in the netlist, so the die's draw the same mismatch in both
+   decks, and the run stops when a die cell's tap differs by more than 1 uV between them.
+3. The offset bench's two decks (full and reduced, tcl/offset_bench.tcl): the production trim at
+   1.2 V 27 C, the flip at the held code at each point (offset::drift_die, the drift bench's method),
+   and one noise run a point.
+
+It then writes `die.txt`, compiles the controller with the model and `tb/digital/model_run.sv`, answers
+the challenges at every point and the partner's at the reference, and prints the figures. `model_s` is
+the time of the run.
+
+## 2. Time
+
+The first working version took 143.5 and 193.7 s a run at tt (signoff sim model --corner tt --samples 2
+-j 2, seeds 2 and 1; ngspice wall time split by analysis in a copy of the bench run alone on seed 2:
+142 s). Two changes were kept.
+
+| change | saving on seed 2 at tt | figures |
+|---|---|---|
+| one noise run a point, the gain and both bands taken from its spectra, in place of an .ac run and two .noise runs | about 25 s (a point's noise 3.4 s to 1.0 s) | noise moved by at most 0.0001 mV (the band integral agrees with ngspice's onoise_total within 0.03%) |
+| the partner's arrays measured at the reference only, the die's at the nine points in a deck of two arrays | about 10 s (cells 23 to 39 s down to 16 s) | every printed figure of seed 2 the same |
+
+The run of seed 2 alone then took 124 s: 40 comparator transients 61 s (the reduced deck about 1.5 s a
+comparison, of which 0.7 s is the operating point; the full deck 6.7 s, four of them for the code and
+flip checks), 31 DC analyses 25 s, 9 noise runs 18 s, operating points, alters and the rest 12 s, and
+Icarus 6 s. The architecture's 30 s a run is not met (pending key runtime-model). The offset at nine
+points by transient bisection is most of it, and the preamplifier's share of it could be taken from a DC
+balance, which needs a comparison bench on the same dies before it can stand.
+
+## 3. Noise from one run
+
+ngspice writes the output density of the .noise run (plot noise1) and its integral over the whole band
+(plot noise2). The bench writes the density with wrdata and integrates it itself, the density a power of
+frequency between points as ngspice does, up to 1 MHz and over the whole band. The whole-band integral
+must agree with onoise_total within 0.5%, else the run fails. The gain is the ratio of the output and
+input densities at 1 Hz, which is the .ac gain that the bench took before (29.262 both ways on seed 2 at
+tt).
