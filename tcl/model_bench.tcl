@@ -54,6 +54,7 @@ set t_cells [clock milliseconds]
 set noise {}
 offset::open_die $dir $root $stdcells [lindex $words 0] [file join $dir session.log]
 set die [offset::drift_die {dict set ::noise $name [offset::noise $code]}]
+set retried $offset::retried
 offset::finish
 set t_offset [clock milliseconds]
 
@@ -109,6 +110,7 @@ foreach name $names {
     puts "noise_slow_${name}_mv = [format %.4f [expr {[dict get $n slow] * 1e3}]]"
     puts "noise_total_${name}_mv = [format %.4f [expr {[dict get $n total] * 1e3}]]"
 }
+puts "offset_retried = $retried"
 puts "cells_s = [expr {($t_cells - $t0) / 1000.0}]"
 puts "offset_s = [expr {($t_offset - $t_cells) / 1000.0}]"
 puts "icarus_s = [expr {($t_model - $t_offset) / 1000.0}]"

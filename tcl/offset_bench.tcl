@@ -18,6 +18,8 @@ namespace eval offset {
     # the session's stop breakpoints, by number
     variable stops {}
     variable halted 0
+    # comparisons run again with a smaller largest step
+    variable retried 0
     # the production reads' answers by code at the present supply and temperature, and the re-reads answered
     variable reads {}
     variable reused 0
@@ -133,6 +135,7 @@ proc offset::start {dir text log {quick 0} {kind full}} {
     variable folder [file normalize $dir]
     variable comparisons 0
     variable halted 0
+    variable retried 0
     variable reused 0
     variable runs {full 0 reduced 0}
     if {$kind ni {full reduced}} {
@@ -361,14 +364,32 @@ proc offset::Sources {code cal step} {
 }
 
 # One evaluation: returns a dict of vcmp, va, vb and vlatch (the latch's input, V(op) - V(on)), all just
-# before the clock edge, and idd (A).
+# before the clock edge, and idd (A). A transient that stops on "Timestep too small" is run once more with a
+# largest step of a quarter (0.31 ns), and the retry is counted and printed; a second stop is an error.
+proc offset::compare {code cal step} {
+    variable retried
+    if {![catch {Compare $code $cal $step 1.24n} v options]} {
+        return $v
+    }
+    if {![regexp {[Tt]imestep too small} $v]} {
+        return -options $options $v
+    }
+    incr retried
+    puts "offset: timestep too small at code $code cal $cal step [format %.9g $step]\
+        ($offset::kind deck, [format %.4g $offset::vdd] V [format %.4g $offset::temp] C); run again with a\
+        largest step of 0.31 ns"
+    Stops
+    return [Compare $code $cal $step 0.31n]
+}
+
+# One transient at largest step tmax.
 # The transient runs to 59 ns with the largest step of a run to 62 ns (1.24 ns). The decision near the
 # flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
 # full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
 # when a latch output passes 0.9 VDDA, which decides the evaluation, and the second when CMP has reached
 # the clean level of that decision (the latches hold it until the clock falls at 60 ns). CMP is then read
 # there. A transient that does not halt in that order runs on to 59 ns and CMP is read at 58 ns.
-proc offset::compare {code cal step} {
+proc offset::Compare {code cal step tmax} {
     variable session
     variable comparisons
     variable halted
@@ -377,7 +398,7 @@ proc offset::compare {code cal step} {
     variable runs
     incr comparisons
     dict incr runs $offset::kind
-    set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 1.24n"]
+    set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 $tmax"]
     set v [Advance $start {{outp v(xcmp.outp)} {outn v(xcmp.outn)}}]
     set paused [dict get $v halted]
     set read 0

@@ -256,6 +256,9 @@ proc ngspice::run {id commands} {
     }
     set reply [lindex $::fake::replies 0]
     set ::fake::replies [lrange $::fake::replies 1 end]
+    if {[lindex $reply 0] eq "ERROR"} {
+        error [lindex $reply 1]
+    }
     return $reply
 }
 proc compare_with {replies} {
@@ -268,6 +271,7 @@ proc compare_with {replies} {
     set offset::vddd 1.2
     set offset::stops {7 8}
     set offset::halted 0
+    set offset::retried 0
     set offset::sent {}
     set v [offset::compare 32 0 0.5e-3]
     list [format %.4f [dict get $v vcmp]] [format %.3f [expr {[dict get $v idd] * 1e6}]] $offset::halted
@@ -336,6 +340,25 @@ test offset-3.8 {a garbled last value fails} -body {
 test offset-3.9 {a missing time fails} -body {
     compare_with [list {{outp = 1.1} {outn = 0.01}}]
 } -returnCodes error -result {ngspice: no value printed for tlast}
+
+set too_small {ERROR {ngspice: batch 5 (destroy all ...): doAnalyses: TRAN:  Timestep too small; time = 1.78e-08, timestep = 1.25e-20: trouble with node "iref"}}
+
+test offset-3.11 {a too small time step: the transient again with a quarter of the largest step, counted} -body {
+    list [compare_with [list $too_small $latch_stops \
+        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
+        [concat $nodes {{vcmp = 0.6}}] $latch_stops]] $offset::retried \
+        [lsearch -all -inline [lindex $::fake::batches 0] tran*] [lsearch -all -inline [lindex $::fake::batches 2] tran*] \
+        [lsearch -all -inline [lindex $::fake::batches 2] alter*]
+} -result {{0.6000 10.407 0} 1 {{tran 1n 59n 0 1.24n}} {{tran 1n 59n 0 0.31n}} {{alter vstep dc=0.0005}}}
+
+test offset-3.12 {a second too small time step fails} -body {
+    compare_with [list $too_small $latch_stops $too_small]
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test offset-3.13 {another error is not retried} -body {
+    list [catch {compare_with [list {ERROR {ngspice: the process ended during batch 5 (destroy all ...)}}]} message] \
+        $message $offset::retried [llength $::fake::batches]
+} -result {1 {ngspice: the process ended during batch 5 (destroy all ...)} 0 1}
 
 test offset-3.10 {a status that lists no stop fails} -body {
     set ::fake::replies {{{1    save nodea}}}

@@ -44,3 +44,23 @@ frequency between points as ngspice does, up to 1 MHz and over the whole band. T
 must agree with onoise_total within 0.5%, else the run fails. The gain is the ratio of the output and
 input densities at 1 Hz, which is the .ac gain that the bench took before (29.262 both ways on seed 2 at
 tt).
+
+## 4. A comparison that stops on a too small time step
+
+In the CI run of 3c01dd2 the model bench failed on one die of 120: ss_hot sample 17, at 1.08 V 0 C,
+in the bisection of the flip on the reduced deck ("Timestep too small; time = 1.78e-08 ... trouble with
+node iref"). That voided the intra_hd, inter_hd and drift_hot rows at ss_hot.
+
+- Reproduced: the same seed run by hand on that run's netlist (a copy of `signoff sim signoff/burrid.toml
+  model --corner ss_hot --samples 2` with `.option seed=17`) stops at the same time and node, batch 142.
+- Cause: at that code and step the transient's step control at the gear method fails in the tail's
+  bias node just after the clock edge; the circuit has no fault there, and a neighbouring step of the
+  same bisection runs.
+- Fix: `offset::compare` runs a transient that stops on "Timestep too small" once more with a largest
+  step of 0.31 ns (a quarter), prints the retry with its code, step, deck and point, and counts it
+  (`model.offset_retried`, `retried` in the trim and drift benches). A second stop is an error, as is
+  any other error. tests/offset.test cases 3.11 to 3.13.
+- With the fix the same run completes with one retry (code 32, step -0.358 mV, reduced deck, 1.08 V
+  0 C): intra-HD 1.562%, inter-HD 0.4688, drift 0.050 mV (model, extracted core; run /tmp/s17, by hand,
+  not kept). A decision at the smaller step may differ from one at 1.24 ns by some tens of uV near the
+  flip, which is within the search's 20 uV resolution and its 30 uV check margin.
