@@ -53,9 +53,9 @@ node iref"). That voided the intra_hd, inter_hd and drift_hot rows at ss_hot.
 
 - Reproduced: the same seed run by hand on that run's netlist (a copy of `signoff sim signoff/burrid.toml
   model --corner ss_hot --samples 2` with `.option seed=17`) stops at the same time and node, batch 142.
-- Cause: at that code and step the transient's step control at the gear method fails in the tail's
-  bias node just after the clock edge; the circuit has no fault there, and a neighbouring step of the
-  same bisection runs.
+- Cause: ngspice's step control gives up at node iref 7.8 ns after the clock's rising edge, at that
+  one code and step; the steps before it in the same bisection ran. Why the circuit is stiff there was
+  not looked into further.
 - Fix: `offset::compare` runs a transient that stops on "Timestep too small" once more with a largest
   step of 0.31 ns (a quarter), prints the retry with its code, step, deck and point, and counts it
   (`model.offset_retried`, `retried` in the trim and drift benches). A second stop is an error, as is
@@ -63,4 +63,5 @@ node iref"). That voided the intra_hd, inter_hd and drift_hot rows at ss_hot.
 - With the fix the same run completes with one retry (code 32, step -0.358 mV, reduced deck, 1.08 V
   0 C): intra-HD 1.562%, inter-HD 0.4688, drift 0.050 mV (model, extracted core; run /tmp/s17, by hand,
   not kept). A decision at the smaller step may differ from one at 1.24 ns by some tens of uV near the
-  flip, which is within the search's 20 uV resolution and its 30 uV check margin.
+  flip (the comparison's comment), of the order of the search's 20 uV resolution; only the retried
+  transient is affected.
