@@ -40,10 +40,13 @@ layout:
 	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "layout: $$f was not written"; exit 1; }; done
 
 # signoff exits 1 on SIGNOFF FAIL (and 2 on a configuration it can't read): make stops there. The pending
-# list is printed either way.
+# list is printed either way, and before it the uniformity and bit-aliasing of the model bench's dies by
+# corner on the 256 fixed challenges, beside the intra_hd and inter_hd rows.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=$$?; done; \
+	echo "---- model bench: the dies of each corner on the 256 fixed challenges ----"; \
+	$(TCLSH) tcl/hd_record.tcl fixed build/signoff/burrid/spec/model || rc=1; \
 	echo "---- signoff/pending: open items ----"; cat signoff/pending; exit $$rc
 
 answer: $(ANALOG)

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 # usage: tclsh tcl/hd_record.tcl challenges FILE   the 4096-challenge list (first 256: the fixed list)
 #        tclsh tcl/hd_record.tcl report DIR        DIR/<corner>_sample_<n>/answers_4096.txt, by corner
+#        tclsh tcl/hd_record.tcl fixed DIR         DIR/<corner>_sample_<n>/responses.txt (the model bench's
+#                                                  256 fixed challenges), by corner
 
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
@@ -29,7 +31,8 @@ proc hd_record::challenges {path} {
 
 # Figures of one corner's dies: a dict of dies, intra (worst), where (die and point), intra_mean, inter
 # (mean, min, max), uniformity (mean, min, max) and aliasing (hd::aliasing over the dies at the reference).
-proc hd_record::corner {files} {
+# Files are model_answer's output, or with named set the model bench's responses.txt.
+proc hd_record::corner {files {named 0}} {
     variable names
     variable reference
     set intras {}
@@ -38,9 +41,13 @@ proc hd_record::corner {files} {
     set refs {}
     foreach path $files {
         set die [file tail [file dirname $path]]
-        set named [file join [file dirname $path] responses_4096.txt]
-        model::write $named [model::responses $path $names]
-        set responses [hd::read $named]
+        if {$named} {
+            set responses [hd::read $path]
+        } else {
+            set converted [file join [file dirname $path] responses_4096.txt]
+            model::write $converted [model::responses $path $names]
+            set responses [hd::read $converted]
+        }
         lassign [hd::intra $responses die $reference] value point
         dict set intras "$die $point" $value
         lappend inter [hd::inter $responses die partner $reference]
@@ -63,9 +70,9 @@ proc hd_record::Stats {values} {
         min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values]]
 }
 
-proc hd_record::report {dir} {
-    set files [lsort -dictionary [glob -nocomplain -directory $dir */answers_4096.txt]]
-    if {![llength $files]} { error "hd_record: no */answers_4096.txt under $dir" }
+proc hd_record::report {dir {file answers_4096.txt}} {
+    set files [lsort -dictionary [glob -nocomplain -directory $dir */$file]]
+    if {![llength $files]} { error "hd_record: no */$file under $dir" }
     set corners [dict create]
     foreach path $files {
         set run [file tail [file dirname $path]]
@@ -74,7 +81,7 @@ proc hd_record::report {dir} {
     }
     set results [dict create]
     dict for {corner paths} $corners {
-        dict set results $corner [corner $paths]
+        dict set results $corner [corner $paths [expr {$file ne "answers_4096.txt"}]]
     }
     puts [format "%-8s %5s %9s %-26s %9s %24s %24s %24s" corner dies intra_max "worst die, point" intra_mean \
         "inter mean (min..max)" "uniformity mean (min..max)" "aliasing mean (min..max)"]
@@ -93,9 +100,13 @@ proc hd_record::report {dir} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     lassign $::argv what arg
-    if {[llength $::argv] != 2 || $what ni {challenges report}} {
-        puts stderr "usage: tclsh tcl/hd_record.tcl challenges FILE | report DIR"
+    if {[llength $::argv] != 2 || $what ni {challenges report fixed}} {
+        puts stderr "usage: tclsh tcl/hd_record.tcl challenges FILE | report DIR | fixed DIR"
         exit 2
     }
-    hd_record::$what $arg
+    if {$what eq "fixed"} {
+        hd_record::report $arg responses.txt
+    } else {
+        hd_record::$what $arg
+    }
 }

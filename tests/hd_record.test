@@ -111,5 +111,39 @@ test hd_record-2.6 {a die without its partner fails} -body {
     hd_record::report $lone
 } -returnCodes error -match glob -result {*partner has no response at 1p2_27*}
 
+# ---- The fixed challenges ----
+
+# The model bench's responses.txt: named points, the die's nine, then the partner's at the reference.
+proc named_folder {runs name die partner} {
+    set dir [file join $runs $name]
+    file mkdir $dir
+    set lines {}
+    foreach point $hd_record::names bits $die {
+        lappend lines "die $point $bits"
+    }
+    lappend lines "partner 1p2_27 $partner"
+    set f [open [file join $dir responses.txt] w]
+    puts $f [join $lines \n]
+    close $f
+    return $dir
+}
+set fixed [file join $scratch fixed]
+named_folder $fixed tt_sample_1 [die $ref {0 0 0 0 0 3 0 0}] 1010101010101010
+named_folder $fixed tt_sample_2 [die $ref2 {1 0 0 0 0 0 0 0}] 0011001100110011
+
+test hd_record-3.1 {the model bench's responses: worst die and point, inter-HD, read as written} -body {
+    set a [hd_record::corner [list $fixed/tt_sample_1/responses.txt $fixed/tt_sample_2/responses.txt] 1]
+    set b [hd_record::corner [list $fixed/tt_sample_2/responses.txt $fixed/tt_sample_1/responses.txt] 1]
+    list [dict get $a intra] [dict get $a where] [dict get $b where] [dict get $a inter]
+} -result {0.1875 {tt_sample_1 1p2_70} {tt_sample_1 1p2_70} {mean 0.5 min 0.0 max 1.0}}
+
+test hd_record-3.2 {the report of responses.txt files} -body {
+    hd_record::report $fixed responses.txt
+} -output {*tt*2*18.75%*tt_sample_1 1p2_70*} -match glob
+
+test hd_record-3.3 {no responses.txt fails} -body {
+    hd_record::report $runs responses.txt
+} -returnCodes error -match glob -result {*no */responses.txt under*}
+
 cleanupTests
 file delete -force $scratch
