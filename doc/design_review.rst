@@ -3,7 +3,7 @@ Burrid: the design review's findings and how each is closed
 
 The findings R1 to R10 come from the review of the first plan ("Burrid: design review of the
 architecture"); cases from the second review of the plan follow as S1 and on, and those of the review of the
-first cut as D1 to D10. Each line names the test
+first cut as D1 to D10, and those of the review of the drawn core trimmed once as E1 to E5. Each line names the test
 or the run that shows it closed, or says "open" with what will close it. "Schematic" means the figure
 comes from hand-written SPICE of the blocks, not an extracted layout. Runs are named by bench and
 corner as ``signoff run signoff/burrid.toml`` runs them (the whole run of CI); the figures themselves
@@ -26,8 +26,8 @@ are in the README's table of results.
        tt, schematic, ``doc/notes/trim_dac.md``). ``tcl/trim.tcl``: keep a bit on RESP = 0, check c and
        c + 1, fail a die whose code rails. ``tests/trim.test`` (tcltest, a stand-in comparator of known
        offset): both signs, mid-step, step edge, beyond the span (fails). On transistors: the trim bench
-       (residual_offset, 20 seeds, tt, schematic); the row stays pending until the comparator core is drawn
-       and extracted.
+       (residual_offset, 20 seeds, tt, extracted core): -0.49 to +0.43 mV in the CI run of a4d4372; fault
+       quarter_trim_tail caught by trim_span.
    * - R2
      - The preamplifier's output common mode starved the PMOS strong-arm latch at ss_cold.
      - serious
@@ -40,9 +40,10 @@ are in the README's table of results.
      - serious
      - ``make budget`` (``tcl/budget.tcl``, fixed seed; ``doc/notes/budget.md``): the row's own statistic,
        worst of 40 dies x 8 points x 256 challenges, from measured terms: 5.9 to 7.4% with the drift of the CI
-       run of 8293648 (worst die 0.47 mV), under the 8% limit and over the 6% design target; 10.2 to 10.9% with
-       the drift of the CI run of 34bbc28 (worst die 0.95 mV, other dies). The check against the model is
-       open: the model is not built (pending key ``model``).
+       run of 8293648 (worst die 0.47 mV, ten dies repeated to 40); 10.2 to 10.9% with the drift of the CI
+       run of 34bbc28 (worst die 0.95 mV, other dies). The model bench now measures the row itself on 40
+       dies a corner (CI run of a4d4372, model): 11.33% at tt, 3.91% at ss_hot and 16.41% at ff_hot,
+       against 8%; open (pending, the drift of the trimmed offset; ``doc/notes/budget.md`` section 4).
    * - R4
      - The noise figure as first defined read several mV on a good circuit; the latch was silent; rhigh
        had to be shown to make noise.
@@ -50,8 +51,8 @@ are in the README's table of results.
      - ``tb/noise.sp``: output noise at the preamplifier's differential output with the latch as load,
        1 Hz to 10 GHz, over the low-frequency gain; the part below 1 MHz apart (vn_slow_mv); the latch's
        noise a stated estimate added in quadrature; the sparse solver; one rhigh load's own output density
-       printed (load_1k_nv) and held above 0 by the project row noise_rhigh_shows. Row noise at ss_hot on the schematic; pending until the core is
-       extracted.
+       printed (load_1k_nv) and held above 0 by the project row noise_rhigh_shows. Row noise at ss_hot on the extracted core:
+       0.146 mV rms in the CI run of a4d4372.
    * - R5
      - Wake at ss_cold did not close, and the wake bench could pass without testing.
      - serious
@@ -68,8 +69,9 @@ are in the README's table of results.
        clears BUSY, VALID and the votes at once, release through two flops. ``tb/digital/ctrl_tb.sv``
        (``make test-rtl``, 263 checks): each refused START after a completed evaluation, SLEEP at each
        cycle of an evaluation, and no unknown output after reset. ``tcl/trim.tcl`` waits for VALID after
-       its own START with ERR = 0 and a time-out (``tests/trim.test``, cases 5.x). The locked logic rows
-       need the bench around the model: open (pending key ``logic-bench``).
+       its own START with ERR = 0 and a time-out (``tests/trim.test``, cases 5.x). The logic bench around
+       the model (``tb/digital/logic_tb.sv``, row logic_bench: 0 failures of 2638 checks) and the reset
+       test (row logic_reset: 0), CI run of a4d4372; fault majority_five caught by logic_bench.
    * - R7
      - The VDDD to VDDA boundary leaked; the sleep budget missed the drivers.
      - serious
@@ -87,13 +89,15 @@ are in the README's table of results.
    * - R9
      - A model offset without the latch cannot see the latch's drift.
      - moderate
-     - Open: the model bench (Vos of the whole comparator by transient bisection at the die's trimmed code
-       at nine points) comes with the model (pending key ``model``).
+     - The model bench takes Vos of the whole comparator, latch included, by transient bisection at the
+       die's trimmed code at nine points (``offset::drift_die``), and the model answers with it; the drift
+       row reads it (CI run of a4d4372: 0.695 mV worst of 40 dies at tt, open).
    * - R10
      - CI time on a smaller machine.
      - moderate
-     - Each bench's run time per run is recorded beside the results in the README. The top, trim and drift
-       benches are over their budgets (5 min, 40 s and 30 s a run); ``signoff/pending`` lists them.
+     - Each bench's run time per run is recorded beside the results in the README. The top, trim and model
+       benches are over their budgets (5 min, 30 s and 30 s a run), and CI took 68 min 15 s and 482.2
+       CPU-minutes in the CI run of a4d4372; ``signoff/pending`` lists them (``runtime-*``).
    * - S1
      - The trim's final check rejected about one good die in seven: it re-read a code that sits within the
        noise.
@@ -106,7 +110,7 @@ are in the README's table of results.
    * - D1
      - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
      - serious
-     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift (drift bench, 10 seeds, tt, extracted core): 0.09 to 0.47 mV against 0.25 mV, four seeds over, in the CI run of 8293648 (0.07 to 0.95 mV in the CI run of 734ce6e, other dies before the offset deck was reordered); 0.22 to 1.22 mV at ff_hot (stretch row drift_hot, 2 seeds); open, pending after three attempts.
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift, read from the model bench since it runs the drift bench's method on 40 dies (extracted core, CI run of a4d4372): 0.695 mV worst at tt, 17 of 40 dies over 0.25 mV; stretch row drift_hot 0.325 mV at ss_hot and 1.4225 mV at ff_hot. Open, pending after three attempts; the review of the drawn core (E1 to E5 below) takes it on.
    * - D2
      - The latch saw about half of the preamplifier's gain while it decided.
      - serious
@@ -118,7 +122,7 @@ are in the README's table of results.
    * - D4
      - dV moves with supply and temperature, most at the fast corner; the arrays draw tens of uA at ff_hot.
      - moderate
-     - Measured by the arrays_drift bench (CI run of 34bbc28, 2 seeds a corner, schematic arrays loaded by the extracted core): 0.27 to 0.30 mV rms over the challenges at tt, 0.20 to 0.22 mV at ss_hot and 0.25 to 0.27 mV at ff_hot, worst at 1.32 V 70 C, against the stretch row arrays_dv_drift of 0.15 mV. It enters the budget (``doc/notes/budget.md``), where setting it to zero leaves the worst intra-HD at 9.4 to 11.3%, so the offset drift sets that figure. Not reduced: open (pending key arrays-dv-drift).
+     - Measured by the arrays_drift bench (CI runs of 34bbc28 and a4d4372, 2 seeds a corner, schematic arrays loaded by the extracted core): 0.27 to 0.30 mV rms over the challenges at tt, 0.20 to 0.22 mV at ss_hot and 0.25 to 0.27 mV at ff_hot, worst at 1.32 V 70 C, against the stretch row arrays_dv_drift of 0.15 mV. It enters the budget (``doc/notes/budget.md``), where setting it to zero leaves the worst intra-HD at 9.4 to 11.3%, so the offset drift sets that figure. Not reduced: open (pending key arrays-dv-drift).
    * - D5
      - No check could fail on drift: the top bench trimmed again at every corner and the budget scaled to its target.
      - serious
@@ -134,12 +138,32 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot (2 seeds a corner, extracted core, CI run of 8293648; the first cut read 249 and 140 uV at tt). Met, with 2.4 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot (2 seeds a corner, extracted core, CI runs of 8293648 and a4d4372; the first cut read 249 and 140 uV at tt). Met, with 2.4 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs: the wall time is met, the CPU time is not (pending keys runtime-ci, runtime-top, runtime-trim, runtime-drift). The CI run of 79592b5 took 26 min 20 s and 173.5 CPU-minutes.
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
    * - D10
      - The review table lacked its severity column.
      - minor
      - This table.
+   * - E1
+     - The trimmed offset's drift is the latch's share, through a preamplifier gain that falls with temperature.
+     - serious
+     - Open. Measured on 40 dies a corner by the model bench (CI run of a4d4372, extracted core): 0.695 mV worst at tt, 1.4225 mV at ff_hot, worst at 1.32 V 70 C. The comparator change is the next work.
+   * - E2
+     - The budget's worst of 40 dies was the worst of 10 repeated.
+     - moderate
+     - The model bench measures 40 dies a corner (rows intra_hd and drift read them); ``doc/notes/budget.md`` section 4 compares the budget with them. ``make budget`` still repeats ten dies: open until it reads the 40 measured dies or is retired.
+   * - E3
+     - The drawn core adds a drift common to every die (+0.09 mV at tt, +0.19 mV at ff_hot with no mismatch).
+     - moderate
+     - Open; no run of this cut has located it.
+   * - E4
+     - The first stage's 0.5 pF nodes may carry part of one vote into the next.
+     - moderate
+     - Open; not simulated in this cut.
+   * - E5
+     - The model bench cannot be 30 s a run with the drift bench's method.
+     - moderate
+     - Confirmed: 111 to 239 s a run in the CI run of a4d4372 (pending key runtime-model). A cheaper method stands only after a bench on the same dies shows it within 0.03 mV: open.

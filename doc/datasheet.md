@@ -1,13 +1,29 @@
 # Burrid datasheet
 
 Challenge-response PUF hard macro, IHP SG13G2, sg13_lv devices. Supply 1.08 to 1.32 V (VDDA and VDDD
-independent), 0 to 70 C, 10 MHz logic clock. Figures are from hand-written SPICE of the blocks run in
-ngspice 45 with the kit's models; where a run simulated the drawn comparator core, the figure says
-"extracted". No figure comes from a model, which does not exist yet. Each figure names the run that made it; "sim" means
-`signoff sim signoff/burrid.toml BENCH --corner C [--samples N]`, "hand" a deck typed for a design note
-and not kept. Limits are the specification's; targets are the architecture's.
+independent), 0 to 70 C, 10 MHz logic clock, 64-bit challenge, one response bit in 143 cycles.
 
-## Pins
+Every figure names the run that made it and says what was simulated: "extracted" is the drawn
+comparator core's extracted netlist with the other blocks as hand-written SPICE with estimated wire
+loads; "schematic" is hand-written SPICE only; "model" is the real-number model (`doc/model.md`) with
+numbers measured on the same die by the extracted benches. "CI a4d4372" is the CI run of commit a4d4372
+(a clean clone, `.ci/run`); "hand" is a deck typed for a design note and not kept. Limits are the
+specification's, targets the architecture's. What is not met is said where it stands and listed in
+section 10.
+
+## 1. Features
+
+- Two arrays of 32 subthreshold four-diode dividers; a challenge closes four cells a side.
+- PMOS-input two-stage preamplifier and PMOS strong-arm latch, trimmed once by a 6-bit resistor-string
+  DAC; a calibration pin ties both inputs to one array node for the trim.
+- Majority of seven decisions a response; a 128-cycle wait covers settling from sleep.
+- Active current 8.7 uA at tt; sleep current 23 nA at ff_hot, 1.32 V, 70 C.
+- Inter-die distance 0.494 (mean of 40 dies at tt, model); intra-die distance within 8% for 114 of
+  the 120 dies of three process corners, not yet for the worst (section 6).
+
+## 2. Pins
+
+The following table lists every pin with its level and meaning.
 
 | pin | dir | level | meaning |
 |---|---|---|---|
@@ -23,7 +39,7 @@ and not kept. Limits are the specification's; targets are the architecture's.
 | RESP, VALID | out | VDDD | RESP = majority of 7 decisions of V(A) - V(B) + Vos + K > 0; VALID 143 cycles after an accepted START |
 | ERR, BUSY | out | VDDD | ERR: the last START was refused (invalid challenge, BUSY, SLEEP); BUSY: an evaluation runs |
 
-## Operation
+## 3. Operation
 
 A START with a valid challenge drops VALID and registers CHAL. For 16 cycles all 32 cells of each array
 are closed (settle assist), then the challenge's four a side, until 128 cycles have passed. Then seven
@@ -31,16 +47,113 @@ comparisons, each one cycle of CMP_CLK high (evaluate) and one low (reset), CMP 
 each evaluate cycle; RESP is the majority, VALID rises on the 143rd edge. A refused START sets ERR,
 abandons an evaluation and leaves SEL as it was; VALID stays low until an accepted START completes.
 SLEEP clears BUSY, VALID and the votes at once; its release is synchronised to CLK (two flops).
-Checked in Icarus by `tb/digital/ctrl_tb.sv` (`make test-rtl`: 263 checks, every refused START after a
-completed evaluation, SLEEP at each cycle of an evaluation, no unknown output after reset).
 
-Production trim (`tcl/trim.tcl`): CAL high, any valid challenge; for bit 5 down to 0 set the bit,
-evaluate, keep it when RESP = 0. The largest code that reads 0 is the nearest one, because CAL lowers
-the correction by half a step. The procedure then re-reads c (0) and c + 1 (1); when a re-read
-disagrees it keeps c if c - 1 reads 0 and c + 2 reads 1; a die whose code rails at 0 or 63, or whose
-check fails, fails. Each read is the macro's own START/VALID handshake with ERR = 0 and a time-out.
+The controller is checked in Icarus by three benches: `tb/digital/ctrl_tb.sv` (263 checks: every refused
+START after a completed evaluation, SLEEP at each cycle of an evaluation, START while asleep), the reset
+test (no unknown output after reset: 0, row logic_reset) and the logic bench around the model (2638
+checks of 767 responses against the model's own majority, 79 of them from a 4/3 split: 0 failures, row
+logic_bench), all CI a4d4372. Through the kit's stock OpenROAD flow it closes with 73.33 ns setup slack
+at the slow corner, 0.112 ns hold slack at the fast corner (5% derate each) and no routing violation
+(CI a4d4372, `doc/notes/controller_flow.md`).
 
-## Blocks (first-cut sizes, each reason beside its device in `spice/`)
+## 4. Production trim
+
+The tester trims each die once at 1.2 V and 27 C (`tcl/trim.tcl`, `doc/notes/trim_procedure.md`): CAL
+high, any valid challenge; for bit 5 down to 0 set the bit, evaluate, keep it when RESP = 0. The largest
+code that reads 0 is the nearest one, because CAL lowers the correction by half a step. The procedure
+then re-reads c (0) and c + 1 (1); when a re-read disagrees it keeps c if c - 1 reads 0 and c + 2 reads
+1; a die whose code rails at 0 or 63, or whose check fails, fails. Each read is the macro's own
+START/VALID handshake with ERR = 0 and a time-out. The code is then applied on TRIM[5:0] in use.
+
+The tester's record is a text file, one line a trimmed die, appended to and never rewritten; the last
+line of a die is its code:
+
+    die=<die> <key>=<value> ... code=<c>
+
+for example `die=W12-x3y7 corner=tt vdd=1.2 temp=27 code=32` (`trim::write_code`; `trim::read_code`
+reads it back and refuses a garbled or missing line).
+
+The following table gives the trim's figures.
+
+| figure | value | run |
+|---|---|---|
+| residual offset after trim, 20 dies at tt | -0.49 to +0.43 mV (limit +-1 mV) | CI a4d4372, trim, extracted |
+| trim codes, 40 dies a corner | 31 to 33 at tt and ss_hot, 30 to 33 at ff_hot | CI a4d4372, model, extracted |
+| half span of the correction | 27.6 mV at ss_cold, 31.1 at tt, 28.3 at ss_hot, 35.1 at ff_hot (limit 25 mV) | CI a4d4372, trim_span, extracted |
+| step between codes, all 64 codes | 0.81 to 1.19 mV over the corners, monotonic | CI a4d4372, dac_steps, extracted |
+
+![trim transfer](plots/trim_transfer.png)
+
+The input-referred correction against the code at each corner (CI a4d4372, dac_steps, schematic DAC and
+extracted core; made by `doc/plots/trim_transfer.py` from that run's folders).
+
+## 5. Electrical characteristics
+
+The following table gives the specification's electrical rows and the project's rows that guard them.
+
+| parameter | conditions | value | limit | run |
+|---|---|---|---|---|
+| active current into VDDA | tt, 1.2 V, 27 C, 16 challenges, IREF included | 8.63 to 8.69 uA | at most 11 uA | CI a4d4372, top, 2 seeds, extracted |
+| active current into VDDA | ss_cold / ss_hot / ff_hot | 5.85 to 5.91 / 6.58 to 6.63 / 38.88 to 38.89 uA | none | the same runs |
+| sleep current | ff_hot, 1.32 V, 70 C, IREF excluded | 23.3 nA, at VDDD 1.08 and 1.32 V | at most 150 nA | CI a4d4372, sleep, extracted |
+| input-referred noise | ss_hot, 1.08 V, 70 C | 0.146 mV rms (0.134 below 1 MHz, common to the seven votes; latch estimate 0.017) | at most 1.2 mV | CI a4d4372, noise, extracted |
+| array rms dV | tt, 40 dies, 256 challenges | 4.73 mV | at least 4 mV | CI a4d4372, arrays, extracted |
+| array node voltages | tt, 40 dies | lowest 209.3 (A) and 208.2 mV (B); largest abs(dV) 18.1 mV | 150 to 450 mV; 60 mV | the same run |
+| wake from sleep | every corner | 1.94 to 3.76 us, worst ss_cold | at most 12.8 us | CI a4d4372, wake, extracted |
+| decision of 1 mV | tt / ss_cold / ff_hot | 2.9 / 6.1 / 2.2 ns, either sign right | at most 30 ns | CI a4d4372, core.toml, extracted |
+| input change between votes | 2 dies a corner | 27 to 28 uV tt, 37 ss_hot, 45 to 48 ss_cold, 1.9 to 2.4 ff_hot | at most 50 uV | CI a4d4372, top, extracted |
+| drift of the trimmed offset | 1.08 to 1.32 V, 0 to 70 C, 40 dies at tt | worst 0.695 mV (17 of 40 over) | at most 0.25 mV | CI a4d4372, model, extracted; **not met** |
+| drift of the trimmed offset | 40 dies at ss_hot / ff_hot | worst 0.325 / 1.4225 mV | at most 0.25 mV (stretch) | the same; **not met** |
+| arrays' dV drift a challenge | 2 dies a corner | 0.27 to 0.30 mV tt, 0.20 to 0.22 ss_hot, 0.25 to 0.27 ff_hot rms | at most 0.15 mV (stretch) | CI a4d4372, arrays_drift, extracted; **not met** |
+
+![noise](plots/noise_ss_hot.png)
+
+The input-referred noise density at ss_hot, 1.08 V, 70 C, at the trimmed code with the latch in reset as
+the load (CI a4d4372, noise, extracted core; made by `doc/plots/noise.py`).
+
+![wake](plots/wake_ss_cold.png)
+
+Settling after SLEEP falls at ss_cold, each node's error to its settled value; the dotted lines are the
+wake bench's bands (CI a4d4372, wake, extracted core; made by `doc/plots/wake.py`).
+
+## 6. PUF quality
+
+A die's answers at the eight other points of {1.08, 1.2, 1.32} V x {0, 27, 70} C are compared with its
+answers at 1.2 V 27 C on the 256 fixed challenges, each answer a majority of seven noisy votes at that
+point, the die trimmed once at 1.2 V 27 C. The intra-HD of a die is its worst point. The following table
+gives the figures by process corner (CI a4d4372, model bench, 40 dies a corner, model).
+
+| figure | tt | ss_hot | ff_hot | limit |
+|---|---|---|---|---|
+| intra-HD, worst die | 11.33% (seed 38, 1.32 V 70 C) | 3.91% (seed 15, 1.08 V 70 C) | 16.41% (seed 38, 1.32 V 70 C) | at most 8% |
+| intra-HD, median die | 2.73% | 1.95% | 3.91% | - |
+| dies over 8% | 1 | 0 | 5 | none |
+| inter-HD, mean of 40 dies | 0.4940 | 0.4965 | 0.4958 | 0.45 to 0.55 |
+| inter-HD, range over the dies | 0.398 to 0.594 | 0.394 to 0.613 | 0.398 to 0.590 | - |
+| uniformity, mean (range) | 0.536 (0.26 to 0.88) | 0.537 (0.27 to 0.88) | 0.541 (0.26 to 0.85) | - |
+| bit-aliasing, range over the bits | 0.35 to 0.73 | 0.35 to 0.73 | 0.35 to 0.73 | - |
+
+The intra-HD limit is not met at tt and ff_hot. The six dies over it are among those whose trimmed offset moves
+most at 1.32 V 70 C (section 5): 0.695 mV at tt and 0.86 to 1.42 mV at ff_hot. A die loses the bits
+whose dV lies within its shift of the threshold, so the loss also depends on how many of its dV lie
+near zero. The model's
+dV agrees with the transistors' within 0.021 to 0.074 mV by corner (row model_agreement, limit 0.3 mV,
+10 dies a corner, CI a4d4372, model_check). Uniformity and bit-aliasing are printed by
+`tclsh tcl/hd_record.tcl fixed` on that run's model folders; a longer record on 4096 challenges is
+`make hd-record`.
+
+![intra-HD](plots/model_intra_hd.png)
+
+Each die's distance to its own answers at 1.2 V 27 C over the eight points, by corner (CI a4d4372, model
+bench, model; made by `doc/plots/model_hd.py`).
+
+![inter-HD](plots/model_inter_hd.png)
+
+The distance of each die to its partner at 1.2 V 27 C, 40 dies a corner, stacked (the same run).
+
+## 7. Blocks
+
+The following table gives each block's sizes, each reason beside its device in `spice/`.
 
 | block | what | key figures |
 |---|---|---|
@@ -56,19 +169,12 @@ check fails, fails. Each read is the macro's own START/VALID handshake with ERR 
 | out_latch | threshold inverters, NAND SR latch cleared in sleep, buffer | 1.3-1.5 ns tt, 1.9-2.3 ns ss_cold; 0.7 nA held at ff 70 C (hand, `doc/notes/trim_dac.md`) |
 | lvl_shift | VDDD inverters, cross-coupled PMOS 0.15/1 over NMOS 0.3/0.13, VDDA output inverters | 0.75-2.2 nA each asleep at ff_hot (below) |
 
-## Supply current while answering challenges
+## 8. Sleep current by block
 
-Mean current into VDDA from 2 us to the end of the 16-challenge run, IREF included (top bench, 2 seeds
-each, extracted core, CI run of 8293648): 8.63 to 8.69 uA at tt (limit 11 uA at tt), 5.85 to 5.91 uA at
-ss_cold, 6.58 to 6.63 uA at ss_hot, 38.88 to 38.89 uA at ff_hot. The specification limits it at tt only. The ff_hot
-figure is not yet split by block; the 64 subthreshold cell stacks, whose current rises steeply with a fast
-process and heat, are the likely part, which is not measured here.
-
-## Sleep current by block (ff_hot, 1.32 V, 70 C, SLEEP high, schematic)
-
-Run: a copy of the sleep bench's deck (`signoff sim ... sleep --corner ff_hot --samples 0`) with a 0 V
-source in each block's VDDA lead, average from 4 to 6 us (hand, not kept). The sleep bench itself reads
-22.3 nA, IREF excluded.
+The following table splits the sleep current at ff_hot, 1.32 V, 70 C, SLEEP high (schematic). Run: a copy
+of the sleep bench's deck (`signoff sim ... sleep --corner ff_hot --samples 0`) with a 0 V source in each
+block's VDDA lead, average from 4 to 6 us (hand, not kept). That run read 22.3 nA, IREF excluded; the
+sleep row with the extracted core reads 23.3 nA (section 5).
 
 | block | nA |
 |---|---|
@@ -82,31 +188,32 @@ source in each block's VDDA lead, average from 4 to 6 us (hand, not kept). The s
 | input switches | 0.11 |
 | **sum** | **22.3** |
 
-## The macro answering challenges
+## 9. The macro answering challenges, and its layout
 
 ![dV and decisions](plots/top_dv_tt_seed1.png)
 
 Top bench at tt, seed 1, from the CI run of commit 734ce6e (a clean clone, `.ci/run`; extracted core, the
 controller in Icarus through d_cosim): V(node A) - V(node B) over the 16 challenges after the trim (code
 31), and each challenge's seven decisions, placed where the latch took them. All 14 judged challenges
-(|dV| over 1.5 mV) answer with the sign of dV. Before each first vote the value stays within 27 uV of
-the later ones (row dv_shift, `doc/notes/kickback.md`). Made by `doc/plots/top_dv.py` from that run's
-folder (generated file; matplotlib, not used by CI); the first microsecond is clipped.
-
-## Figures of the specification and the benches
-
-See the README's table of results, which names each run. The trimmed offset of a die moves by up to
-0.47 mV over supply and temperature at tt and 1.22 mV at ff_hot (drift bench, ten seeds at tt and two at
-ff_hot, extracted core, CI run of 8293648), which is an open item in `signoff/pending`. The top bench trims
-each die once at 1.2 V and 27 C of its process corner and answers its challenges at the corner with that
-code (`doc/notes/offset_benches.md`). Its transistors answer the controller's own output sequence, played
-from Icarus, and the controller takes their decisions back in a second Icarus pass
-(`doc/notes/top_bench_time.md`, section 7).
-
-## Comparator core layout
+(|dV| over 1.5 mV) answer with the sign of dV. Made by `doc/plots/top_dv.py` from that run's folder; the
+first microsecond is clipped. The circuit has not changed since; CI a4d4372 reads 14 judged for that die.
 
 ![core layout](plots/core_layout.png)
 
-The tail, preamplifier, trim pair and latch are drawn by `layout/core.tcl` from the kit's Magic
-device generators (`doc/notes/core_layout.md`). Plot made by `doc/plots/core_layout.py` from the GDS
-of `make layout`.
+The tail (460 um2), preamplifier (4144 um2), trim pair (468 um2) and latch (1468 um2) are drawn by
+`layout/core.tcl` from the kit's Magic device generators (`doc/notes/core_layout.md`); DRC clean and LVS
+matched in `signoff/core.toml` (CI a4d4372). Plot made by `doc/plots/core_layout.py` from the GDS of
+`make layout`.
+
+## 10. Not met
+
+The following table lists what this macro does not yet meet, each with its best figure; the list
+`signoff/pending` holds every row with its reason.
+
+| item | figure | reason |
+|---|---|---|
+| intra_hd at tt and ff_hot | 11.33% and 16.41% worst die against 8% | the trimmed offset's drift over temperature (drift below) |
+| drift, drift_hot | 0.695 mV at tt, 1.4225 mV at ff_hot against 0.25 mV | the latch's offset share through a preamplifier gain that falls with temperature, and a drift common to every die in the drawn core (design review E1, E3); three recorded attempts in `doc/notes/latch_drift.md` |
+| arrays_dv_drift (stretch) | 0.30 mV against 0.15 mV | the arrays' dV moves with supply and temperature (design review D4) |
+| sleep current at ss_cold | not measured | the sleep deck finds no operating point at ss 1.08 V 0 C (`doc/notes/crossings.md`) |
+| bench times | model bench 111 to 239 s a run against 30 s; CI 68 min against 30 | the offset at nine points by transient bisection |

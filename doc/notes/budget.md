@@ -51,8 +51,35 @@ seeds 1 to 10 and gave 7.42 to 8.98%. The CI run of 8293648 read 0.47, 0.09, 0.4
 0.19, 0.20 and 0.26 mV. The previous version of this note gave 5.47 to 6.25%, from an older drift run, the
 noise before the capacitors and an array sigma of 5.20 mV taken from two seeds.
 
-## 3. Open
+## 3. Open (as written before the model)
 
 The budget does not reach the 6% design target while the worst-die drift is near 0.5 mV. The drift row
 (at most 0.25 mV) is the measure of that, and it is pending after three recorded attempts
 (doc/notes/latch_drift.md).
+
+## 4. The budget against the model
+
+The model bench measures every term of the budget on the die itself (cells, offset at the held code at
+each point, noise) and answers the same 256 challenges, on 40 dies a corner (CI run of a4d4372, model,
+extracted core). The following table sets its figures beside the budget's of section 2.
+
+| figure | budget (tt) | model, tt | model, ss_hot | model, ff_hot |
+|---|---|---|---|---|
+| worst intra-HD of 40 dies | 5.86 to 7.42% | 11.33% (seed 38) | 3.91% | 16.41% (seed 38) |
+| median die's intra-HD | - | 2.73% | 1.95% | 3.91% |
+| dies over 8% | 0 | 1 | 0 | 5 |
+| worst offset drift | 0.47 mV (ten dies, four of the 40 copies) | 0.695 mV (17 of 40 over 0.25 mV) | 0.325 mV | 1.4225 mV |
+| inter-HD, mean | 0.501 | 0.4940 | 0.4965 | 0.4958 |
+
+The worst intra-HD at tt differs by 3.9 points or more from the budget. Two reasons, both read from the
+run's per-die figures:
+
+- The budget's 40 dies are ten measured dies repeated (design review E2), so its worst drift is 0.47 mV;
+  the model's 40 measured dies reach 0.695 mV (seed 38), and that die is the one at 11.33%.
+- The loss for a given drift depends on the die's own dV near zero, which the budget draws as Gaussian
+  taps: at tt the die with the second largest drift (0.6675 mV) reads 1.95%, and seed 1 (0.4725 mV)
+  reads 5.47%. At ff_hot the five dies over 8% drift by 0.86 to 1.42 mV (median die 0.465 mV).
+
+The inter-HD agrees within 0.007. The budget has no ss_hot or ff_hot inputs, so there is nothing to set
+beside those columns. The model is the measure from now on; `make budget` still repeats ten dies (E2 is
+open until it reads the model bench's per-die offsets or is retired).
