@@ -74,13 +74,15 @@ specification's; project rows are the project's own.
 Beside the rows, the model bench's dies on the 256 fixed challenges at 1.2 V 27 C have a uniformity of
 0.536 to 0.541 on average by corner (dies 0.26 to 0.88), and a bit-aliasing of the same mean (bits 0.35
 to 0.73 over the 40 dies of a corner), from `tclsh tcl/hd_record.tcl fixed` on that run's model folders
-(`make check` prints it from commit b6b563d on).
+(`make check` prints it from commit b6b563d on; the CI run of c03d22d printed the same table).
 
 The run ended SIGNOFF OPEN for burrid.toml (its two failed rows, intra_hd and drift, are pending) and
 SIGNOFF PASS for core.toml, with exit 0. It took 68 min 15 s and 482.2 CPU-minutes on 8 cores: over the
 30 minutes and 150 CPU-minutes aimed at, and over the 60 minutes that CI must stay under (pending row
 runtime-ci). The model bench's 120 runs took 111 to 239 s each, eight side by side, and are most of it
-(pending row runtime-model). The CI run of 3c01dd2 before it gave the same figures (at ss_hot from 39 dies), but
+(pending row runtime-model). The CI run of c03d22d after it (the datasheet and this table, and `make check` printing the
+uniformity table) gave every figure again, with exit 0, in 67 min 10 s and 473.8 CPU-minutes. The CI
+run of 3c01dd2 before it gave the same figures (at ss_hot from 39 dies), but
 stopped on one model run (ss_hot seed 17, a too small time step, now run again at a smaller step;
 `doc/notes/model_bench.md` section 4).
 
