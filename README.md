@@ -81,7 +81,7 @@ SIGNOFF PASS for core.toml, with exit 0. It took 68 min 15 s and 482.2 CPU-minut
 30 minutes and 150 CPU-minutes aimed at, and over the 60 minutes that CI must stay under (pending row
 runtime-ci). The model bench's 120 runs took 111 to 239 s each, eight side by side, and are most of it
 (pending row runtime-model). The CI run of c03d22d after it (the datasheet and this table, and `make check` printing the
-uniformity table) gave every figure again, with exit 0, in 67 min 10 s and 473.8 CPU-minutes (one single-thread hand run at the lowest priority shared the machine for its last 70 minutes). The CI
+uniformity table) gave every figure again, with exit 0, in 67 min 10 s and 473.8 CPU-minutes (two single-thread hand runs at the lowest priority, one after the other, shared the machine from its 5th minute on). The CI
 run of 3c01dd2 before it gave the same figures (at ss_hot from 39 dies), but
 stopped on one model run (ss_hot seed 17, a too small time step, now run again at a smaller step;
 `doc/notes/model_bench.md` section 4).
