@@ -43,3 +43,38 @@ gain of both stages falls (rhigh at -2300 ppm/K and n Ut rising at a fixed bias 
 current tracks n Ut over the load resistance would hold the gain and is the next thing to try.
 
 **Cost:** 1 uA more supply current at tt, 4 tail units, a second pair and two loads to draw.
+
+## Attempts 4 to 6: more gain ahead of the latch (drift bench on the schematic core)
+
+**How it was run:** the drift bench (`tcl/drift_bench.tcl`, trim once at 1.2 V 27 C, code held, offset
+at the eight other points) by hand on a copy of the tree per variant, with the schematic tail,
+preamplifier, trim pair and latch (`spice/`) in place of the extracted core and the rest of the netlist
+and the headers of the CI run of a4d4372's model folders (seeds 1 to 10, tt and ff_hot, mismatch on), one
+thread a run, seven side by side, 84 to 298 s a run. Each variant's extra devices re-deal the draws
+(doc/notes/mismatch_draws.md), so the variants are ten dies each of the same statistics, not the same
+dies. Hand runs, not kept; the figures below are the bench's `vos_shift_mv` (schematic).
+
+| variant | tt, seeds 1 to 10 (mV) | over 0.25 | ff_hot, seeds 1 to 10 (mV) | over 0.25 | VDDA current of the offset deck at 1.2 V 27 C, tt |
+|---|---|---|---|---|---|
+| as drawn (two stages) | 0.16 to 0.57, mean 0.30 | 6 | 0.32 to 1.08, mean 0.64 | 10 | 8.43 uA (seed 1) |
+| 4: a third stage, as the second (pair 40/1 ng=8, 2 x 150 um rhigh loads, 1 uA from four more tail units) | 0.03 to 0.225, mean 0.135 | 0 | 0.03 to 0.36, mean 0.17 | 3 | 9.48 uA |
+| 5: second-stage loads 1.45 times longer (2 x 218 um), NMOS cross pair 4/0.13 | 0.07 to 0.36, mean 0.21 | 5 | 0.23 to 0.66, mean 0.39 | 9 | 8.43 uA |
+| 6: attempt 4 with the NMOS cross pair of attempt 5 | 0.01 to 0.21 (9 seeds) | 0 | 0.03 to 0.35, mean 0.16 | 3 | 9.48 uA |
+
+In attempt 6, seed 5 at tt did not finish: ngspice gave no answer within the session's 300 s to one
+comparison and the run stopped.
+
+**Reading:** the third stage divides the latch's share by its own gain, and the drift at ff_hot falls
+from 0.64 to 0.17 mV on average, the worst of ten from 1.08 to 0.36 mV, for 1.05 uA (the specification's
+11 uA at tt then has about 1.3 uA of margin over the 8.69 uA of the top bench). Longer loads and a wider
+NMOS cross pair help less, and once the third stage is in, the wider pair changes nothing measurable.
+Attempt 4 is the one to draw.
+
+**What is left after attempt 4:** at ff_hot the dies at code 32 hold within 0.06 mV over all nine points
+(seeds 2, 4 and 9), and the dies at codes 31 and 33 move by 0.15 to 0.36 mV, opposite in sign for the two
+codes: up at 70 C for code 31, down for code 33, and with the supply. That is the trim correction of about
+one code step against a raw offset that moves with temperature: an offset from current-factor and load
+mismatch in weak inversion scales with n Ut (14% from 27 C to 70 C before n moves), while the
+correction (I_t / I_m times the string's voltage) does not, and the string's voltage is a fraction of
+VDDA. A correction that scales with n Ut (a current-ratio trim), or a smaller raw offset so that the codes
+cluster at 32, is the next step; neither was tried here.
