@@ -150,7 +150,7 @@ are in the README's table of results.
    * - E1
      - The trimmed offset's drift is the latch's share, through a preamplifier gain that falls with temperature.
      - serious
-     - Open. Measured on 40 dies a corner by the model bench (CI run of a4d4372, extracted core): 0.695 mV worst at tt, 1.4225 mV at ff_hot, worst at 1.32 V 70 C. The comparator change is the next work.
+     - Open. Measured on 40 dies a corner by the model bench (CI run of a4d4372, extracted core): 0.695 mV worst at tt, 1.4225 mV at ff_hot, worst at 1.32 V 70 C. On the drift bench with the schematic core (hand runs, ``doc/notes/latch_drift.md`` attempts 4 to 6) a third stage brings the ten-die worst from 0.57 to 0.225 mV at tt and from 1.08 to 0.36 mV at ff_hot for 1.05 uA; it is not drawn yet, and what it leaves moves with the trim code.
    * - E2
      - The budget's worst of 40 dies was the worst of 10 repeated.
      - moderate
@@ -162,7 +162,7 @@ are in the README's table of results.
    * - E4
      - The first stage's 0.5 pF nodes may carry part of one vote into the next.
      - moderate
-     - Open; not simulated in this cut.
+     - Measured once at ss_cold on the extracted core with the first decision forced by a current into the latch: the second vote's flip is -19.3 uV after a 1 and -11.5 uV after a 0, 7.8 uV apart, under the 50 uV that would call for a row and a model term (``doc/notes/vote_memory.md``, hand run). Closed without a row; mismatch and other corners not run.
    * - E5
      - The model bench cannot be 30 s a run with the drift bench's method.
      - moderate
