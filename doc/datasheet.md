@@ -7,7 +7,9 @@ Every figure names the run that made it and says what was simulated: "extracted"
 comparator core's extracted netlist with the other blocks as hand-written SPICE with estimated wire
 loads; "schematic" is hand-written SPICE only; "model" is the real-number model (`doc/model.md`) with
 numbers measured on the same die by the extracted benches. "CI a4d4372" is the CI run of commit a4d4372
-(a clean clone, `.ci/run`); "hand" is a deck typed for a design note and not kept. Limits are the
+(a clean clone, `.ci/run`); "sim" is `signoff sim signoff/burrid.toml BENCH --corner C` of the commit
+that sized the block, with the core extracted where the figure says so; "hand" is a deck typed for a
+design note and not kept. Limits are the
 specification's, targets the architecture's. What is not met is said where it stands and listed in
 section 10.
 
@@ -17,9 +19,10 @@ section 10.
 - PMOS-input two-stage preamplifier and PMOS strong-arm latch, trimmed once by a 6-bit resistor-string
   DAC; a calibration pin ties both inputs to one array node for the trim.
 - Majority of seven decisions a response; a 128-cycle wait covers settling from sleep.
-- Active current 8.7 uA at tt; sleep current 23 nA at ff_hot, 1.32 V, 70 C.
-- Inter-die distance 0.494 (mean of 40 dies at tt, model); intra-die distance within 8% for 114 of
-  the 120 dies of three process corners, not yet for the worst (section 6).
+- Active current 8.7 uA at tt; sleep current 23 nA at ff_hot, 1.32 V, 70 C (CI a4d4372, extracted;
+  section 5).
+- Inter-die distance 0.494 (mean of 40 dies at tt); intra-die distance within 8% for 114 of the 120
+  dies of three process corners, not yet for the worst (CI a4d4372, model; section 6).
 
 ## 2. Pins
 
@@ -158,12 +161,12 @@ The following table gives each block's sizes, each reason beside its device in `
 | block | what | key figures |
 |---|---|---|
 | puf_cell | 4 diodes 0.4 x 0.5 um (0.2 um2), NMOS switch 0.15/0.13 | 41.3 nA, tap 221.5 mV at tt; 1.04 nA at ss_cold; ratio 40 (hand, `doc/notes/cell_current.md`) |
-| puf_array | 32 cells, PMOS header 20/0.5 | node near 221 mV at tt (sim arrays) |
-| bias | 4 diode units 2/2 from IREF; sleep cuts and pulls the tail line | PBIAS 0.81 V at tt (sim wake) |
+| puf_array | 32 cells, PMOS header 20/0.5 | node near 221 mV at tt (sim arrays, schematic) |
+| bias | 4 diode units 2/2 from IREF; sleep cuts and pulls the tail line | PBIAS 0.81 V at tt (sim wake, schematic) |
 | tail | 8 first-stage units (2 uA), 6 trim units (1.5 uA), 4 second-stage units (1 uA) | I_t/I_m = 0.75; drawn |
 | preamp | two stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second); 0.5 pF MIM from each first-stage output to VSSA | gain 31 at ss_hot (noise bench, CI run of 734ce6e, extracted); drawn |
 | trim_pair | PMOS 32/2 ng=4 a side (W/L 16) | half-span 27.6 mV at ss_cold, 35.1 mV the largest (sim trim_span, every corner, extracted); drawn |
-| trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1598 segments in all; binary NMOS tree | input-referred step 0.81 to 1.19 mV over every code and corner, monotonic (sim dac_steps, every corner) |
+| trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1598 segments in all; binary NMOS tree | input-referred step 0.81 to 1.19 mV over every code and corner, monotonic (CI a4d4372, dac_steps, every corner, extracted) |
 | cal_sw | four NMOS 0.5/0.13, one on and one off a side | - |
 | latch | PMOS strong-arm, pair 16/0.5 ng=2, cross-coupled PMOS 4/0.13 and NMOS 1/0.13 | 1 mV decided in 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot (row core_decision, CI run of 734ce6e, extracted); drawn |
 | out_latch | threshold inverters, NAND SR latch cleared in sleep, buffer | 1.3-1.5 ns tt, 1.9-2.3 ns ss_cold; 0.7 nA held at ff 70 C (hand, `doc/notes/trim_dac.md`) |
@@ -207,8 +210,8 @@ matched in `signoff/core.toml` (CI a4d4372). Plot made by `doc/plots/core_layout
 
 ## 10. Not met
 
-The following table lists what this macro does not yet meet, each with its best figure; the list
-`signoff/pending` holds every row with its reason.
+The following table lists what this macro does not yet meet, each with its best figure from CI a4d4372
+(model for intra_hd, extracted for the rest); the list `signoff/pending` holds every row with its reason.
 
 | item | figure | reason |
 |---|---|---|
