@@ -8,7 +8,8 @@ set tail_l      2.0
 set tail_main   8
 set tail_trim   6
 set tail_second 4
-set pair_w      40.0   ;# both stages
+set tail_third  4
+set pair_w      40.0   ;# every stage
 set pair_l      1.0
 set pair_ng     8
 set load_w      1.4
@@ -17,6 +18,9 @@ set load_seg    4      ;# series segments a load
 set load2_w     1.0
 set load2_l     300.0  ;# two 150 um resistors in series
 set load2_seg   8
+set load3_w     1.0
+set load3_l     300.0  ;# two 150 um resistors in series
+set load3_seg   8
 set mim_w       11.0   ;# o1p and o1n to vssa, 0.5 pF each
 set mim_l       30.0
 set trim_w      32.0
@@ -205,7 +209,9 @@ proc mos_row {device x y w l gates columns {sd_level 0} {g_level 0} {sd_y ""} {g
 # Taps: a 1 um strip of n+ (in a well) or p+ diffusion, on an M3 rail
 #------------------------------------------------------------------------------
 
-proc tap {kind net x0 x1 y} {
+# With an inner span, the strip reaches its rail only outside it, so that M2
+# stubs can cross the strip there
+proc tap {kind net x0 x1 y {inner {}}} {
     if {$kind eq "n"} {
         set diff nsd
         set cont nsc
@@ -216,6 +222,20 @@ proc tap {kind net x0 x1 y} {
     rect $diff $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
     rect $cont [expr {$x0 + 0.2}] [expr {$y - 0.3}] [expr {$x1 - 0.2}] [expr {$y + 0.3}]
     rect m1 [expr {$x0 + 0.15}] [expr {$y - 0.35}] [expr {$x1 - 0.15}] [expr {$y + 0.35}]
+    rail $net $y [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]
+    if {$inner ne ""} {
+        lassign $inner c0 c1
+        foreach {a b} [list [expr {$x0 + 0.3}] $c0 $c1 [expr {$x1 - 0.3}]] {
+            rect m2 $a [expr {$y - 0.145}] $b [expr {$y + 0.145}]
+        }
+        foreach {a b} [list [expr {$x0 + 0.3}] [expr {$x0 + 0.9}] [expr {$x1 - 0.9}] [expr {$x1 - 0.3}]] {
+            setbox $a [expr {$y - 0.1}] $b [expr {$y + 0.1}]
+            kit_draw via1_draw horz
+        }
+        via2_at [expr {$c0 - 0.3}] $y
+        via2_at [expr {$c1 + 0.3}] $y
+        return
+    }
     set xm [expr {($x0 + $x1) / 2.0}]
     setbox [expr {$x0 + 0.3}] [expr {$y - 0.1}] [expr {$xm - 0.2}] [expr {$y + 0.1}]
     kit_draw via1_draw horz
@@ -223,7 +243,6 @@ proc tap {kind net x0 x1 y} {
     for {set x [expr {$xm + 0.4}]} {$x < $x1 - 0.4} {set x [expr {$x + 1.0}]} {
         via2_at $x $y
     }
-    rail $net $y [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]
 }
 
 #------------------------------------------------------------------------------
@@ -420,6 +439,97 @@ proc finish_mirror {groups pins} {
     }
 }
 
+#------------------------------------------------------------------------------
+# Side wiring: the first net of each pair strapped on the left, its partner
+# at the same distance on the right. The columns are given from the inside
+# out for the left side; the right side has the partners in the same places.
+# A net without a partner takes a column on each side over the full height,
+# as a shield between the signal straps.
+#------------------------------------------------------------------------------
+
+proc finish_sides {order pairs pins} {
+    global rails vias rail_w
+    set h [expr {$rail_w / 2.0}]
+    set xs {}
+    set ys {}
+    foreach r $rails {
+        lappend xs [lindex $r 2] [lindex $r 3]
+        lappend ys [lindex $r 1]
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+    set partner [dict create]
+    set shields {}
+    foreach {a b} $pairs {
+        dict set partner $a $b
+    }
+    set k 0
+    foreach net $order {
+        set sx($net,L) [expr {$left - $k * 0.8}]
+        if {[dict exists $partner $net]} {
+            set sx([dict get $partner $net],R) [expr {$right + $k * 0.8}]
+        } else {
+            set sx($net,R) [expr {$right + $k * 0.8}]
+            lappend shields $net
+        }
+        incr k
+    }
+
+    set placed {}
+    foreach r $rails {
+        lassign $r net y x0 x1
+        if {[info exists sx($net,L)]} {
+            set x0 [expr {min($x0, $sx($net,L) - 0.3)}]
+            lappend sy($net,L) $y
+        }
+        if {[info exists sx($net,R)]} {
+            set x1 [expr {max($x1, $sx($net,R) + 0.3)}]
+            lappend sy($net,R) $y
+        }
+        lappend placed [list $net $y $x0 $x1]
+    }
+    foreach r $placed {
+        lassign $r net y x0 x1
+        rect m3 $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+    }
+    foreach v $vias {
+        cut via2 {*}$v
+    }
+
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top [tcl::mathfunc::max {*}$ys]
+    foreach key [array names sx] {
+        if {![info exists sy($key)]} {
+            error "finish_sides: net [lindex [split $key ,] 0] has no rail"
+        }
+        lassign [split $key ,] net side
+        set lo [tcl::mathfunc::min {*}$sy($key)]
+        set hi [tcl::mathfunc::max {*}$sy($key)]
+        if {$net in $shields} {
+            set lo $bottom
+            set hi $top
+        }
+        set x $sx($key)
+        rect m4 [expr {$x - 0.15}] [expr {$lo - 0.145}] [expr {$x + 0.15}] [expr {$hi + 0.145}]
+        foreach y $sy($key) {
+            cut via3 $x $y
+        }
+    }
+
+    set index 1
+    foreach net $pins {
+        set r [lsearch -inline -index 0 $placed $net]
+        if {$r eq ""} {
+            error "finish_sides: port $net has no rail"
+        }
+        lassign $r n y x0 x1
+        setbox $x0 [expr {$y - $h}] [expr {$x0 + 0.3}] [expr {$y + $h}]
+        label $net c m3
+        port make $index
+        incr index
+    }
+}
+
 proc well {x0 y0 x1 y1} {
     rect nwell $x0 $y0 $x1 $y1
 }
@@ -607,11 +717,11 @@ proc tail_pattern {groups} {
 }
 
 proc draw_tail {} {
-    global tail_w tail_l tail_main tail_trim tail_second
+    global tail_w tail_l tail_main tail_trim tail_second tail_third
     new_cell tail
     set gates   {vdda}
     set columns {vdda vdda}
-    foreach net [tail_pattern [list tm $tail_main ttrim $tail_trim tm2 $tail_second]] {
+    foreach net [tail_pattern [list tm $tail_main ttrim $tail_trim tm2 $tail_second tm3 $tail_third]] {
         lappend gates pbias pbias
         lappend columns $net vdda
     }
@@ -620,7 +730,7 @@ proc draw_tail {} {
     lassign [mos_row sg13_lv_pmos 0 0 $tail_w $tail_l $gates $columns] xl yb xr yt
     tap n vdda $xl $xr [expr {$yt + 0.8}]
     well [expr {$xl - 0.5}] [expr {$yb - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
-    finish {vdda tm ttrim tm2 pbias} [expr {$xr + 0.8}] {vdda pbias tm ttrim tm2}
+    finish {vdda tm ttrim tm2 tm3 pbias} [expr {$xr + 0.8}] {vdda pbias tm ttrim tm2 tm3}
     write_cell tail
 }
 
@@ -630,14 +740,17 @@ proc draw_tail {} {
 
 # Stage 1 on top, stage 2 under it with its gates facing up, so that the
 # first-stage output rails serve as both drain rails of stage 1 and gate
-# rails of stage 2. Each output rail lies between its partner and a tail
-# rail: tm, o1n, o1p, tm, tm2 down from stage 1, and tm2, on, op, tm2 under
-# stage 2. The inputs lie between tm rails as well.
+# rails of stage 2. Stage 3 faces stage 2 the same way. Each output rail lies
+# between its partner and a tail rail: tm, o1n, o1p, tm, tm2 down from stage
+# 1, tm2, o2n, o2p, tm2 under stage 2 and tm3, on, op, tm3 under stage 3. The
+# inputs lie between tm rails as well.
 proc draw_preamp {} {
-    global pair_w pair_l pair_ng load_w load_l load_seg load2_w load2_l load2_seg pitch
+    global pair_w pair_l pair_ng load_w load_l load_seg load2_w load2_l load2_seg
+    global load3_w load3_l load3_seg pitch
     new_cell preamp
     set wf [expr {$pair_w / $pair_ng}]
 
+    # stage 1
     set y1 0.0
     set top [expr {$y1 - $wf / 2.0 - 0.55}]
     set from [llength [set ::rails]]
@@ -650,30 +763,55 @@ proc draw_preamp {} {
     tap n tm $xl $xr [expr {$yt + 0.8}]
     well [expr {$xl - 0.5}] [expr {$y1 - $wf / 2.0 - 0.5}] [expr {$xr + 0.5}] [expr {$yt + 1.8}]
 
+    # stage 2
     set g2 [expr {$top - 4 * $pitch}]
     set y2 [expr {$g2 - $wf / 2.0 - 0.77}]
     set top2 [expr {$y2 - $wf / 2.0 - 0.55}]
     set from [llength [set ::rails]]
-    lassign [pair_row 0 $y2 $pair_w $pair_l $pair_ng tm2 o1p on o1n op \
-        {tm2 0 on 1 op 2} {tm2 0 o1p 2 o1n 3} $top2 $g2] xl2 yb2 xr2 yt2
-    widen $from {tm2 on op o1p o1n} $xl2 $xr2
+    lassign [pair_row 0 $y2 $pair_w $pair_l $pair_ng tm2 o1p o2n o1n o2p \
+        {tm2 0 o2n 1 o2p 2} {tm2 0 o1p 2 o1n 3} $top2 $g2] xl2 yb2 xr2 yt2
+    widen $from {tm2 o2n o2p o1p o1n} $xl2 $xr2
     rail tm2 [expr {$top2 - 3 * $pitch}] $xl2 $xr2
+
+    # The stage 3 gate stubs of o2p and o2n cross the stage 2 tap on M2, so
+    # the tap reaches its rail only beyond the second finger from each end
+    # (the dummies' gates stop at tm3, under the tap).
     set tap2 [expr {$top2 - 3 * $pitch - 0.9}]
-    tap n tm2 $xl2 $xr2 $tap2
+    set clear [expr {0.5 + 1.5 * ($pair_l + 0.38) - 0.4}]
+    tap n tm2 $xl2 $xr2 $tap2 [list [expr {$xl2 + $clear}] [expr {$xr2 - $clear}]]
     well [expr {$xl2 - 0.5}] [expr {$tap2 - 1.0}] [expr {$xr2 + 0.5}] [expr {$y2 + $wf / 2.0 + 0.5}]
 
+    # stage 3, its well at least 1.8 um under that of stage 2 (NW.b1)
+    set g3 [expr {$tap2 - 2.6}]
+    set y3 [expr {$g3 - $wf / 2.0 - 0.77}]
+    set top3 [expr {$y3 - $wf / 2.0 - 0.55}]
+    set up [expr {($top2 - $g3) / $pitch}]
+    set from [llength [set ::rails]]
+    lassign [pair_row 0 $y3 $pair_w $pair_l $pair_ng tm3 o2p on o2n op \
+        {tm3 0 on 1 op 2} [list tm3 0 o2p [expr {$up - 2}] o2n [expr {$up - 1}]] \
+        $top3 $g3] xl3 yb3 xr3 yt3
+    widen $from {tm3 on op o2p o2n} $xl3 $xr3
+    rail tm3 [expr {$top3 - 3 * $pitch}] $xl3 $xr3
+    set tap3 [expr {$top3 - 3 * $pitch - 0.9}]
+    tap n tm3 $xl3 $xr3 $tap3
+    well [expr {$xl3 - 0.5}] [expr {$tap3 - 1.0}] [expr {$xr3 + 0.5}] [expr {$y3 + $wf / 2.0 + 0.5}]
+
+    # loads
     set h1 [expr {$load_l / $load_seg}]
-    set ry1 [expr {$tap2 - 1.5 - 3.0 - $h1 / 2.0}]
+    set ry1 [expr {$tap3 - 1.5 - 3.0 - $h1 / 2.0}]
     lassign [load_array 0 $ry1 $load_w $load_l $load_seg o1p o1n] rxl ryb rxr ryt
     set h2 [expr {$load2_l / $load2_seg}]
     set ry2 [expr {$ryb - 1.0 - ($load2_seg + 1) * $pitch - $h2 / 2.0 - 0.98}]
-    lassign [load_array 0 $ry2 $load2_w $load2_l $load2_seg op on] rxl2 ryb2 rxr2 ryt2
+    lassign [load_array 0 $ry2 $load2_w $load2_l $load2_seg o2p o2n] rxl2 ryb2 rxr2 ryt2
+    set h3 [expr {$load3_l / $load3_seg}]
+    set ry3 [expr {$ryb2 - 1.0 - ($load3_seg + 1) * $pitch - $h3 / 2.0 - 0.98}]
+    lassign [load_array 0 $ry3 $load3_w $load3_l $load3_seg op on] rxl3 ryb3 rxr3 ryt3
 
-    set left [expr {min($xl, $rxl, $rxl2) - 0.5}]
-    set right [expr {max($xr, $rxr, $rxr2) + 0.5}]
-    tap p vssa $left $right [expr {$ryb2 - 1.2}]
-    finish {vssa tm tm2 inp inn o1p o1n op on} [expr {$right + 0.8}] \
-        {vssa tm tm2 inp inn o1p o1n op on}
+    set left [expr {min($xl, $rxl, $rxl2, $rxl3) - 0.5}]
+    set right [expr {max($xr, $rxr, $rxr2, $rxr3) + 0.5}]
+    tap p vssa $left $right [expr {$ryb3 - 1.2}]
+    finish_sides {tm o1p tm2 o2p tm3 op vssa} {o1p o1n o2p o2n op on} \
+        {vssa tm tm2 tm3 inp inn o1p o1n op on}
 
     mim_pair $ryb $ryt
     write_cell preamp

@@ -2,7 +2,7 @@
 * tail.sp  PMOS tail mirrors from PBIAS
 *------------------------------------------------------------------------------
 * every device is the bias diode's unit (2u x 2u, 0.25 uA), so each ratio is a count of units
-.subckt tail vdda pbias tm ttrim tm2
+.subckt tail vdda pbias tm ttrim tm2 tm3
 
 * first stage, I_m = 2 uA
 xm0 tm    pbias vdda vdda sg13_lv_pmos w=2u l=2u   $ long channel for matching and output resistance
@@ -28,4 +28,10 @@ xs0 tm2   pbias vdda vdda sg13_lv_pmos w=2u l=2u
 xs1 tm2   pbias vdda vdda sg13_lv_pmos w=2u l=2u
 xs2 tm2   pbias vdda vdda sg13_lv_pmos w=2u l=2u
 xs3 tm2   pbias vdda vdda sg13_lv_pmos w=2u l=2u
+
+* third stage, 1 uA
+xu0 tm3   pbias vdda vdda sg13_lv_pmos w=2u l=2u
+xu1 tm3   pbias vdda vdda sg13_lv_pmos w=2u l=2u
+xu2 tm3   pbias vdda vdda sg13_lv_pmos w=2u l=2u
+xu3 tm3   pbias vdda vdda sg13_lv_pmos w=2u l=2u
 .ends tail

@@ -66,12 +66,14 @@ while j < 3
   alter vt3 dc = $&b3
   alter vt4 dc = $&b4
   alter vt5 dc = $&b5
-  dc vip -0.12 0.12 0.0005
+  * With three stages saturated, a sweep from -120 mV found no operating point at ss_cold for code 63;
+  * +-60 mV holds the largest correction (36 mV at ff_hot) with margin.
+  dc vip -0.06 0.06 0.0005
   let vod = v(xcmp.op) - v(xcmp.on)
   * a meas that finds no crossing leaves vx as it was: set it out of range first, and stop on it
   let vx = 1
   meas dc vx when vod=0
-  if abs(vx) > 0.12
+  if abs(vx) > 0.06
     echo trim_span: no balance point within the sweep at code $&c
     quit 1
   end

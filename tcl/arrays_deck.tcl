@@ -52,8 +52,8 @@ puts $out "xarra vdda 0 slp nodea [join $a] puf_array"
 puts $out "xarrb vdda 0 slp nodeb [join $b] puf_array"
 puts $out {xcal vdda 0 nodea nodeb cal_a calb_a inp inn cal_sw
 xbias vdda 0 iref slp slpb pbias bias
-xtail vdda pbias tm ttrim tm2 tail
-xpre 0 tm tm2 inp inn o1p o1n op on preamp
+xtail vdda pbias tm ttrim tm2 tm3 tail
+xpre 0 tm tm2 tm3 inp inn o1p o1n op on preamp
 xtrim ttrim vmid vmid o1p o1n trim_pair
 * mid-scale gate voltage for the trim pair: about a fifth of VDDA, near the DAC's tap 64
 xrm1 vdda vmid 0 rhigh w=1u l=120u

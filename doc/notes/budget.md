@@ -1,9 +1,10 @@
 # Reliability budget on measured terms
 
-`make budget` (tcl/budget.tcl) draws 40 dies of 64 Gaussian taps, answers the 256 fixed challenges
-with a majority of seven noisy comparisons at 1.2 V 27 C and at the eight other points of
-{1.08, 1.2, 1.32} V x {0, 27, 70} C, and prints the worst intra-HD. It is a calculation, not a
-simulation. Every input is measured and none is scaled to a target; the inputs file is
+The budget calculation was retired once the model bench measured 40 dies a corner (section 5). The
+sections before that describe it as it ran. `make budget` (tcl/budget.tcl) drew 40 dies of 64 Gaussian
+taps, answered the 256 fixed challenges with a majority of seven noisy comparisons at 1.2 V 27 C and at
+the eight other points of {1.08, 1.2, 1.32} V x {0, 27, 70} C, and printed the worst intra-HD. It was a calculation, not a
+simulation. Every input was measured and none was scaled to a target; the inputs file was
 tests/cases/budget_inputs.txt.
 
 ## 1. Inputs and the runs that gave them
@@ -83,3 +84,11 @@ run's per-die figures:
 The inter-HD agrees within 0.007. The budget has no ss_hot or ff_hot inputs, so there is nothing to set
 beside those columns. The model is the measure from now on; `make budget` still repeats ten dies (E2 is
 open until it reads the model bench's per-die offsets or is retired).
+
+## 5. Retired
+
+The calculation, its inputs file and its tests were removed (tcl/budget.tcl, tests/budget.test and
+tests/cases/budget_inputs.txt; the last commit that holds them is 26966ae). Its 40 dies were ten measured
+dies repeated (design review E2), and the model bench now measures each of its 40 dies a corner on the die
+itself, with every term the budget took from other benches. The rows intra_hd and drift read the model
+bench, and no calculation stands beside them.

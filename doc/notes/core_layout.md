@@ -16,18 +16,32 @@ rail through a Metal2 stub and one Via2. Metal4 straps with Via3 join the rails 
 
 | Block     | Arrangement                                                                                  | Area (um2) |
 |-----------|----------------------------------------------------------------------------------------------|-----------:|
-| tail      | one row of 20 fingers, well tap above, straps on the right                                   | 460.3      |
+| tail      | one row of 24 fingers, well tap above, straps on the right                                   | 587.5      |
 | trim_pair | one row of 10 fingers, well tap above, straps on the right                                   | 468.3      |
-| preamp    | stage 1 and 2 rows, stage 1 loads under the MIM pair, stage 2 loads, p+ tap, straps right    | 4144.1     |
+| preamp    | three stage rows, stage 1 loads under the MIM pair, stage 2 and 3 loads, p+ tap, side straps | 6809.3     |
 | latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap             | 1467.6     |
 
-The two preamplifier stages sit in their own wells (tm and tm2). Stage 2 faces stage 1 with its gates up, so
-the first-stage output rails are at once the drain rails of stage 1 and the gate rails of stage 2. Every
-output rail lies between its partner and a tail rail, which gives both sides the same neighbours. From stage 1
-down, the rails are tm, o1n, o1p, tm, tm2, and under stage 2 they are tm2, on, op, tm2. The inputs (inp, inn)
-lie between two tm rails over stage 1, and the trim pair's outputs and gates are stacked the same way between
-ttrim rails. These rails all span the full width of their row. At each load array the links of the series
-segments lie next to the resistor heads, followed by vssa, the two outputs and a vssa shield.
+The three preamplifier stages sit in their own wells (tm, tm2 and tm3), one under the other. Stage 2 faces
+stage 1 with its gates up, so the first-stage output rails are at once the drain rails of stage 1 and the gate
+rails of stage 2. Every output rail lies between its partner and a tail rail, which gives both sides the same
+neighbours. From stage 1 down, the rails are tm, o1n, o1p, tm, tm2, under stage 2 they are tm2, o2n, o2p, tm2,
+and under stage 3 they are tm3, on, op, tm3. The inputs (inp, inn) lie between two tm rails over stage 1, and
+the trim pair's outputs and gates are stacked the same way between ttrim rails. These rails all span the full
+width of their row. At each load array the links of the series segments lie next to the resistor heads,
+followed by vssa, the two outputs and a vssa shield.
+
+Stage 3 faces stage 2 in the same way, so the o2n and o2p drain rails of stage 2 are also the gate rails of
+stage 3. Its gate stubs pass over the stage 2 well tap on Metal2, and that tap therefore reaches its tm2 rail
+only through Via1 and Via2 at its two ends, outside the stubs. The stage 3 well lies 1.87 um under the stage 2
+well (NW.b1 asks for 1.8 um between wells of different nets), and its tm3 tap is under its own drain rails.
+The three load arrays follow under stage 3 in stage order, each gap sized from the number of segments.
+
+The preamp's rails meet Metal4 straps on both sides of the cell. The p side of each output pair (o1p, o2p, op)
+is strapped on the left and its partner on the right at the same distance, and each of their rails runs only
+to its own side. The tail nets and vssa have a strap on each side over the full height of the cell, which
+shields the signal straps from each other. From the cell outward the left columns are tm, o1p, tm2, o2p, tm3,
+op and vssa, and the right columns are the same with o1n, o2n and on. The inputs have one rail each and no
+strap.
 
 The core is wired on Metal1 to Metal4, so the preamp's two kickback capacitors (cap_cmim, 11 um by 30 um, from
 o1p and from o1n to vssa, doc/notes/kickback.md) are placed over the stage 1 loads on Metal5 and TopMetal1,
@@ -49,52 +63,64 @@ The matched groups are arranged as follows.
 |-------------------------|------------------------------------------------------------------------------------------------|
 | preamp input pairs      | per stage, 8 units of two 5 um fingers sharing a drain, A B B A A B B A, a shorted dummy on the stage's tail at each end |
 | trim pair               | 4 units, A B B A, a shorted dummy finger on ttrim at each end                                   |
-| tail                    | 9 pairs of units sharing a drain, tm ttrim tm2 tm ttrim tm tm2 ttrim tm (a palindrome), a shorted dummy on VDDA at each end |
+| tail                    | 11 pairs of units sharing a drain, tm ttrim tm2 tm3 tm ttrim tm tm3 tm2 ttrim tm (a palindrome), a shorted dummy on VDDA at each end |
 | stage 1 loads           | 4 series segments of 41.75 um a load, A B B A A B B A, a shorted dummy at each end              |
 | stage 2 loads           | 8 series segments of 37.5 um a load, the same pattern, a shorted dummy at each end              |
+| stage 3 loads           | as stage 2                                                                                      |
 | latch input pair        | two rows of two fingers, A B over B A, in their own well on ntail                               |
 | latch cross-coupled MOS | mirror images, each device its own row; the clocked tail is split into two fingers on the centre line |
 
 The load segments are joined in series by Metal3 links at alternate ends. LVS merges series resistors, so the
-schematic keeps one 167 um resistor a side in stage 1 and two 150 um halves in stage 2. The kit's head
+schematic keeps one 167 um resistor a side in stage 1 and two 150 um halves in stages 2 and 3. The kit's head
 resistance (80 Ohm um over w) adds under 0.1% to a load for each segment.
 
 ## 3. Results
 
-`signoff run signoff/core.toml -j 2` (DRC 20 s, the core_decision row 47 s) gave SIGNOFF PASS: DRC 0 errors and
-LVS match on all four cells, the two cap_cmim included, PEX written for all four, and the planted fault
-vmid_wiring caught by LVS on trim_pair. The row core_decision (tb/core_decision.sp, extracted core, no
-mismatch) gave the following decision times with the kickback capacitors.
+With the three-stage preamplifier, `signoff run signoff/core.toml -j 2` (DRC 12 s, the core_decision row 43 s)
+gave SIGNOFF PASS: DRC 0 errors and LVS match on all four cells, the two cap_cmim included, PEX written for
+all four, and the planted fault vmid_wiring caught by LVS on trim_pair. The row core_decision
+(tb/core_decision.sp, extracted core, no mismatch) gave the following decision times.
 
 | Corner  | +1 mV: outp after | -1 mV: outn after | Result |
 |---------|------------------:|------------------:|--------|
-| tt      | 2.91 ns           | 2.92 ns           | met    |
-| ss_cold | 6.05 ns           | 6.07 ns           | met    |
-| ff_hot  | 2.17 ns           | 2.22 ns           | met    |
+| tt      | 2.69 ns           | 2.70 ns           | met    |
+| ss_cold | 4.16 ns           | 4.17 ns           | met    |
+| ff_hot  | 2.08 ns           | 2.08 ns           | met    |
 
-Without the capacitors (commit 9d23e34) the same row read 3.17 and 3.19 ns at tt, 6.91 and 6.95 ns at ss_cold,
-and 2.25 and 2.30 ns at ff_hot. The schematic's decision times have not been run with the capacitors.
+`signoff sim signoff/core.toml core_decision --corner tt` read the same 2.70 ns and wrong = 0. The two-stage
+core with the kickback capacitors read 2.91 and 2.92 ns at tt, 6.05 and 6.07 ns at ss_cold, and 2.17 and
+2.22 ns at ff_hot in the same row, and without the capacitors (commit 9d23e34) 3.17 and 3.19 ns at tt, 6.91
+and 6.95 ns at ss_cold, and 2.25 and 2.30 ns at ff_hot. The schematic's decision times have not been run with
+the capacitors.
 
 The times run from the clock source's edge, through the kit's buffer and the level shifter. The wrong-side
 decision at ff_hot of the first cut is gone with the two-stage preamplifier.
 
-The extracted wiring capacitance of each partner net (total to every other net, at tt, the MIM capacitors
-themselves left out) is listed below. The preamp's rows are from the cells.spice of `signoff sim
-signoff/burrid.toml noise --corner tt` with the kickback capacitors, the other rows from before them.
+The drift bench on a nominal die (`signoff sim signoff/burrid.toml drift --corner tt --samples 0`, drawn core
+extracted, the other blocks as schematics) read vos_shift_mv = 0.01 (worst point 1.08 V and 27 C, trim code
+32), which is within the bench's 20 uV bracket. The first cut of section 5 read the same 0.01 mV. The
+two-stage drawn core had read about 0.09 mV on this bench, a run not repeated here.
+
+The extracted wiring capacitance of each partner net (total to every other net, the MIM capacitors themselves
+left out) is listed below. A neighbour of one net is compared with the mirror neighbour of its partner (o1n
+to o2p against o1p to o2n). The preamp's rows are from the preamp netlist written by `signoff run
+signoff/core.toml` with three stages, the other rows from before the kickback capacitors.
 
 | Block     | Nets        | Total (fF)      | Largest difference to one neighbour        |
 |-----------|-------------|-----------------|--------------------------------------------|
-| preamp    | o1p / o1n   | 42.28 / 42.65   | 0.33 fF (o1n to op against o1p to on)      |
-| preamp    | op / on     | 32.34 / 32.41   | 0.48 fF (to vssa)                          |
-| preamp    | inp / inn   | 19.19 / 19.27   | 0.05 fF                                    |
+| preamp    | inp / inn   | 18.16 / 18.17   | under 0.05 fF                              |
+| preamp    | o1p / o1n   | 43.60 / 43.62   | 0.18 fF (to tm2)                           |
+| preamp    | o2p / o2n   | 50.24 / 49.96   | 0.19 fF (to vssa)                          |
+| preamp    | op / on     | 45.21 / 45.07   | 0.15 fF (to tm3)                           |
 | trim_pair | op / on     | 11.97 / 11.98   | 0.06 fF (to ttrim and to the substrate)    |
 | latch     | outp / outn | 32.27 / 32.30   | 0.12 fF (to vssa)                          |
 | latch     | d1 / d2     | 29.33 / 29.37   | under 0.05 fF                              |
 | latch     | gp / gn     | 19.79 / 19.79   | under 0.05 fF                              |
 
 The benches of signoff/burrid.toml were run with `signoff sim signoff/burrid.toml BENCH --corner C`, once on the
-extracted core and once with `--schematic`, before the kickback capacitors were added (doc/notes/kickback.md
-has noise, wake and trim_span with them). Mismatch seeds are the signoff defaults (samples 1 and 2).
+extracted core and once with `--schematic`, before the kickback capacitors and the third stage were added
+(doc/notes/kickback.md has noise, wake and trim_span with the capacitors). Mismatch seeds are the signoff
+defaults (samples 1 and 2).
 
 | Bench, corner         | Figure             | Extracted core              | Schematic                   |
 |-----------------------|--------------------|-----------------------------|-----------------------------|
@@ -115,7 +141,7 @@ The planted fault quarter_trim_tail of signoff/burrid.toml (tests/faults/quarter
 trim tail in a row of its own under the main row, six units 0.5 um wide in place of 2 um, and spice/tail.sp is
 patched to match. On a copy with the patch, `make layout` and `signoff run signoff/core.toml --only drc,lvs`
 gave DRC 0 and LVS match, so the layout checks pass it and trim_span must catch it. The span read by
-`signoff sim signoff/burrid.toml trim_span` on this tree and on the patched copy is listed below.
+`signoff sim signoff/burrid.toml trim_span` on the two-stage tree and on its patched copy is listed below.
 
 | Corner  | half_span_mv, clean | half_span_mv, fault |
 |---------|--------------------:|--------------------:|
@@ -157,6 +183,13 @@ device is now its own row, mirrored about the centre.
 than the stage 2 array's top rails need, and LVS found two nets of four rhigh ends. The gap is now sized from
 the number of segments.
 
+**Preamp straps side by side.** The first cut of the three-stage preamp had every strap on the right, each
+output pair in adjacent columns, so that o2n ran beside op and o1n beside o2p over most of the cell. Extracted
+(the cells.spice of `signoff sim signoff/burrid.toml drift --corner tt --samples 0`), o2n carried 7.07 fF to
+op against 1.67 fF from o2p to on, o1n 3.12 fF to o2p against 1.72 fF from o1p to o2n, and op and on totalled
+43.37 and 39.71 fF. These are the gate-to-drain capacitances of the stage 2 and stage 3 devices. With the
+partner straps on opposite sides and tail shields between them (section 1) each pair agrees within 0.02 fF.
+
 **Kit gate via at short channels.** The reset rows (0.5 um by 0.13 um) failed M2.b because the generator's
 gate via Metal2 sits 0.1 um from the source and drain via Metal2. These rows take the gate via 0.4 um higher
 on Metal1. A single-finger row with one gate net is not given `conn_gates`, whose Metal2 strip runs over the
@@ -167,7 +200,10 @@ they refused 0.2 um vias. The script switches to internal units around each call
 
 ## 6. Open items
 
-- In the preamp the first-stage outputs couple across to the second-stage outputs unequally (o1n to op
-  2.03 fF, o1p to on 1.70 fF), and op has 0.48 fF less to vssa than on.
 - The wiring between the blocks is not drawn. The comparator keeps its wire-load estimates for the nets
-  between the blocks (op, on, o1p, o1n, tm, tm2, ttrim).
+  between the blocks (op, on, o1p, o1n, tm, tm2, tm3, ttrim).
+- The benches of section 3 other than core_decision and drift have not been run on the three-stage core.
+- The patch of the planted fault quarter_trim_tail no longer applies, because the tail's group list in
+  draw_tail now holds tm3. A patch with the same fault against this script gave DRC 0 and LVS match on a copy
+  (`make layout`, `signoff run signoff/core.toml --only drc,lvs`). The trim_span rows with the fault have not
+  been run on the three-stage core.
