@@ -47,6 +47,7 @@ file mkdir $out_dir
 
 set rail_w   0.3
 set pitch    0.6
+set halo     8.0    ;# Magic's side halo in the kit's extraction rules
 
 proc snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -326,7 +327,7 @@ proc finish {wide x_strap {pins {}}} {
 #------------------------------------------------------------------------------
 
 proc finish_mirror {groups pins} {
-    global rails vias rail_w pitch
+    global rails vias rail_w pitch halo
     set h [expr {$rail_w / 2.0}]
     set xs {}
     set ys {}
@@ -383,6 +384,19 @@ proc finish_mirror {groups pins} {
     set shield [lindex $groups 0]
     set step [expr {$pitch + 0.3}]
     set tie [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]
+
+    # The first tie under the shield stays a halo and 0.5 um clear of every
+    # other net's rail. Extraction credits a tie with fringe to any net within
+    # the halo, which only the upper ties of the stack reach, so the partners
+    # of a pair would differ (by 0.12 fF to vssa for outp and outn in the latch).
+    set others {}
+    foreach r $rails {
+        if {[lindex $r 0] ne $shield} {lappend others [lindex $r 1]}
+    }
+    if {[llength $others] > 0} {
+        set clear [expr {[tcl::mathfunc::min {*}$others] - $rail_w - $halo - 0.5 + $step}]
+        set tie [expr {min($tie, $clear)}]
+    }
     set ties {}
     foreach net [concat $firsts $seconds] {
         if {[info exists sy($net,L)] && [info exists sy($net,R)] && ![info exists across($net)]} {

@@ -19,7 +19,7 @@ rail through a Metal2 stub and one Via2. Metal4 straps with Via3 join the rails 
 | tail      | one row of 24 fingers, well tap above, straps on the right                                   | 587.5      |
 | trim_pair | one row of 10 fingers, well tap above, straps on the right                                   | 468.3      |
 | preamp    | three stage rows, stage 1 loads under the MIM pair, stage 2 and 3 loads, p+ tap, side straps | 6809.3     |
-| latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap             | 1467.6     |
+| latch     | VDDA well (tail, cross-coupled PMOS), ntail well (input pair), NMOS rows, p+ tap, tie stack  | 1596.4     |
 
 The three preamplifier stages sit in their own wells (tm, tm2 and tm3), one under the other. Stage 2 faces
 stage 1 with its gates up, so the first-stage output rails are at once the drain rails of stage 1 and the gate
@@ -53,7 +53,9 @@ at the foot of the loads, where two stacks of Via3 and Via4 join it.
 The latch is a mirror image about its centre line, with the outp side on the left. Each of its nets has a
 strap on both sides, and a rail runs only to the strap on its own side. The two straps of a partner net are
 joined by a tie rail under the cell. The ties are stacked in the order outp, d1, gp, gn, d2, outn between two
-VSSA shield rails, and every strap of a tied net spans the whole tie stack.
+VSSA shield rails, and every strap of a tied net spans the whole tie stack. The stack is placed at least
+8.5 um under every rail of another net, outside the 8 um side halo of the kit's Magic extraction rules, so
+that neither end of the stack couples to the rest of the cell.
 
 ## 2. Matching
 
@@ -87,7 +89,9 @@ all four, and the planted fault vmid_wiring caught by LVS on trim_pair. The row 
 | ss_cold | 4.16 ns           | 4.17 ns           | met    |
 | ff_hot  | 2.08 ns           | 2.08 ns           | met    |
 
-`signoff sim signoff/core.toml core_decision --corner tt` read the same 2.70 ns and wrong = 0. The two-stage
+With the latch's tie stack moved clear of the halo (section 5), the same command read the slower sign at
+2.72 ns at tt, 4.22 ns at ss_cold and 2.09 ns at ff_hot, SIGNOFF PASS (core.toml run of the working tree on
+3209d8c). `signoff sim signoff/core.toml core_decision --corner tt` read 2.70 ns and wrong = 0 before that move. The two-stage
 core with the kickback capacitors read 2.91 and 2.92 ns at tt, 6.05 and 6.07 ns at ss_cold, and 2.17 and
 2.22 ns at ff_hot in the same row, and without the capacitors (commit 9d23e34) 3.17 and 3.19 ns at tt, 6.91
 and 6.95 ns at ss_cold, and 2.25 and 2.30 ns at ff_hot. The schematic's decision times have not been run with
@@ -113,9 +117,9 @@ signoff/core.toml` with three stages, the other rows from before the kickback ca
 | preamp    | o2p / o2n   | 50.24 / 49.96   | 0.19 fF (to vssa)                          |
 | preamp    | op / on     | 45.21 / 45.07   | 0.15 fF (to tm3)                           |
 | trim_pair | op / on     | 11.97 / 11.98   | 0.06 fF (to ttrim and to the substrate)    |
-| latch     | outp / outn | 32.27 / 32.30   | 0.12 fF (to vssa)                          |
-| latch     | d1 / d2     | 29.33 / 29.37   | under 0.05 fF                              |
-| latch     | gp / gn     | 19.79 / 19.79   | under 0.05 fF                              |
+| latch     | outp / outn | 34.071 / 34.072 | under 0.003 fF                             |
+| latch     | d1 / d2     | 31.568 / 31.567 | under 0.003 fF                             |
+| latch     | gp / gn     | 21.572 / 21.571 | under 0.003 fF                             |
 
 The benches of signoff/burrid.toml were run with `signoff sim signoff/burrid.toml BENCH --corner C`, once on the
 extracted core and once with `--schematic`, before the kickback capacitors and the third stage were added
@@ -175,6 +179,19 @@ net's full strap ended at its own tie, so the strap of outn (lowest tie) was 4.5
 (highest tie) and crossed four more ties. Running every strap of a tied net over the whole stack brought the
 difference to 0.04 fF (`signoff run signoff/core.toml`, extracted latch at tt).
 
+**Latch tie stack within the extraction halo.** With no mismatch the two-stage drawn core's trimmed offset
+moved by 0.09 mV at tt and 0.19 mV at ff_hot over supply and temperature, where the schematic held within the
+drift bench's 20 uV bracket (`signoff sim signoff/burrid.toml drift --samples 0`, run on a clone of 26966ae).
+With the latch alone from its schematic the shift fell to 0.01 mV, and with the preamp alone from its schematic
+it stayed at 0.11 mV. Averaging every partner capacitance in the extracted latch also gave 0.01 mV. The tie
+stack sat 1.5 um under the VSSA tap. Its upper ties lay within the 8 um side halo of the reset rows' rails and
+its lower ties had nothing under them, so extraction gave the partners unequal fringe: outn to vssa 5.508 fF
+against 5.388 fF for outp, and d1 and d2 to the outputs 0.04 fF apart. Reversing the tie order reversed every
+difference. The stack now lies a halo and 0.5 um under every other rail (`finish_mirror`), which leaves every
+partner within 0.003 fF, for 5.3 um more height (1467.6 to 1596.4 um2) and about 2 fF more on each tied net.
+The worst core_decision time at ss_cold went from 6.07 to 6.20 ns on the two-stage core. On that core the
+nominal drift then read 0.01 mV at tt and at ff_hot.
+
 **Gate pads at 0.13 um.** The cross-coupled NMOS drawn as one row of two fingers with two gate nets shorted
 outp to outn (LVS) and broke M1.b, because the pads of two gate nets side by side touch at l = 0.13 um. Each
 device is now its own row, mirrored about the centre.
@@ -203,7 +220,6 @@ they refused 0.2 um vias. The script switches to internal units around each call
 - The wiring between the blocks is not drawn. The comparator keeps its wire-load estimates for the nets
   between the blocks (op, on, o1p, o1n, tm, tm2, tm3, ttrim).
 - The benches of section 3 other than core_decision and drift have not been run on the three-stage core.
-- The patch of the planted fault quarter_trim_tail no longer applies, because the tail's group list in
-  draw_tail now holds tm3. A patch with the same fault against this script gave DRC 0 and LVS match on a copy
-  (`make layout`, `signoff run signoff/core.toml --only drc,lvs`). The trim_span rows with the fault have not
-  been run on the three-stage core.
+- The patch of the planted fault quarter_trim_tail was rewritten for the tail's group list with tm3. On a
+  copy it gave DRC 0 and LVS match (`make layout`, `signoff run signoff/core.toml --only drc,lvs`), so the
+  faults check of signoff/burrid.toml relies on trim_span to catch it.
