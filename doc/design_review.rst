@@ -154,11 +154,11 @@ are in the README's table of results.
    * - E2
      - The budget's worst of 40 dies was the worst of 10 repeated.
      - moderate
-     - The model bench measures 40 dies a corner (rows intra_hd and drift read them); ``doc/notes/budget.md`` section 4 compares the budget with them. ``make budget`` still repeats ten dies: open until it reads the 40 measured dies or is retired.
+     - The model bench measures 40 dies a corner (rows intra_hd and drift read them); ``doc/notes/budget.md`` section 4 compares the budget with them. ``make budget`` was retired with its inputs and tests (``doc/notes/budget.md`` section 5), so no figure of the project repeats a die. Closed.
    * - E3
      - The drawn core adds a drift common to every die (+0.09 mV at tt, +0.19 mV at ff_hot with no mismatch).
      - moderate
-     - Open; no run of this cut has located it.
+     - Found in the latch: its tie stack lay within the 8 um side halo of Magic's extraction under its upper ties only, so outn extracted 0.12 fF more to vssa than outp (with the latch from its schematic the shift fell to 0.01 mV). The stack now lies a halo clear of every other rail (``layout/core.tcl``, ``finish_mirror``; ``doc/notes/core_layout.md`` section 5). Project row drift_nominal (drift bench, no mismatch, at most 0.03 mV at tt and ff_hot): 0.01 mV at ff_hot on the three-stage core (``signoff sim signoff/burrid.toml drift --corner ff_hot --samples 0``, extracted core, working tree of fbf9c14); CI run below for both corners.
    * - E4
      - The first stage's 0.5 pF nodes may carry part of one vote into the next.
      - moderate

@@ -16,10 +16,12 @@ set chal [lindex [challenges::read [file join $root tests cases challenges.txt]]
 set t0 [clock milliseconds]
 
 # Sessions, trim and offset at each point
-# The full deck measures the arrays at each point and the reduced deck of the same die makes every
-# comparison (tcl/offset_bench.tcl).
-offset::open_die $dir $root $stdcells $chal [file join $dir session.log]
-set die [offset::drift_die]
+# The full deck measures the arrays and the DAC's outputs at each point, the reduced deck of the same die
+# makes the production search and the held deck every flip search (tcl/offset_bench.tcl).
+offset::open_die $dir $root $stdcells $chal [file join $dir session.log] 1
+# A bracket of 5 uV, so that a nominal die's shift is read well inside the drift_nominal row's 0.03 mV
+set offset::resolution 5e-6
+set die [offset::drift_die {} held]
 dict with die {}
 set iterations [offset::iterations]
 offset::finish
@@ -42,6 +44,7 @@ puts "array_ca_ff = [format %.2f [expr {$ca * 1e15}]]"
 puts "array_cb_ff = [format %.2f [expr {$cb * 1e15}]]"
 puts "evaluations = $offset::comparisons"
 puts "evaluations_full = [dict get $offset::runs full]"
+puts "evaluations_held = [dict get $offset::runs held]"
 puts "stopped_early = $offset::halted"
 puts "retried = $offset::retried"
 puts "reused_reads = $offset::reused"

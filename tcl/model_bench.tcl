@@ -49,11 +49,11 @@ dict set laws [offset::point_name {*}$offset::reference] $reference_law
 set t_cells [clock milliseconds]
 
 # Comparator trimmed once
-# The drift bench's method on the offset decks of the same seed (tcl/offset_bench.tcl), and the noise at
-# each point on the full deck at the held code.
+# The drift bench's method on the offset decks of the same seed (tcl/offset_bench.tcl), every flip on the
+# held deck, and the noise at each point on the full deck at the held code and the point's flip.
 set noise {}
-offset::open_die $dir $root $stdcells [lindex $words 0] [file join $dir session.log]
-set die [offset::drift_die {dict set ::noise $name [offset::noise $code]}]
+offset::open_die $dir $root $stdcells [lindex $words 0] [file join $dir session.log] 1
+set die [offset::drift_die {dict set ::noise $name [offset::noise $code $flip]} held]
 set retried $offset::retried
 offset::finish
 set t_offset [clock milliseconds]

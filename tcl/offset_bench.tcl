@@ -23,12 +23,12 @@ namespace eval offset {
     # the production reads' answers by code at the present supply and temperature, and the re-reads answered
     variable reads {}
     variable reused 0
-    # the sessions by deck (full, reduced), the deck that compare uses, and each idle deck's state
+    # the sessions by deck (full, reduced, held), the deck that compare uses, and each idle deck's state
     variable decks {}
     variable kind full
     variable idle
     array set idle {}
-    variable runs {full 0 reduced 0}
+    variable runs {full 0 reduced 0 held 0}
     # each deck's last comparison: code, cal, step and compare's values
     variable latest {}
     # the sessions' run folder
@@ -68,8 +68,26 @@ proc offset::reduced_deck {root stdcells} {
     return $c
 }
 
-# Comparator, input switches, bias, clock, CMP receiver and DAC
-proc offset::Lead {root stdcells} {
+# The reduced deck without the trim DAC, for comparisons at the held code: VTRIM and VMID are Thevenin
+# stand-ins as the array nodes are, set from the full deck at each point. The DAC is the last instance of the
+# leading part, so every draw before it stays that of the full deck.
+proc offset::held_deck {root stdcells} {
+    set c [Lead $root $stdcells 0]
+    append c "* array and DAC stand-ins\n"
+    foreach {port node} {a nodea b nodeb trim vtrim mid vmid} {
+        append c "vth_$port th_$port 0 dc 0.2\nrth_$port th_$port $node 1meg\ncth_$port $node 0 1f\n"
+    }
+    append c "* static logic at the VDDA rail\n"
+    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
+        append c "vl_$pin $pin 0 dc 0\nvl_${pin}b ${pin}b 0 dc 1.2\n"
+    }
+    append c [Probes]
+    append c ".end\n"
+    return $c
+}
+
+# Comparator, input switches, bias, clock, CMP receiver and, unless dac is 0, the DAC
+proc offset::Lead {root stdcells {dac 1}} {
     set c [bench::preamble "offset bench circuit" $stdcells \
         [list $root/spice/puf_array.sp $root/spice/comparator.sp] {} 1.2]
     append c "xcmp vdda 0 pbias slpb inp inn vtrim vmid ckb cmp comparator
@@ -82,10 +100,11 @@ xb_ck ck_d p_ck vddd 0 sg13g2_buf_1
 xls_ck vddd vdda 0 ck_d ck ckb lvl_shift
 * the controller's input that CMP drives
 xrcv cmp_v cmp vddd 0 sg13g2_buf_1
-xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac
-* differential step in series with node B's side
-vstep nodeb_s nodeb dc 0
 "
+    if {$dac} {
+        append c "xdac vdda 0 slp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b cal calb vtrim vmid trim_dac\n"
+    }
+    append c "* differential step in series with node B's side\nvstep nodeb_s nodeb dc 0\n"
     return $c
 }
 
@@ -112,13 +131,14 @@ xarrb vdda 0 slp nodeb [join $sb] puf_array
         append c "xls_$pin vddd vdda 0 ${pin}_d $pin ${pin}b lvl_shift\n"
     }
     append c "* test current from node B into node A, for the arrays' resistance\nitest nodeb nodea dc 0\n"
+    append c "* test current from VMID into VTRIM, for the DAC's\nitrim vmid vtrim dc 0\n"
     append c [Probes]
     return $c
 }
 
-# AC current sources on the array nodes, for their capacitance
+# AC current sources on the array nodes and the DAC's outputs, for their capacitance
 proc offset::Probes {} {
-    return "iac_a 0 nodea dc 0 ac 0\niac_b 0 nodeb dc 0 ac 0\n"
+    return "iac_a 0 nodea dc 0 ac 0\niac_b 0 nodeb dc 0 ac 0\niac_trim 0 vtrim dc 0 ac 0\niac_mid 0 vmid dc 0 ac 0\n"
 }
 
 #------------------------------------------------------------------------------
@@ -137,16 +157,16 @@ proc offset::start {dir text log {quick 0} {kind full}} {
     variable halted 0
     variable retried 0
     variable reused 0
-    variable runs {full 0 reduced 0}
-    if {$kind ni {full reduced}} {
+    variable runs {full 0 reduced 0 held 0}
+    if {$kind ni {full reduced held}} {
         error "offset: no deck kind $kind"
     }
-    set name [expr {$kind eq "full" ? "offset_bench.sp" : "offset_reduced.sp"}]
+    set name [dict get {full offset_bench.sp reduced offset_reduced.sp held offset_held.sp} $kind]
     set f [open [file join $dir $name] w]
     puts -nonewline $f $text
     close $f
     set id [ngspice::start $name $dir -timeout 300 -log $log]
-    ngspice::run $id {{option noinit} {save nodea nodeb cmp vdda#branch xcmp.outp xcmp.outn xcmp.op xcmp.on}}
+    ngspice::run $id {{option noinit} {save nodea nodeb vtrim vmid cmp vdda#branch xcmp.outp xcmp.outn xcmp.op xcmp.on}}
     if {$quick} {
         ngspice::run $id {{option noopiter}}
     }
@@ -566,19 +586,42 @@ proc offset::Halve {code lo hi resolution} {
 # The arrays' nodes on the full deck at code with CAL low and no step: a DC sweep of the test current from
 # 0 to current. Its first point is the operating point, and the second, one continuation step on, gives each
 # array's resistance. Returns a dict of va, vb, ra, rb, dv (V(A) - V(B) at the first point) and idd.
+# With a held deck open, the DAC's test current (VMID into VTRIM) is swept around that as an outer loop to
+# twice current, which adds vtrim and vmid from the first point and rtrim and rmid from the third and fifth
+# (array current 0); the first two points stay as they were. The resistances are not taken from the first
+# point: at ff_hot the operating point's VTRIM and VMID sat up to 70 uV off the continuation points in
+# common mode, which made one resistance negative on two dies of ten.
 proc offset::arrays_port {code {current 1e-9}} {
     variable session
+    variable decks
     use full
-    set commands [list {destroy all} {*}[Sources $code 0 0] "dc itest 0 $current $current" \
-        "let points = length(v(nodea))" \
+    set dac [dict exists $decks held]
+    set sweep "dc itest 0 $current $current"
+    set names {points va0 va1 vb0 vb1 idd0}
+    set lets [list "let points = length(v(nodea))" \
         {let va0 = v(nodea)[0]} {let va1 = v(nodea)[1]} {let vb0 = v(nodeb)[0]} {let vb1 = v(nodeb)[1]} \
-        {let idd0 = i(vdda)[0]} "print points va0 va1 vb0 vb1 idd0"]
-    set v [ngspice::values [ngspice::run $session $commands] {points va0 va1 vb0 vb1 idd0}]
-    if {[dict get $v points] != 2} {
-        error "offset: the test current's sweep has [dict get $v points] points, not 2"
+        {let idd0 = i(vdda)[0]}]
+    if {$dac} {
+        append sweep " itrim 0 [expr {2 * $current}] $current"
+        lappend names vt0 vt2 vt4 vm0 vm2 vm4
+        lappend lets {let vt0 = v(vtrim)[0]} {let vt2 = v(vtrim)[2]} {let vt4 = v(vtrim)[4]} \
+            {let vm0 = v(vmid)[0]} {let vm2 = v(vmid)[2]} {let vm4 = v(vmid)[4]}
+    }
+    set commands [list {destroy all} {*}[Sources $code 0 0] $sweep {*}$lets "print [join $names]"]
+    set v [ngspice::values [ngspice::run $session $commands] $names]
+    set expected [expr {$dac ? 6 : 2}]
+    if {[dict get $v points] != $expected} {
+        error "offset: the test current's sweep has [dict get $v points] points, not $expected"
     }
     set result [thevenin [dict get $v va0] [dict get $v va1] [dict get $v vb0] [dict get $v vb1] $current]
     dict set result idd [expr {-[dict get $v idd0]}]
+    if {$dac} {
+        set t [thevenin [dict get $v vt2] [dict get $v vt4] [dict get $v vm2] [dict get $v vm4] $current]
+        dict set result vtrim [dict get $v vt0]
+        dict set result vmid [dict get $v vm0]
+        dict set result rtrim [dict get $t ra]
+        dict set result rmid [dict get $t rb]
+    }
     return $result
 }
 
@@ -605,7 +648,7 @@ proc offset::thevenin {va0 va1 vb0 vb1 current} {
 # arrays' resistance and the capacitance are both in it.
 proc offset::node_capacitance {port} {
     variable session
-    set node [dict get {a nodea b nodeb} $port]
+    set node [dict get {a nodea b nodeb trim vtrim mid vmid} $port]
     set commands [list "alter @iac_$port\[acmag\]=1" "ac lin 1 1k 1k" \
         "let zr = real(v($node))" "let zi = imag(v($node))" "print zr zi" "alter @iac_$port\[acmag\]=0"]
     set v [ngspice::values [ngspice::run $session $commands] {zr zi}]
@@ -622,7 +665,7 @@ proc offset::capacitance {zr zi f} {
 }
 
 # Sets the reduced deck's stand-ins from ports (arrays_port's dict) and, when given, the arrays' own
-# capacitances ca and cb.
+# capacitances ca and cb. A held deck gets the same, and the DAC's from ports.
 proc offset::stand_in {ports {ca ""} {cb ""}} {
     variable decks
     set commands {}
@@ -634,6 +677,23 @@ proc offset::stand_in {ports {ca ""} {cb ""}} {
         }
     }
     ngspice::run [dict get $decks reduced] $commands
+    if {[dict exists $decks held]} {
+        foreach port {trim mid} {
+            lappend commands "alter vth_$port dc=[format %.12g [dict get $ports v$port]]" \
+                "alter rth_$port [format %.8g [dict get $ports r$port]]"
+        }
+        ngspice::run [dict get $decks held] $commands
+    }
+}
+
+# The held deck's stand-in capacitances: the arrays' own (ca, cb) and the DAC's own on VTRIM and VMID (ct, cm).
+proc offset::held_capacitance {ca cb ct cm} {
+    variable decks
+    set commands {}
+    foreach port {a b trim mid} c [list $ca $cb $ct $cm] {
+        lappend commands "alter cth_$port [format %.8g $c]"
+    }
+    ngspice::run [dict get $decks held] $commands
 }
 
 # The arrays' own capacitance on each node: the full deck's capacitance at the node less the reduced
@@ -657,6 +717,34 @@ proc offset::arrays_capacitance {code ports} {
         lappend own $c
     }
     stand_in $ports {*}$own
+    if {[dict exists $offset::decks held]} {
+        dac_capacitance $code {*}$own
+    }
+    return $own
+}
+
+# The DAC's own capacitance on VTRIM and VMID, as arrays_capacitance finds the arrays': the reduced deck's
+# capacitance at the node less the held deck's with a negligible stand-in, both at code with CAL low. Sets
+# the held deck's capacitances (ca, cb the arrays' own) and returns {ct cm}.
+proc offset::dac_capacitance {code ca cb} {
+    set was $offset::kind
+    use reduced
+    ngspice::run $offset::session [Sources $code 0 0]
+    set with [list [node_capacitance trim] [node_capacitance mid]]
+    held_capacitance $ca $cb 1e-18 1e-18
+    use held
+    ngspice::run $offset::session [Sources $code 0 0]
+    set without [list [node_capacitance trim] [node_capacitance mid]]
+    set own {}
+    foreach w $with o $without port {VTRIM VMID} {
+        set c [expr {$w - $o}]
+        if {$c <= 0} {
+            error "offset: $port has no DAC capacitance ([format %.4g $w] F with the DAC, [format %.4g $o] F without)"
+        }
+        lappend own $c
+    }
+    held_capacitance $ca $cb {*}$own
+    use $was
     return $own
 }
 
@@ -664,9 +752,13 @@ proc offset::arrays_capacitance {code ports} {
 # A die's offset at a point
 #------------------------------------------------------------------------------
 
-# Starts both sessions of a die in dir at 1.2 V and the header's temperature, the reduced deck in use.
-proc offset::open_die {dir root stdcells chal log} {
+# Starts both sessions of a die in dir at 1.2 V and the header's temperature, the reduced deck in use. With
+# held set, a third session runs the held deck.
+proc offset::open_die {dir root stdcells chal log {held 0}} {
     start $dir [deck $root $stdcells $chal] $log 1 full
+    if {$held} {
+        start $dir [held_deck $root $stdcells] $log 1 held
+    }
     start $dir [reduced_deck $root $stdcells] $log 1 reduced
 }
 
@@ -686,13 +778,135 @@ proc offset::arrays {code} {
     return $ports
 }
 
-# The offset at code from a flip search on the reduced deck around guess (V) with a first bracket of width:
-# a dict of vos, flip, lo, hi and probes. ports is the point's arrays_port dict.
-proc offset::vos_at {code ports guess width} {
-    use reduced
-    set found [flip $code [expr {[dict get $ports dv] + $guess}] $width]
+# The offset at code from a flip search on the reduced deck (or the deck kind) around guess (V) with a first
+# bracket of width: a dict of vos, flip, lo, hi and probes. ports is the point's arrays_port dict.
+proc offset::vos_at {code ports guess width {kind reduced}} {
+    variable resolution
+    use $kind
+    set found [flip $code [expr {[dict get $ports dv] + $guess}] $width $resolution]
     dict set found vos [vos [dict get $found flip] [dict get $ports dv]]
     return $found
+}
+
+#------------------------------------------------------------------------------
+# DC balance
+#------------------------------------------------------------------------------
+
+# The step at which the preamplifier's output, V(op) - V(on), crosses zero with the latch in reset (the
+# clock is low at the operating point), on the held deck at code with CAL low. A DC sweep of the step over
+# guess plus or minus half in increments (V, guess a Vos as in vos_at); where the crossing lies outside,
+# the sweep moves to the crossing that its ends extrapolate, up to three times. Returns a dict of vos, step,
+# gain (the preamplifier's, at the crossing) and sweeps.
+proc offset::balance {code ports guess {half 100e-6} {increment 20e-6}} {
+    use held
+    set dv [dict get $ports dv]
+    set centre [expr {$dv + $guess}]
+    for {set sweeps 1} {$sweeps <= 4} {incr sweeps} {
+        lassign [Sweep $code [expr {$centre - $half}] [expr {$centre + $half}] $increment] steps diffs
+        set found [crossing $steps $diffs]
+        if {[dict size $found]} {
+            dict set found vos [vos [dict get $found step] $dv]
+            dict set found sweeps $sweeps
+            return $found
+        }
+        set centre [extrapolate $steps $diffs]
+        if {$sweeps >= 2} {
+            set half [expr {4 * $half}]
+            set increment [expr {4 * $increment}]
+        }
+    }
+    error "offset: no balance near [format %.4f [expr {($dv + $guess) * 1e3}]] mV at code $code"
+}
+
+# One DC sweep of the step from lo to hi; returns {steps diffs}, the steps and V(op) - V(on) at each.
+# The sweep is told to stop half an increment beyond hi, because ngspice's count of the points of a sweep
+# to hi itself can come out one short in rounding.
+proc offset::Sweep {code lo hi increment} {
+    variable session
+    set n [expr {int(round(($hi - $lo) / $increment)) + 1}]
+    set stop [expr {$lo + ($n - 0.5) * $increment}]
+    set commands [list {destroy all} {*}[Sources $code 0 $lo] \
+        "dc vstep [format %.9g $lo] [format %.9g $stop] [format %.9g $increment]" \
+        "let vd = v(xcmp.op) - v(xcmp.on)" "let points = length(vd)"]
+    set names {points}
+    set steps {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend commands "let d$i = vd\[$i\]"
+        lappend names d$i
+        lappend steps [expr {$lo + $i * $increment}]
+    }
+    lappend commands "print [join $names]"
+    set lines [ngspice::run $session $commands]
+    if {[halt_count $lines]} {
+        error "offset: a stop breakpoint halted the DC sweep of the step"
+    }
+    set v [ngspice::values $lines $names]
+    if {[dict get $v points] != $n} {
+        error "offset: the step's sweep has [dict get $v points] points, not $n"
+    }
+    set diffs {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend diffs [dict get $v d$i]
+    }
+    return [list $steps $diffs]
+}
+
+# The first zero crossing of diffs over rising steps, by linear interpolation between its two neighbours:
+# a dict of step and gain (the fall of diffs per volt of step there), or an empty dict when diffs keep one
+# sign. diffs must fall with the step, as V(op) - V(on) does; a rising crossing is an error.
+proc offset::crossing {steps diffs} {
+    if {[llength $steps] < 2 || [llength $steps] != [llength $diffs]} {
+        error "offset: [llength $steps] steps and [llength $diffs] values do not make a sweep"
+    }
+    foreach value [concat $steps $diffs] {
+        if {![ngspice::is_number $value]} {
+            error "offset: $value is not a number"
+        }
+    }
+    for {set i 1} {$i < [llength $steps]} {incr i} {
+        set s1 [lindex $steps [expr {$i - 1}]]
+        set s2 [lindex $steps $i]
+        set d1 [lindex $diffs [expr {$i - 1}]]
+        set d2 [lindex $diffs $i]
+        if {$s2 <= $s1} {
+            error "offset: the steps do not rise at $s2"
+        }
+        if {($d1 < 0 && $d2 >= 0) || ($d1 <= 0 && $d2 > 0)} {
+            error "offset: V(op) - V(on) rises through zero at [format %.4f [expr {$s1 * 1e3}]] mV"
+        }
+        if {($d1 > 0 && $d2 <= 0) || ($d1 >= 0 && $d2 < 0)} {
+            set gain [expr {($d1 - $d2) / ($s2 - $s1)}]
+            return [dict create step [expr {$s1 + $d1 / $gain}] gain $gain]
+        }
+    }
+    return {}
+}
+
+# The crossing that a straight line through a sweep's ends reaches; an error when they do not fall.
+proc offset::extrapolate {steps diffs} {
+    set s1 [lindex $steps 0]
+    set s2 [lindex $steps end]
+    set d1 [lindex $diffs 0]
+    set d2 [lindex $diffs end]
+    if {$s2 <= $s1 || $d2 >= $d1} {
+        error "offset: V(op) - V(on) does not fall from [format %.4f [expr {$s1 * 1e3}]] to\
+            [format %.4f [expr {$s2 * 1e3}]] mV"
+    }
+    return [expr {$s1 + $d1 * ($s2 - $s1) / ($d1 - $d2)}]
+}
+
+# The latch's share of the offset carried from the reference to a point: share (V, input-referred at the
+# reference) as a constant at the latch's input, so divided by the preamplifier's gain there.
+proc offset::share_at {share reference_gain gain} {
+    foreach value [list $share $reference_gain $gain] {
+        if {![ngspice::is_number $value]} {
+            error "offset: $value is not a number"
+        }
+    }
+    if {$reference_gain <= 0 || $gain <= 0} {
+        error "offset: preamplifier gain not positive ($reference_gain at the reference, $gain here)"
+    }
+    return [expr {$share * $reference_gain / $gain}]
 }
 
 # Same-die check of a production search made on the reduced deck (trim::search's dict): the full deck
@@ -738,6 +952,35 @@ proc offset::check_flip {code flip {margin 30e-6}} {
         error "offset: the full deck reads $below at $at mV - [expr {$margin * 1e6}] uV and $above at\
             $at mV + [expr {$margin * 1e6}] uV, so the reduced deck is not the same die"
     }
+}
+
+# Same-die check of the held deck: the reduced and the held deck compare at code with CAL low (where the
+# DAC's stand-ins are set) and step, the reduced deck's last comparison serving when it was that one. Both
+# have the arrays' stand-ins, so they differ only in the DAC. V(A) - V(B) must agree within 1 uV and the
+# latch's input within limit (V), which is about 1 uV at the input behind the preamplifier's gain of about
+# 200; a die of other draws misses by millivolts. On 20 dies the decks read 23 to 36 uV apart at the latch,
+# about 0.15 uV at the input. The full deck is no reference here: its V(A) - V(B) differs from the
+# stand-ins' by up to 0.3 uV, which is 0.1 mV at the latch. Returns a dict of dv and latch, held less
+# reduced.
+proc offset::check_held {code step {limit 200e-6}} {
+    variable latest
+    set was $offset::kind
+    if {![dict exists $latest reduced] || [dict get $latest reduced code] != $code
+            || [dict get $latest reduced cal] != 0 || [dict get $latest reduced step] != $step} {
+        use reduced
+        compare $code 0 $step
+    }
+    set reduced [dict get $latest reduced values]
+    use held
+    set held [compare $code 0 $step]
+    use $was
+    set dv [expr {([dict get $held va] - [dict get $held vb]) - ([dict get $reduced va] - [dict get $reduced vb])}]
+    set latch [expr {[dict get $held vlatch] - [dict get $reduced vlatch]}]
+    if {abs($dv) > 1e-6 || abs($latch) > $limit} {
+        error "offset: the held deck is not the reduced deck's die: V(A) - V(B) [format %.4f [expr {$dv * 1e6}]] uV\
+            and latch input [format %.4f [expr {$latch * 1e3}]] mV off"
+    }
+    return [dict create dv $dv latch $latch]
 }
 
 # Same-die check of the static state: one comparison on the reduced deck with the code, CAL and step of the
@@ -836,19 +1079,75 @@ proc offset::predict {vos volts celsius reference} {
 namespace eval offset {
     variable reference {1.2 27}
     variable points {{1.2 27} {1.08 27} {1.32 27} {1.2 0} {1.08 0} {1.32 0} {1.2 70} {1.08 70} {1.32 70}}
+    # flip bracket at each point (V)
+    variable resolution 20e-6
+}
+
+# The offset at the held code at the present point by method, on the stand-ins of ports (arrays_port's dict):
+#   flip     a flip search on the reduced deck
+#   held     a flip search on the held deck
+#   balance  a flip search on the held deck at the reference; elsewhere the DC balance on the held deck plus
+#            the latch's share, which is the reference's flip less its balance, held at the latch's input
+# The first bracket is centred on the Vos predicted from the points that the method measured before, in the
+# dict of the variable state names (vos by point name, and share and gain after the reference). Returns a
+# dict of vos and the method's own figures, and records the vos in the state.
+proc offset::at_point {method code point ports stateVar} {
+    variable reference
+    upvar 1 $stateVar state
+    if {$method ni {flip held balance}} {
+        error "offset: no method $method"
+    }
+    if {![dict exists $state vos]} {
+        dict set state vos {}
+    }
+    lassign $point volts celsius
+    set name [point_name $volts $celsius]
+    if {$point eq $reference} {
+        set guess 0.0
+        set width 0.00064
+    } else {
+        set guess [predict [dict get $state vos] $volts $celsius $reference]
+        set width 80e-6
+    }
+    switch $method {
+        flip { set found [vos_at $code $ports $guess $width] }
+        held { set found [vos_at $code $ports $guess $width held] }
+        balance {
+            if {$point eq $reference} {
+                set found [vos_at $code $ports $guess $width held]
+                set dc [balance $code $ports [dict get $found vos]]
+                dict set state share [expr {[dict get $found vos] - [dict get $dc vos]}]
+                dict set state gain [dict get $dc gain]
+                set share [dict get $state share]
+            } else {
+                set found [balance $code $ports $guess]
+                set dc $found
+                set share [share_at [dict get $state share] [dict get $state gain] [dict get $dc gain]]
+                dict set found vos [expr {[dict get $dc vos] + $share}]
+            }
+            dict set found dc [dict get $dc vos]
+            dict set found gain [dict get $dc gain]
+            dict set found share $share
+        }
+    }
+    dict set state vos $name [dict get $found vos]
+    return $found
 }
 
 # The production trim at 1.2 V and 27 C, then the offset at the held code at every point, on the sessions
-# that open_die started. The trim runs on the reduced deck with the stand-ins measured at code 32 (V(A) -
-# V(B) moves by less than 0.1 uV with the code), and the code is held once the full deck has read c and
-# c + 1 alike. At each point, Vos = flip - (V(A) - V(B)), its first bracket centred on the Vos predicted
-# from the points already measured; at the reference the full deck must read the flip as the reduced deck
-# does. With each set, the script runs at every point with the variables point, name and code set, while
-# the full deck is at that point. Returns a dict: code, trimmed (trim::search's dict), ca, cb, and the dicts
-# vos, dv and idd by point name.
-proc offset::drift_die {{each ""}} {
+# that open_die started (methods held and balance need its held deck). The trim runs on the reduced deck
+# with the stand-ins measured at code 32 (V(A) - V(B) moves by less than 0.1 uV with the code), and the code
+# is held once the full deck has read c and c + 1 alike. At each point, Vos by method (offset::at_point); at
+# the reference the full deck must read the flip as the reduced or held deck does, and a held deck must
+# compare as the reduced deck does. With each set, the script runs at every point with the variables point,
+# name, code and ports set, while the full deck is at that point. Returns a dict: code, trimmed
+# (trim::search's dict), ca, cb, and the dicts vos, dv, idd and seconds (the time of the method) by point name.
+proc offset::drift_die {{each ""} {method flip}} {
     variable reference
     variable points
+    if {$method ni {flip held balance}} {
+        error "offset: no method $method"
+    }
     supply 1.2
     temperature 27
     set ports [arrays 32]
@@ -858,29 +1157,27 @@ proc offset::drift_die {{each ""}} {
     check_code $trimmed
 
     # Offset at each point
-    set vos {}
+    set state {}
     set dvs {}
     set idds {}
+    set seconds {}
     foreach point $points {
         lassign $point volts celsius
         set name [point_name $volts $celsius]
         set ports [offset::point $volts $celsius $code]
-        if {$point eq $reference} {
-            set guess 0.0
-            set width 0.00064
-        } else {
-            set guess [predict $vos $volts $celsius $reference]
-            set width 80e-6
-        }
-        set found [vos_at $code $ports $guess $width]
+        set begin [clock milliseconds]
+        set found [at_point $method $code $point $ports state]
+        dict set seconds $name [expr {([clock milliseconds] - $begin) / 1000.0}]
         if {$point eq $reference} {
             check_flip $code [dict get $found flip]
+            if {$method ne "flip"} {
+                check_held $code [dict get $found flip]
+            }
         }
-        dict set vos $name [dict get $found vos]
         dict set dvs $name [dict get $ports dv]
         dict set idds $name [dict get $ports idd]
         if {$each ne ""} {
-            apply [list {point name code} $each] $point $name $code
+            apply [list {point name code ports flip} $each] $point $name $code $ports [dict get $found flip]
         }
     }
 
@@ -894,7 +1191,8 @@ proc offset::drift_die {{each ""}} {
     if {abs($again - $first) > 1e-7} {
         error "offset: V(A) - V(B) at the reference moved from $first to $again"
     }
-    return [dict create code $code trimmed $trimmed ca $ca cb $cb vos $vos dv $dvs idd $idds]
+    return [dict create code $code trimmed $trimmed ca $ca cb $cb vos [dict get $state vos] dv $dvs idd $idds \
+        seconds $seconds]
 }
 
 #------------------------------------------------------------------------------
@@ -909,14 +1207,16 @@ namespace eval offset {
     variable latch_factor 1.4
 }
 
-# Input-referred noise on the full deck at code with CAL low, at the present point, the latch in reset as
-# the preamplifier's load (the clock is low at the operating point). One noise run from 1 Hz to 10 GHz: the
+# Input-referred noise on the full deck at code with CAL low and the given step, at the present point, the
+# latch in reset as the preamplifier's load (the clock is low at the operating point). The step must be the
+# point's flip: with three stages a few millivolts at the input saturate the preamplifier, whose gain then
+# collapses and its input-referred noise grows tenfold. One noise run from 1 Hz to 10 GHz: the
 # output density at the preamplifier's differential output, integrated over the whole band and up to 1 MHz
 # (offset::integrate), each over the low-frequency gain from the step source in series with node B's side,
 # which is the ratio of the output and input densities at 1 Hz. The run's own integral must agree with
 # ngspice's onoise_total within 0.5%. The sparse solver serves the noise runs because KLU breaks .noise;
 # the session returns to KLU after them. Returns a dict of gain, total, slow and latch (V rms).
-proc offset::noise {code} {
+proc offset::noise {code {step 0}} {
     variable session
     variable temp
     variable latch_gm
@@ -945,7 +1245,7 @@ proc offset::noise {code} {
     set spectrum [file join $folder noise_spectrum.txt]
     file delete $spectrum
     # destroy all first, so that the run's plots are noise1 (densities) and noise2 (integrals)
-    set commands [list {destroy all} {*}[Sources $code 0 0] {alter @vstep[acmag]=1} {option sparse} \
+    set commands [list {destroy all} {*}[Sources $code 0 $step] {alter @vstep[acmag]=1} {option sparse} \
         "noise v(xcmp.op, xcmp.on) vstep dec 10 1 10g" "print onoise_total" \
         "setplot noise1" "wrdata $spectrum onoise_spectrum inoise_spectrum"]
     set lines [ngspice::run $session $commands]

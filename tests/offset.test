@@ -581,5 +581,205 @@ test offset-8.11 {one row fails} -body {
     offset::read_spectrum [spectrum_file s5.txt " 1.0e+00  6.0e-04  1.0e+00  2.0e-05 \n"]
 } -returnCodes error -match glob -result {*has 1 rows*}
 
+# ---- DC balance ----
+
+# V(op) - V(on) of a preamplifier of gain 150 that balances at 1.05 mV
+proc balance_diffs {steps} {
+    lmap s $steps { expr {150.0 * (1.05e-3 - $s)} }
+}
+
+test offset-9.1 {the crossing and the gain between its neighbours} -body {
+    set steps {1.00e-3 1.02e-3 1.04e-3 1.06e-3 1.08e-3}
+    set found [offset::crossing $steps [balance_diffs $steps]]
+    list [format %.2f [expr {[dict get $found step] * 1e6}]] [format %.2f [dict get $found gain]]
+} -result {1050.00 150.00}
+
+test offset-9.2 {a crossing at a sweep point} -body {
+    set found [offset::crossing {1.03e-3 1.05e-3 1.07e-3} {3e-3 0.0 -3e-3}]
+    format %.2f [expr {[dict get $found step] * 1e6}]
+} -result 1050.00
+
+test offset-9.3 {values of one sign have no crossing} -body {
+    offset::crossing {1.00e-3 1.02e-3} [balance_diffs {1.00e-3 1.02e-3}]
+} -result {}
+
+test offset-9.4 {a rising crossing fails} -body {
+    offset::crossing {1.04e-3 1.06e-3} {-1.5e-3 1.5e-3}
+} -returnCodes error -result {offset: V(op) - V(on) rises through zero at 1.0400 mV}
+
+test offset-9.5 {a garbled value, unequal lengths and falling steps fail} -body {
+    list [catch {offset::crossing {1e-3 2e-3} {1e-3 x}} m1] $m1 \
+        [catch {offset::crossing {1e-3 2e-3 3e-3} {1e-3 2e-3}} m2] $m2 \
+        [catch {offset::crossing {2e-3 1e-3} {1e-3 -1e-3}} m3] $m3
+} -result {1 {offset: x is not a number} 1 {offset: 3 steps and 2 values do not make a sweep} 1 {offset: the steps do not rise at 1e-3}}
+
+test offset-9.6 {the crossing that a sweep's ends extrapolate} -body {
+    set steps {0.0 50e-6 100e-6}
+    list [format %.2f [expr {[offset::extrapolate $steps [balance_diffs $steps]] * 1e6}]] \
+        [catch {offset::extrapolate $steps {1e-3 2e-3 3e-3}}]
+} -result {1050.00 1}
+
+test offset-9.7 {the latch's share held at the latch's input} -body {
+    list [format %.2f [expr {[offset::share_at 20e-6 150.0 100.0] * 1e6}]] \
+        [format %.2f [expr {[offset::share_at -20e-6 150.0 200.0] * 1e6}]] \
+        [catch {offset::share_at 20e-6 150.0 -100.0}] [catch {offset::share_at 20e-6 150.0 nan}]
+} -result {30.00 -15.00 1 1}
+
+# A held deck in the stand-in session
+proc held_session {replies} {
+    set ::fake::replies $replies
+    set ::fake::batches {}
+    set offset::decks {full fake reduced fake held fake}
+    set offset::kind held
+    set offset::session fake
+    set offset::sent {}
+    set offset::vdd 1.2
+    set offset::vddd 1.2
+    array set offset::idle {reduced {sent {} stops {} reads {}} full {sent {} stops {} reads {}}
+        held {sent {} stops {} reads {}}}
+}
+# a sweep's reply: the points and V(op) - V(on) at each
+proc sweep_reply {steps} {
+    set reply [list "points = [llength $steps]"]
+    set i 0
+    foreach d [balance_diffs $steps] {
+        lappend reply "d$i = $d"
+        incr i
+    }
+    return $reply
+}
+proc grid {lo increment n} {
+    set steps {}
+    for {set i 0} {$i < $n} {incr i} { lappend steps [expr {$lo + $i * $increment}] }
+    return $steps
+}
+
+test offset-9.8 {the balance on the held deck is its crossing less the arrays' difference} -body {
+    held_session [list [sweep_reply [grid 0.9e-3 20e-6 11]]]
+    set found [offset::balance 33 {dv 1.0e-3} 0.0]
+    list [format %.2f [expr {[dict get $found vos] * 1e6}]] [format %.1f [dict get $found gain]] \
+        [dict get $found sweeps] [lsearch -inline [lindex $::fake::batches 0] {dc *}] $offset::kind
+} -result {50.00 150.0 1 {dc vstep 0.0009 0.00111 2e-05} held}
+
+test offset-9.9 {a balance outside the sweep moves it to the extrapolated crossing} -body {
+    held_session [list [sweep_reply [grid 1.5e-3 20e-6 11]] [sweep_reply [grid 0.95e-3 20e-6 11]]]
+    set found [offset::balance 33 {dv 1.0e-3} 0.6e-3]
+    list [format %.2f [expr {[dict get $found vos] * 1e6}]] [dict get $found sweeps] \
+        [lsearch -inline [lindex $::fake::batches 1] {dc *}]
+} -result {50.00 2 {dc vstep 0.00095 0.00116 2e-05}}
+
+test offset-9.10 {a sweep of another length fails} -body {
+    held_session [list [lreplace [sweep_reply [grid 0.9e-3 20e-6 11]] 0 0 {points = 10}]]
+    offset::balance 33 {dv 1.0e-3} 0.0
+} -returnCodes error -result {offset: the step's sweep has 10.0 points, not 11}
+
+test offset-9.11 {a sweep that reports its length but misses a value fails} -body {
+    set reply [sweep_reply [grid 0.9e-3 20e-6 11]]
+    held_session [list [lreplace $reply 4 4]]
+    offset::balance 33 {dv 1.0e-3} 0.0
+} -returnCodes error -result {ngspice: no value printed for d3}
+
+test offset-9.12 {a sweep halted by a stop breakpoint fails} -body {
+    held_session [list [linsert [sweep_reply [grid 0.9e-3 20e-6 11]] 0 {7 : condition met: stop  when v(xcmp.outn) > 1.08}]]
+    offset::balance 33 {dv 1.0e-3} 0.0
+} -returnCodes error -result {offset: a stop breakpoint halted the DC sweep of the step}
+
+test offset-9.13 {with a held deck the array sweep also gives the DAC's outputs, their resistances past the operating point} -body {
+    held_session [list {{points = 6} {va0 = 0.2200} {va1 = 0.22015} {vb0 = 0.2180} {vb1 = 0.21795}
+        {idd0 = -8.4e-06} {vt0 = 0.25000} {vt2 = 0.24990} {vt4 = 0.25090} {vm0 = 0.24800} {vm2 = 0.24797}
+        {vm4 = 0.24757}}]
+    set t [offset::arrays_port 33]
+    list [format %.1f [dict get $t ra]] [format %.1f [dict get $t rtrim]] [format %.1f [dict get $t rmid]] \
+        [format %.4f [dict get $t vtrim]] [format %.4f [dict get $t vmid]] \
+        [lsearch -inline [lindex $::fake::batches 0] {dc *}]
+} -result {150000.0 1000000.0 400000.0 0.2500 0.2480 {dc itest 0 1e-9 1e-9 itrim 0 2e-9 1e-9}}
+
+test offset-9.14 {the held check passes the same die and fails a stand-in off on VTRIM} -body {
+    set results {}
+    foreach latch {-2.51e-3 -2.75e-3} {
+        held_session {}
+        set offset::latest [dict create reduced [dict create code 33 cal 0 step 1e-3 \
+            values [dict create va 0.2200 vb 0.2180 vlatch -2.5e-3]]]
+        set ::calls {}
+        proc offset::compare {code cal step} [string map [list @latch $latch] {
+            lappend ::calls $offset::kind $code $cal $step
+            return [dict create va 0.2200002 vb 0.2180 vlatch @latch]
+        }]
+        set failed [catch {offset::check_held 33 1e-3} message]
+        if {!$failed} {
+            set message [format "%.2f %.2f" [expr {[dict get $message dv] * 1e6}] [expr {[dict get $message latch] * 1e6}]]
+        }
+        lappend results $failed $message $::calls
+    }
+    set results
+} -cleanup {
+    rename offset::compare {}
+    source [file join $root tcl offset_bench.tcl]
+} -match glob -result {0 {0.20 -10.00} {held 33 0 1e-3} 1 {offset: the held deck is not the reduced deck's die: * latch input -0.2500 mV off} {held 33 0 1e-3}}
+
+test offset-9.15 {the held check first compares on the reduced deck when its last comparison was another} -body {
+    held_session {}
+    set offset::latest [dict create reduced [dict create code 33 cal 1 step 0 values {va 0.22 vb 0.218 vlatch 0}]]
+    set ::calls {}
+    proc offset::compare {code cal step} {
+        lappend ::calls $offset::kind $code $cal $step
+        set v [dict create va 0.2200 vb 0.2180 vlatch -2.5e-3]
+        dict set offset::latest $offset::kind [dict create code $code cal $cal step $step values $v]
+        return $v
+    }
+    offset::check_held 33 1e-3
+    list $::calls $offset::kind
+} -cleanup {
+    rename offset::compare {}
+    source [file join $root tcl offset_bench.tcl]
+} -result {{reduced 33 0 1e-3 held 33 0 1e-3} held}
+
+test offset-9.16 {the balance method: the reference's flip, then the balance and the share at the latch} -setup {
+    rename offset::vos_at vos_at_saved
+    rename offset::balance balance_saved
+    proc offset::vos_at {code ports guess width {kind reduced}} {
+        return [dict create vos 0.100e-3 flip 1.100e-3 kind $kind]
+    }
+    # gain 150 at the reference and 100 at 70 C
+    proc offset::balance {code ports guess args} {
+        set gain [expr {[dict get $ports name] eq "1p2_70" ? 100.0 : 150.0}]
+        return [dict create vos [expr {[dict get $ports name] eq "1p2_70" ? 0.050e-3 : 0.080e-3}] gain $gain \
+            step 0 sweeps 1]
+    }
+} -body {
+    set state {}
+    set a [offset::at_point balance 33 {1.2 27} {name 1p2_27 dv 1e-3} state]
+    set b [offset::at_point balance 33 {1.2 70} {name 1p2_70 dv 1e-3} state]
+    list [format %.2f [expr {[dict get $a vos] * 1e6}]] [dict get $a kind] \
+        [format %.2f [expr {[dict get $state share] * 1e6}]] \
+        [format %.2f [expr {[dict get $b vos] * 1e6}]] [format %.2f [expr {[dict get $b share] * 1e6}]] \
+        [dict keys [dict get $state vos]]
+} -cleanup {
+    rename offset::vos_at {}
+    rename offset::balance {}
+    rename vos_at_saved offset::vos_at
+    rename balance_saved offset::balance
+} -result {100.00 held 20.00 80.00 30.00 {1p2_27 1p2_70}}
+
+test offset-9.17 {no such method fails} -body {
+    set state {}
+    offset::at_point transient 33 {1.2 27} {dv 0} state
+} -returnCodes error -result {offset: no method transient}
+
+test offset-9.18 {the held deck is the reduced deck's leading part without the DAC} -setup {
+    source [file join $root tcl bench_env.tcl]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) netlist.spice
+} -body {
+    set reduced [split [offset::reduced_deck /r cells.sp] \n]
+    set held [split [offset::held_deck /r cells.sp] \n]
+    set dac [lsearch -glob $reduced {xdac *}]
+    list [expr {[lrange $reduced 0 [expr {$dac - 1}]] eq [lrange $held 0 [expr {$dac - 1}]]}] \
+        [lsearch -glob $held {xdac *}] [lsearch -inline -glob $held {rth_trim *}] \
+        [lsearch -inline -glob $held {vth_mid *}] [lsearch -inline -glob $held {vstep *}]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+} -result {1 -1 {rth_trim th_trim vtrim 1meg} {vth_mid th_mid 0 dc 0.2} {vstep nodeb_s nodeb dc 0}}
+
 cleanupTests
 file delete -force $scratch

@@ -10,7 +10,7 @@ production tester, by a 6-bit resistor-string DAC and a rounding search that the
 possible.
 
 Every analog block is hand-written SPICE on the kit's devices. The comparator core (tail,
-two-stage preamplifier, trim pair, latch) is drawn by `layout/core.tcl` and passes DRC and LVS in
+three-stage preamplifier, trim pair, latch) is drawn by `layout/core.tcl` and passes DRC and LVS in
 `signoff/core.toml`, and every bench simulates its extracted netlist; the other blocks carry estimated
 wire loads. The controller is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow.
 The whole macro answers challenges in ngspice, driven by the controller's own output sequence from
@@ -25,7 +25,7 @@ dies a corner and gives the intra- and inter-die Hamming distances.
        |                                                       cal_sw     | INP
        +-[header B]- 32 x puf_cell - SEL[63:32] --o node B --- (CAL) -----+ INN
                                                                           v
- IREF <- bias -- PBIAS -> tail -> preamp (two PMOS stages, rhigh loads) -> latch (PMOS strong-arm) -> out_latch -> CMP
+ IREF <- bias -- PBIAS -> tail -> preamp (three PMOS stages, rhigh loads) -> latch (PMOS strong-arm) -> out_latch -> CMP
                            +---> trim_pair (drains on the first stage's outputs)  ^ CMP_CLK (level-shifted)
  TRIM[5:0], CAL (level-shifted) -> trim_dac (128-segment rhigh string) -> VTRIM, VMID -> trim_pair gates
  CLK RST_N START CHAL[63:0] CAL SLEEP -> burrid_ctrl (VDDD) -> SEL[63:0] (kit buffers), CMP_CLK, RESP, VALID, ERR, BUSY

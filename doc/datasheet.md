@@ -16,7 +16,7 @@ section 10.
 ## 1. Features
 
 - Two arrays of 32 subthreshold four-diode dividers; a challenge closes four cells a side.
-- PMOS-input two-stage preamplifier and PMOS strong-arm latch, trimmed once by a 6-bit resistor-string
+- PMOS-input three-stage preamplifier and PMOS strong-arm latch, trimmed once by a 6-bit resistor-string
   DAC; a calibration pin ties both inputs to one array node for the trim.
 - Majority of seven decisions a response; a 128-cycle wait covers settling from sleep.
 - Active current 8.7 uA at tt; sleep current 23 nA at ff_hot, 1.32 V, 70 C (CI a4d4372, extracted;
@@ -163,8 +163,8 @@ The following table gives each block's sizes, each reason beside its device in `
 | puf_cell | 4 diodes 0.4 x 0.5 um (0.2 um2), NMOS switch 0.15/0.13 | 41.3 nA, tap 221.5 mV at tt; 1.04 nA at ss_cold; ratio 40 (hand, `doc/notes/cell_current.md`) |
 | puf_array | 32 cells, PMOS header 20/0.5 | node near 221 mV at tt (sim arrays, schematic) |
 | bias | 4 diode units 2/2 from IREF; sleep cuts and pulls the tail line | PBIAS 0.81 V at tt (sim wake, schematic) |
-| tail | 8 first-stage units (2 uA), 6 trim units (1.5 uA), 4 second-stage units (1 uA) | I_t/I_m = 0.75; drawn |
-| preamp | two stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second); 0.5 pF MIM from each first-stage output to VSSA | gain 31 at ss_hot (noise bench, CI run of 734ce6e, extracted); drawn |
+| tail | 8 first-stage units (2 uA), 6 trim units (1.5 uA), 4 second-stage and 4 third-stage units (1 uA each) | I_t/I_m = 0.75; drawn |
+| preamp | three stages, each a PMOS pair 40/1 ng=8; rhigh loads 175 kOhm (first) and 440 kOhm (second and third); 0.5 pF MIM from each first-stage output to VSSA | gain GAIN_SS_HOT at ss_hot (noise bench, CI_RUN, extracted); drawn |
 | trim_pair | PMOS 32/2 ng=4 a side (W/L 16) | half-span 27.6 mV at ss_cold, 35.1 mV the largest (sim trim_span, every corner, extracted); drawn |
 | trim_dac | 128 rhigh segments of 2.8 kOhm plus end blocks, 1598 segments in all; binary NMOS tree | input-referred step 0.81 to 1.19 mV over every code and corner, monotonic (CI a4d4372, dac_steps, every corner, extracted) |
 | cal_sw | four NMOS 0.5/0.13, one on and one off a side | - |

@@ -10,9 +10,10 @@ from the model. It opens three ngspice sessions on the netlists that signoff sup
 2. The partner deck (`cells_partner.sp`, the die's arrays and then the partner's) at 1.2 V 27 C only.
    The partner's arrays follow the die's in the netlist, so the die's draw the same mismatch in both
    decks, and the run stops when a die cell's tap differs by more than 1 uV between them.
-3. The offset bench's two decks (full and reduced, tcl/offset_bench.tcl): the production trim at
-   1.2 V 27 C, the flip at the held code at each point (offset::drift_die, the drift bench's method),
-   and one noise run a point.
+3. The offset bench's three decks (full, reduced and held, tcl/offset_bench.tcl): the production trim at
+   1.2 V 27 C on the reduced deck, the flip at the held code at each point on the held deck, where the
+   trim DAC's outputs are stand-ins set from the full deck (offset::drift_die, the drift bench's method;
+   doc/notes/offset_method.md), and one noise run a point at the point's flip.
 
 It then writes `die.txt`, compiles the controller with the model and `tb/digital/model_run.sv`, answers
 the challenges at every point and the partner's at the reference, and prints the figures. `model_s` is
@@ -65,3 +66,28 @@ node iref"). That voided the intra_hd, inter_hd and drift_hot rows at ss_hot.
   not kept). A decision at the smaller step may differ from one at 1.24 ns by some tens of uV near the
   flip (the comparison's comment), of the order of the search's 20 uV resolution; only the retried
   transient is affected.
+
+## 5. Noise at the flip
+
+With the third preamplifier stage the model bench read 1.0 mV of slow noise and 1.46 mV in all at 1.2 V
+0 C on one die of four at ff_hot, against 0.09 to 0.24 mV at the other points, and that die's intra-HD was
+8.98%, worst at 1.32 V 0 C (`signoff sim signoff/burrid.toml model --corner ff_hot --samples 4 -j 4`,
+working tree on fbf9c14, extracted core, model).
+
+- Cause: the noise run took its operating point with no step, so the preamplifier's input was the first
+  challenge's V(A) - V(B), a few millivolts. With a gain of about 220 (350 at 0 C) that saturates the
+  third stage, the small-signal gain at that point collapses, and the output noise divided by it grows
+  tenfold. With two stages (gain about 29) the same input stayed linear.
+- Fix: each point's noise run takes the point's flip as its step (offset::noise, model bench), so the
+  preamplifier sits at balance as it does near a decision.
+- The same four dies after the fix are in the table below.
+
+| seed | intra-HD before | noise at 1.2 V 0 C before (slow, all) | intra-HD after | noise at 1.2 V 0 C after (slow, all) |
+|---|---|---|---|---|
+| 1 | 5.078% | 0.221, 0.328 mV | 1.953% | 0.086, 0.092 mV |
+| 2 | 3.125% | 0.089, 0.099 mV | 3.125% | 0.086, 0.092 mV |
+| 3 | 8.984% | 0.999, 1.464 mV | 1.953% | 0.086, 0.091 mV |
+| 4 | 2.344% | 0.111, 0.151 mV | 2.344% | 0.086, 0.092 mV |
+
+Both runs are `signoff sim signoff/burrid.toml model --corner ff_hot --samples 4 -j 4` on the working tree of
+fbf9c14 (extracted core, model), before and after the change; the offsets and codes are the same in both.
