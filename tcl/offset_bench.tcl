@@ -648,10 +648,20 @@ proc offset::thevenin {va0 va1 vb0 vb1 current} {
 # arrays' resistance and the capacitance are both in it.
 proc offset::node_capacitance {port} {
     variable session
+    variable stops
     set node [dict get {a nodea b nodeb trim vtrim mid vmid} $port]
     set commands [list "alter @iac_$port\[acmag\]=1" "ac lin 1 1k 1k" \
         "let zr = real(v($node))" "let zi = imag(v($node))" "print zr zi" "alter @iac_$port\[acmag\]=0"]
-    set v [ngspice::values [ngspice::run $session $commands] {zr zi}]
+
+    # The stop breakpoints are tested on the AC solution too, where the latch outputs' response to 1 A
+    # passes them and halts the run (ss_hot, VTRIM), so they are cleared for it.
+    if {[llength $stops]} {
+        set commands [linsert $commands 0 "delete [join $stops]"]
+        set stops {}
+    }
+    set lines [ngspice::run $session $commands]
+    Stops
+    set v [ngspice::values $lines {zr zi}]
     return [capacitance [dict get $v zr] [dict get $v zi] 1e3]
 }
 

@@ -337,6 +337,11 @@ The API for another bench is `offset::open_die` (both sessions), `offset::point 
 values guess width` (the flip search on the reduced deck, returning Vos). `offset::arrays_capacitance`
 sets the capacitances once a die, and `offset::check_code` and `offset::check_flip` are the checks above.
 
+Since commit e2418c6 the drift and model benches make their flip searches at the held code on a third deck,
+the held deck, where the trim DAC's outputs are stand-ins set from the full deck at each point as the arrays
+are. A fifth check compares it with the reduced deck at the reference. doc/notes/offset_method.md gives the
+deck, the check and the comparison that let it stand. The trim bench is unchanged.
+
 ### 10.1 Reference runs on the reordered deck
 
 Reordering the instances re-deals every die, so the references were taken again on the full deck with the

@@ -141,3 +141,18 @@ dies it finished equal the last pass's. The held check's limit was 50 uV in thes
 since, to hold 1 uV at the input. The last pass would have passed either. The bench of commit 26966ae in
 the side-by-side runs sources the changed tcl/offset_bench.tcl, whose flip method on the reduced deck
 gave the offsets of the `signoff sim` run before the change to the printed digit (seeds 1 and 2).
+
+## 6. AC runs halted by the stop breakpoints
+
+In the CI run of 48cd9ba the model bench stopped on 4 of the 40 dies at ss_hot (seeds 7, 14, 21 and 35),
+in the DAC's capacitance on the reduced deck: the AC run at VTRIM printed "ac simulation interrupted" and
+no impedance.
+
+- Cause: the session's two stop breakpoints (a latch output past 0.9 VDDA) are tested on every analysis,
+  the AC solution included. With 1 A of AC current into VTRIM the latch outputs' response passed the
+  limit on those dies, and the run halted. The noise run already cleared the breakpoints; the capacitance
+  runs did not.
+- Fix: offset::node_capacitance clears the breakpoints for its AC run and sets them again after it.
+- With the fix, `signoff sim signoff/burrid.toml model --corner ss_hot --samples 7 -j 7` (working tree on
+  48cd9ba, extracted core, model) ran all seven dies, seed 7 included, and seeds 1, 2, 3, 5 and 6 read the
+  same intra-HD and drift as in that CI run.
