@@ -62,9 +62,10 @@ xcmp vdda 0 pbias slpb inp inn vtrim vmid clkb_a cmp comparator
 
 .control
 * Every code at 9 input points, 2 mV apart, within 8 mV of the line: one nested DC sweep, each point starting
-* from the last one's solution. A code's balance point vx, the vip at which the preamplifier's outputs cross,
+* from the last one's solution. A code's balance point vx, the vip at which the first stage's outputs cross,
 * is interpolated between the two points around the crossing (the outputs are smooth and odd about it, so a
-* straight line is exact to well under 1 uV there). K rises with the code, so the step from c to c + 1 is
+* straight line is exact to well under 1 uV there). The trim pair joins there; the third stage's outputs
+* saturate within 2 mV, where a straight line misplaces the crossing by up to half a point. K rises with the code, so the step from c to c + 1 is
 * vx(c + 1) - vx(c).
 * The switch tree leaves nodes that only off switches touch, and the matrix turns singular at some codes, so
 * the sweep falls back to gmin stepping (4 s a fall-back). 1 TOhm from every node to ground removes that; it
@@ -72,7 +73,7 @@ xcmp vdda 0 pbias slpb inp inn vtrim vmid clkb_a cmp comparator
 option rshunt=1e12
 let n = 9
 dc vfine -0.008 0.008 0.002 vidx 0 63 1
-let vod = v(xcmp.op) - v(xcmp.on)
+let vod = v(xcmp.o1p) - v(xcmp.o1n)
 let f = v(fine)
 let k = v(code)
 if length(vod) <> 64 * n
