@@ -110,7 +110,7 @@ are in the README's table of results.
    * - D1
      - The latch's offset drifted after trim: near-minimum cross-coupled devices, weighted by a gain that moves with supply and temperature.
      - serious
-     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift, read from the model bench since it runs the drift bench's method on 40 dies (extracted core, CI run of a4d4372): 0.695 mV worst at tt, 17 of 40 dies over 0.25 mV; stretch row drift_hot 0.325 mV at ss_hot and 1.4225 mV at ff_hot. Open, pending after three attempts; the review of the drawn core (E1 to E5 below) takes it on.
+     - A second preamplifier stage (gain 22 at tt before the latch) and larger latch devices (``spice/preamp.sp``, ``spice/latch.sp``; sweeps of three attempts in ``doc/notes/latch_drift.md``). Project row drift, read from the model bench since it runs the drift bench's method on 40 dies (extracted core, CI run of a4d4372): 0.695 mV worst at tt, 17 of 40 dies over 0.25 mV; stretch row drift_hot 0.325 mV at ss_hot and 1.4225 mV at ff_hot. With the third stage of E1 below the row is met (0.24 mV at tt, CI run of 13f5c2b).
    * - D2
      - The latch saw about half of the preamplifier's gain while it decided.
      - serious
@@ -142,7 +142,7 @@ are in the README's table of results.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes, and with the third preamplifier stage that of 48cd9ba took 76 min 39 s and 537.3 (73 min 40 s and 530.4 in that of 13f5c2b), where the top bench's runs at the other corners end last: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
    * - D10
      - The review table lacked its severity column.
      - minor
@@ -150,7 +150,7 @@ are in the README's table of results.
    * - E1
      - The trimmed offset's drift is the latch's share, through a preamplifier gain that falls with temperature.
      - serious
-     - Open. Measured on 40 dies a corner by the model bench (CI run of a4d4372, extracted core): 0.695 mV worst at tt, 1.4225 mV at ff_hot, worst at 1.32 V 70 C. On the drift bench with the schematic core (hand runs, ``doc/notes/latch_drift.md`` attempts 4 to 6) a third stage brings the ten-die worst from 0.57 to 0.225 mV at tt and from 1.08 to 0.36 mV at ff_hot for 1.05 uA; it is not drawn yet, and what it leaves moves with the trim code.
+     - A third preamplifier stage of the second's pair and loads, 1 uA from four more tail units (``spice/preamp.sp``, drawn in ``layout/core.tcl``; ``doc/notes/latch_drift.md``, attempt 4 drawn). On 40 dies a corner (model bench, CI run of 13f5c2b, extracted core) the worst drift is 0.24 mV at tt (row drift met), 0.200 mV at ss_hot and 0.375 mV at ff_hot (10 of 40 over 0.25 mV, stretch row drift_hot), and the worst intra-HD 4.30%, 4.30% (seed 38, 1.32 V 70 C) and 5.08%. What is left follows the trim code. Closed for the binding rows; drift_hot stays pending.
    * - E2
      - The budget's worst of 40 dies was the worst of 10 repeated.
      - moderate
@@ -158,7 +158,7 @@ are in the README's table of results.
    * - E3
      - The drawn core adds a drift common to every die (+0.09 mV at tt, +0.19 mV at ff_hot with no mismatch).
      - moderate
-     - Found in the latch: its tie stack lay within the 8 um side halo of Magic's extraction under its upper ties only, so outn extracted 0.12 fF more to vssa than outp (with the latch from its schematic the shift fell to 0.01 mV). The stack now lies a halo clear of every other rail (``layout/core.tcl``, ``finish_mirror``; ``doc/notes/core_layout.md`` section 5). Project row drift_nominal (drift bench, no mismatch, at most 0.03 mV at tt and ff_hot): 0.01 mV at ff_hot on the three-stage core (``signoff sim signoff/burrid.toml drift --corner ff_hot --samples 0``, extracted core, working tree of fbf9c14); CI run below for both corners.
+     - Found in the latch: its tie stack lay within the 8 um side halo of Magic's extraction under its upper ties only, so outn extracted 0.12 fF more to vssa than outp (with the latch from its schematic the shift fell to 0.01 mV). The stack now lies a halo clear of every other rail (``layout/core.tcl``, ``finish_mirror``; ``doc/notes/core_layout.md`` section 5). Project row drift_nominal (drift bench, no mismatch, at most 0.03 mV at tt and ff_hot): 0.01 mV at ff_hot on the three-stage core (``signoff sim signoff/burrid.toml drift --corner ff_hot --samples 0``, extracted core, working tree of fbf9c14), and 0.0025 mV at tt and ff_hot with a 5 uV bracket in the CI run of 13f5c2b. Closed.
    * - E4
      - The first stage's 0.5 pF nodes may carry part of one vote into the next.
      - moderate
@@ -166,4 +166,4 @@ are in the README's table of results.
    * - E5
      - The model bench cannot be 30 s a run with the drift bench's method.
      - moderate
-     - Confirmed: 111 to 239 s a run in the CI run of a4d4372 (pending key runtime-model). A cheaper method stands only after a bench on the same dies shows it within 0.03 mV: open.
+     - Confirmed. The comparison bench ``offset_compare`` ran the flip method, a held deck with the trim DAC stood in, and a DC balance of the preamplifier on 10 dies at tt and ff_hot (``doc/notes/offset_method.md``). The held deck agrees within 0.015 mV and is used; the DC balance misses by up to 0.118 mV and is not. A model run takes 126 to 219 s in the CI run of 13f5c2b; alone the held deck takes 10 to 14% off a run: open (pending keys runtime-model, runtime-ci).

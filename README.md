@@ -36,63 +36,60 @@ challenge switches at VDDD level from the controller's kit buffers.
 
 ## Results
 
-The figures below come from the CI run of commit a4d4372 (a clean clone, empty HOME, `.ci/run`,
-abbreviated "CI a4d4372"). "Extracted" means the comparator core's extracted netlist was simulated with
+The figures below come from the CI run of commit 13f5c2b (a clean clone, empty HOME, `.ci/run`,
+abbreviated "CI 13f5c2b"). "Extracted" means the comparator core's extracted netlist was simulated with
 the other blocks as schematics; "model" means the real-number model with numbers measured that way.
 Every die is trimmed once at 1.2 V and 27 C of its process corner and keeps that code. Limits are the
 specification's; project rows are the project's own.
 
 | row (figure) | limit | result | run | met? |
 |---|---|---|---|---|
-| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.49 to +0.43 mV | CI a4d4372, trim tt, 20 seeds, extracted | met |
-| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.146 mV rms (below 1 MHz 0.134; latch estimate 0.017) | CI a4d4372, noise ss_hot, extracted | met |
-| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI a4d4372, arrays tt, 40 seeds, extracted | met |
-| idd_active (top.idd_ua) | at most 11 uA | 8.63 to 8.69 uA (2.3 uA margin) | CI a4d4372, top tt, 2 seeds, extracted | met |
-| idd_sleep (sleep.idd_na) | at most 150 nA | 23.3 nA | CI a4d4372, sleep ff_hot, extracted | met |
-| intra_hd (model.intra_hd_pct) | at most 8%, worst of 40 dies a corner | 11.33% at tt (seed 38; 1 of 40 dies over 8%), 3.91% at ss_hot, 16.41% at ff_hot (seed 38; 5 of 40 over 8%); median die 2.73, 1.95 and 3.91% | CI a4d4372, model tt, ss_hot, ff_hot, 40 seeds each, model | missed, pending |
-| intra_hd_stretch (stretch) | at most 3% | as intra_hd; 47 of the 120 dies over 3% | the same | missed (stretch, gates nothing) |
-| inter_hd (model.inter_hd) | mean of 40 dies within 0.45 to 0.55 | 0.4940 at tt, 0.4965 at ss_hot, 0.4958 at ff_hot (dies 0.394 to 0.613) | the same | met |
-| model_agreement (model_check.dv_error_mv) | at most 0.3 mV, 10 seeds a corner | 0.071 mV at tt, 0.032 at ss_hot, 0.021 at ss_cold, 0.074 at ff_hot | CI a4d4372, model_check, every corner, extracted against model | met |
-| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI a4d4372, top, 2 seeds a corner, extracted | met |
-| wake (wake.settle_us) | at most 12.8 us | 3.76 us at ss_cold (1.94 to 3.76 over the corners) | CI a4d4372, wake, every corner, extracted | met |
-| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI a4d4372, trim_span, every corner, extracted | met |
-| logic_bench (logic.failures) | 0 | 0 of 2638 checks (767 responses, 79 from a 4/3 split) | CI a4d4372, logic, Icarus | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | CI a4d4372, logic reset test, Icarus | met |
-| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI a4d4372, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
-| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.9 ns tt, 6.1 ns ss_cold, 2.2 ns ff_hot, both signs right | CI a4d4372, signoff/core.toml, extracted; DRC 0, LVS match | met |
-| project: drift (model.vos_shift_mv) | at most 0.25 mV | 0.695 mV (seed 38, 1.32 V 70 C); 17 of 40 dies over | CI a4d4372, model tt, 40 seeds, extracted | missed, pending |
-| project: drift_hot (stretch) | at most 0.25 mV | 0.325 mV at ss_hot (5 of 40 over), 1.4225 mV at ff_hot (30 of 40 over) | CI a4d4372, model ss_hot and ff_hot, 40 seeds each, extracted | missed (stretch, gates nothing; pending key drift-hot) |
-| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold (either VDDD), 1.9 to 2.4 at ff_hot | CI a4d4372, top, extracted | met |
-| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.81 mV at ss_cold, 1.186 mV at ff_hot | CI a4d4372, dac_steps, every corner, extracted | met |
-| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI a4d4372, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
-| project: sleep_vddd | at most 150 nA | 23.3 nA at VDDD 1.08 and 1.32 V | CI a4d4372, sleep ff_hot, extracted | met |
-| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI a4d4372, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
-| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI a4d4372, arrays tt, 40 seeds, extracted | met |
-| project: noise_rhigh_shows | at least 1 nV/rtHz | 441.9 nV/rtHz | CI a4d4372, noise ss_hot, extracted | met |
-| planted faults | each caught | majority_five by logic_bench (34), neighbour_bit by model_agreement (2.6 to 6.8 mV), quarter_trim_tail by trim_span (7.8 mV), vmid_wiring by core.toml's LVS | CI a4d4372, faults of both configurations | caught |
+| residual_offset (trim.residual_offset_mv) | within +-1 mV, each of 20 seeds | -0.53 to +0.47 mV | CI 13f5c2b, trim tt, 20 seeds, extracted | met |
+| noise (noise.vn_in_mv) | at most 1.2 mV rms | 0.129 mV rms (below 1 MHz 0.126; latch estimate 0.003; gain 205) | CI 13f5c2b, noise ss_hot, extracted | met |
+| array_sigma (arrays.dv_rms_mv) | at least 4 mV, mean of 40 seeds | 4.73 mV | CI 13f5c2b, arrays tt, 40 seeds, extracted | met |
+| idd_active (top.idd_ua) | at most 11 uA | 9.63 to 9.73 uA (1.27 uA margin) | CI 13f5c2b, top tt, 2 seeds, extracted | met |
+| idd_sleep (sleep.idd_na) | at most 150 nA | 23.7 nA | CI 13f5c2b, sleep ff_hot, extracted | met |
+| intra_hd (model.intra_hd_pct) | at most 8%, worst of 40 dies a corner | 4.30% at tt (seed 38, 1.32 V 70 C), 4.30% (seed 38, 1.32 V 70 C) at ss_hot, 5.08% at ff_hot (seed 8, 1.32 V 70 C); mean die 2.27, 2.09 and 2.49%; the 6% design target is met at every corner | CI 13f5c2b, model tt, ss_hot, ff_hot, 40 seeds each, model | met |
+| intra_hd_stretch (stretch) | at most 3% | as intra_hd; 19 of the 120 dies over 3% | the same | missed (stretch, gates nothing) |
+| inter_hd (model.inter_hd) | mean of 40 dies within 0.45 to 0.55 | 0.4904 at tt, 0.4909 at ss_hot, 0.4905 at ff_hot (dies 0.367 to 0.594) | the same | met |
+| model_agreement (model_check.dv_error_mv) | at most 0.3 mV, 10 seeds a corner | 0.071 mV at tt, 0.032 at ss_hot, 0.021 at ss_cold, 0.074 at ff_hot | CI 13f5c2b, model_check, every corner, extracted against model | met |
+| function_tt, function, function_judged (top.*) | 0 wrong, at least 8 judged | 0 wrong, 9 to 15 judged at every corner | CI 13f5c2b, top, 2 seeds a corner, extracted | met |
+| wake (wake.settle_us) | at most 12.8 us | 3.71 us at ss_cold (1.94 to 3.71 over the corners) | CI 13f5c2b, wake, every corner, extracted | met |
+| trim_span (trim_span.half_span_mv) | at least 25 mV | 27.6 mV at ss_cold (27.6 to 35.1) | CI 13f5c2b, trim_span, every corner, extracted | met |
+| logic_bench (logic.failures) | 0 | 0 of 2638 checks (767 responses, 79 from a 4/3 split) | CI 13f5c2b, logic, Icarus | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | CI 13f5c2b, logic reset test, Icarus | met |
+| flow_setup, flow_hold, flow_violations (flow.*) | at least 0 ns, at least 0 ns, 0 | 73.33 ns (slow corner), 0.112 ns (fast corner), 0 | CI 13f5c2b, `make flow` and the flow bench (`doc/notes/controller_flow.md`) | met |
+| core: core_decision_time, core_decision_sign | at most 30 ns, 0 wrong | 2.72 ns tt, 4.22 ns ss_cold, 2.09 ns ff_hot, both signs right | CI 13f5c2b, signoff/core.toml, extracted; DRC 0, LVS match | met |
+| project: drift (model.vos_shift_mv) | at most 0.25 mV | 0.24 mV (seed 23); 0 of 40 dies over | CI 13f5c2b, model tt, 40 seeds, extracted | met |
+| project: drift_nominal (drift.vos_shift_mv) | at most 0.03 mV, no mismatch | 0.0025 mV at tt and at ff_hot (5 uV bracket) | CI 13f5c2b, drift tt and ff_hot, extracted | met |
+| project: drift_hot (stretch) | at most 0.25 mV | 0.200 mV at ss_hot, 0.375 mV at ff_hot (seed 23, 10 of 40 over) | CI 13f5c2b, model ss_hot and ff_hot, 40 seeds each, extracted | missed (stretch, gates nothing; pending key drift-hot) |
+| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 27.0 to 32.6 uV at tt, 35.6 to 38.9 at ss_hot, 37.8 to 39.2 at ss_cold, 2.9 to 3.0 at ff_hot | CI 13f5c2b, top, extracted | met |
+| project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.807 mV smallest step, 1.1856 mV largest | CI 13f5c2b, dac_steps, every corner, extracted | met |
+| project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 13f5c2b, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
+| project: sleep_vddd | at most 150 nA | 23.7 nA at VDDD 1.08 and 1.32 V | CI 13f5c2b, sleep ff_hot, extracted | met |
+| project: function_ss_cold_vddd | 0 wrong, at least 8 judged | 0 wrong, 10 to 15 judged | CI 13f5c2b, top ss_cold with VDDD 1.32 V, 2 seeds, extracted | met |
+| project: arrays_node_a, arrays_node_b, arrays_dv_max | 150 to 450 mV; at most 60 mV | lowest 209.3 and 208.2 mV; 18.1 mV | CI 13f5c2b, arrays tt, 40 seeds, extracted | met |
+| project: noise_rhigh_shows | at least 1 nV/rtHz | 2914 nV/rtHz | CI 13f5c2b, noise ss_hot, extracted | met |
+| planted faults | each caught | majority_five by logic_bench, neighbour_bit by model_agreement, quarter_trim_tail by trim_span, vmid_wiring by core.toml's LVS | CI 13f5c2b, faults of both configurations | caught |
 
 Beside the rows, the model bench's dies on the 256 fixed challenges at 1.2 V 27 C have a uniformity of
-0.536 to 0.541 on average by corner (dies 0.26 to 0.88), and a bit-aliasing of the same mean (bits 0.35
-to 0.73 over the 40 dies of a corner), from `tclsh tcl/hd_record.tcl fixed` on that run's model folders
-(`make check` prints it from commit b6b563d on; the CI run of c03d22d printed the same table).
+0.533 to 0.542 on average by corner (dies 0.26 to 0.88), and a bit-aliasing of the same mean, from
+`tclsh tcl/hd_record.tcl fixed` on that run's model folders, which `make check` prints.
 
-The run ended SIGNOFF OPEN for burrid.toml (its two failed rows, intra_hd and drift, are pending) and
-SIGNOFF PASS for core.toml, with exit 0. It took 68 min 15 s and 482.2 CPU-minutes on 8 cores: over the
-30 minutes and 150 CPU-minutes aimed at, and over the 60 minutes that CI must stay under (pending row
-runtime-ci). The model bench's 120 runs took 111 to 239 s each, eight side by side, and are most of it
-(pending row runtime-model). The CI run of c03d22d after it (the datasheet and this table, and `make check` printing the
-uniformity table) gave every figure again, with exit 0, in 67 min 10 s and 473.8 CPU-minutes (two single-thread hand runs at the lowest priority, one after the other, shared the machine from its 5th minute on). The CI
-run of 3c01dd2 before it gave the same figures (at ss_hot from 39 dies), but
-stopped on one model run (ss_hot seed 17, a too small time step, now run again at a smaller step;
-`doc/notes/model_bench.md` section 4).
+The run ended SIGNOFF PASS for burrid.toml and SIGNOFF PASS for core.toml, with exit 0. It took
+73 min 40 s and 530.4 CPU-minutes on 8 cores: over the 30 minutes and 150 CPU-minutes aimed at, and over the
+60 minutes that CI must stay under (pending row runtime-ci). The model bench's 120 runs are most of it,
+and the top bench's runs at the other corners, which the row order queues behind them, end last. The CI
+run of 48cd9ba before it gave the same figures except at ss_hot, where 4 of 40 model runs stopped on a
+bench fault since mended (`doc/notes/offset_method.md` section 6), and dac_steps, whose balance is now read
+at the first stage (`doc/notes/latch_drift.md`, attempt 4 drawn); it took 76 min 39 s and 537.3
+CPU-minutes.
 
-What is missed and why: the intra-HD of the worst dies at tt and ff_hot, and the drift row, follow from
-the trimmed offset's drift over temperature, which three recorded attempts (`doc/notes/latch_drift.md`)
-did not bring under 0.25 mV; the design review's cases E1 to E5 place most of it in the latch's share
-through a preamplifier gain that falls with temperature, and that is the next fix. Open items, with their
-reasons, are the list `signoff/pending`, which CI prints. Design notes, each with its cause and fix, are
-in `doc/notes/`; the design review's findings and how each is closed are in `doc/design_review.rst`; the
-datasheet is `doc/datasheet.md`, and the model's equations are `doc/model.md`.
+The third preamplifier stage brought the trimmed offset's drift and the worst intra-HD under their limits
+(`doc/notes/latch_drift.md`); the stretch rows drift_hot and arrays_dv_drift stay missed. Open items,
+with their reasons, are the list `signoff/pending`, which CI prints. Design notes, each with its cause and
+fix, are in `doc/notes/`; the design review's findings and how each is closed are in
+`doc/design_review.rst`; the datasheet is `doc/datasheet.md`, and the model's equations are `doc/model.md`.
 
 ## Set-up and the two commands
 
@@ -118,7 +115,7 @@ report's reader and the reset test's count; the controller's Icarus bench; the l
 model), then `signoff run` on each configuration in `signoff/` (`burrid.toml`, kind models, and
 `core.toml`, the drawn core, kind analog), prints the uniformity and bit-aliasing of the model bench's
 dies and `signoff/pending`, and ends with its wall time and CPU minutes. It passes with an empty HOME.
-It takes about 70 minutes on 8 cores at present (above).
+It takes about 75 minutes on 8 cores at present (above).
 
 `make hd-record` answers 4096 challenges with the model for every die that the model bench left (the
 runs of `make check` by default, `HD_RUNS=` another folder) and prints intra- and inter-HD, uniformity
@@ -129,7 +126,8 @@ and bit-aliasing by corner; it is too long for CI.
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges
 what the project built against the locked limits (`signoff/burrid.limits.toml`, included by
 `signoff/burrid.toml`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF
-OPEN means that everything that failed is on the pending list, which is where this cut stands.
+OPEN means that everything that failed is on the pending list. This cut ends SIGNOFF PASS for both
+configurations; the items of `signoff/pending` are the stretch rows and run times, which gate nothing.
 
 ## Files
 

@@ -78,3 +78,45 @@ mismatch in weak inversion scales with n Ut (14% from 27 C to 70 C before n move
 correction (I_t / I_m times the string's voltage) does not, and the string's voltage is a fraction of
 VDDA. A correction that scales with n Ut (a current-ratio trim), or a smaller raw offset so that the codes
 cluster at 32, is the next step; neither was tried here.
+
+## Attempt 4 drawn: the third stage in the macro
+
+**What was built:** attempt 4's third stage in spice/preamp.sp (stage 2's outputs renamed o2p and o2n, the
+latch on the third stage's op and on) and its four tail units in spice/tail.sp, drawn in layout/core.tcl
+under stage 2 with its own well and a third load array (doc/notes/core_layout.md). The latch's tie stack
+was moved out of the extraction halo at the same time (design review E3), so the drawn core adds no common
+drift: the drift bench with no mismatch reads 0.0025 mV at tt and at ff_hot with a 5 uV bracket (row
+drift_nominal).
+
+**Measured on 40 dies a corner** (model bench, extracted core, model; CI run of 13f5c2b, which ended
+SIGNOFF PASS; the CI run of 48cd9ba before it read the same figures at tt and ff_hot):
+
+| corner | drift, worst die | dies over 0.25 mV | intra-HD, worst die | intra-HD, mean |
+|---|---|---|---|---|
+| tt | 0.24 mV (seed 23) | 0 | 4.30% (seed 38, 1.32 V 70 C) | 2.27% |
+| ss_hot | 0.20 mV | 0 | 4.30% (seed 38, 1.32 V 70 C) | 2.09% |
+| ff_hot | 0.375 mV | 10 | 5.08% (seed 8, 1.32 V 70 C) | 2.49% |
+
+Against the two-stage core (CI run of a4d4372) the worst drift fell from 0.695 to 0.24 mV at tt and from
+1.4225 to 0.375 mV at ff_hot, and the worst intra-HD from 11.33 to 4.30% at tt and from 16.41 to 5.08% at
+ff_hot. The drift row (tt) is met with 0.01 mV to spare, and intra_hd is under the 6% design target at
+every corner. At ff_hot 10 of 40 dies still drift by more than 0.25 mV (stretch row drift_hot). What is
+left follows the trim code, as the hand runs showed: the string's correction is a fraction of VDDA and
+does not scale with n Ut.
+
+**What the third stage changed elsewhere:** with a gain of about 220 (350 at 0 C) a few millivolts at the
+input saturate the preamplifier, and three measurements that read op and on away from balance went wrong.
+Each was mended.
+
+- trim_span: the DC sweep from -120 mV found no operating point at ss_cold for code 63. It now sweeps
+  +-60 mV, which holds the largest correction (36 mV at ff_hot).
+- Model bench noise: the noise run sat at the first challenge's dV and read up to 1.46 mV at 0 C on one
+  die; it now sits at each point's flip (doc/notes/model_bench.md section 5).
+- dac_steps: the balance between input points 2 mV apart was interpolated on the saturated third stage,
+  which read the smallest step at ss_cold as 0.665 mV; it is now read at the first stage's outputs, where
+  the trim pair joins (0.807 mV, as with two stages; `signoff sim signoff/burrid.toml dac_steps --corner
+  ss_cold`, extracted core).
+
+**Cost:** 1 uA of supply current (9.63 to 9.73 uA at tt against 8.63 to 8.69 uA, limit 11 uA), a preamp
+of 6809 um2 against 4144 um2, and a decision of 1 mV in 2.72 ns at tt, 4.22 ns at ss_cold and 2.09 ns at
+ff_hot (faster than with two stages, whose latch saw a smaller input).
