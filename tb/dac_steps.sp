@@ -65,8 +65,8 @@ xcmp vdda 0 pbias slpb inp inn vtrim vmid clkb_a cmp comparator
 * from the last one's solution. A code's balance point vx, the vip at which the first stage's outputs cross,
 * is interpolated between the two points around the crossing (the outputs are smooth and odd about it, so a
 * straight line is exact to well under 1 uV there). The trim pair joins there; the third stage's outputs
-* saturate within 2 mV, where a straight line misplaces the crossing by up to half a point. K rises with the code, so the step from c to c + 1 is
-* vx(c + 1) - vx(c).
+* saturate within 2 mV, where a straight line misplaces the crossing by up to half a point. K rises with
+* the code, so the step from c to c + 1 is vx(c + 1) - vx(c).
 * The switch tree leaves nodes that only off switches touch, and the matrix turns singular at some codes, so
 * the sweep falls back to gmin stepping (4 s a fall-back). 1 TOhm from every node to ground removes that; it
 * moves a tap with its 1 MOhm source by 1 ppm.

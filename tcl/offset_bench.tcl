@@ -54,27 +54,21 @@ proc offset::deck {root stdcells chal} {
 # and capacitance, and the code bits, CAL and SLEEP at the VDDA rail. The values are placeholders until the
 # session sets them from the full deck.
 proc offset::reduced_deck {root stdcells} {
-    set c [Lead $root $stdcells]
-    append c "* array stand-ins\n"
-    foreach {port node} {a nodea b nodeb} {
-        append c "vth_$port th_$port 0 dc 0.2\nrth_$port th_$port $node 1meg\ncth_$port $node 0 1f\n"
-    }
-    append c "* static logic at the VDDA rail\n"
-    foreach pin {slp cal t0 t1 t2 t3 t4 t5} {
-        append c "vl_$pin $pin 0 dc 0\nvl_${pin}b ${pin}b 0 dc 1.2\n"
-    }
-    append c [Probes]
-    append c ".end\n"
-    return $c
+    return [Stood_in [Lead $root $stdcells] {a nodea b nodeb} "array stand-ins"]
 }
 
 # The reduced deck without the trim DAC, for comparisons at the held code: VTRIM and VMID are Thevenin
 # stand-ins as the array nodes are, set from the full deck at each point. The DAC is the last instance of the
 # leading part, so every draw before it stays that of the full deck.
 proc offset::held_deck {root stdcells} {
-    set c [Lead $root $stdcells 0]
-    append c "* array and DAC stand-ins\n"
-    foreach {port node} {a nodea b nodeb trim vtrim mid vmid} {
+    return [Stood_in [Lead $root $stdcells 0] {a nodea b nodeb trim vtrim mid vmid} "array and DAC stand-ins"]
+}
+
+# The leading part, a Thevenin stand-in on each {port node}, the static logic at the VDDA rail and the probes
+proc offset::Stood_in {lead ports title} {
+    set c $lead
+    append c "* $title\n"
+    foreach {port node} $ports {
         append c "vth_$port th_$port 0 dc 0.2\nrth_$port th_$port $node 1meg\ncth_$port $node 0 1f\n"
     }
     append c "* static logic at the VDDA rail\n"
