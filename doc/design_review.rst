@@ -138,7 +138,7 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot (2 seeds a corner, extracted core, CI runs of 8293648 and a4d4372; the first cut read 249 and 140 uV at tt). Met, with 2.4 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot with two preamplifier stages (2 seeds a corner, extracted core, CI runs of 8293648 and a4d4372; the first cut read 249 and 140 uV at tt), and 27.0 to 32.6, 35.6 to 38.9, 37.8 to 39.2 and 2.9 to 3.0 uV with three (CI run of 13f5c2b). Met, with 10.8 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
@@ -162,7 +162,7 @@ are in the README's table of results.
    * - E4
      - The first stage's 0.5 pF nodes may carry part of one vote into the next.
      - moderate
-     - Measured once at ss_cold on the extracted core with the first decision forced by a current into the latch: the second vote's flip is -19.3 uV after a 1 and -11.5 uV after a 0, 7.8 uV apart, under the 50 uV that would call for a row and a model term (``doc/notes/vote_memory.md``, hand run). Closed without a row; mismatch and other corners not run.
+     - Measured at ss_cold on the extracted core with the first decision forced by a current into the latch: on the three-stage comparator the second vote's flip is +0.24 uV after a 1 and +0.73 uV after a 0, 0.49 uV apart (one bisection step), where the two-stage one read -19.3 and -11.5 uV, 7.8 uV apart; both under the 50 uV that would call for a row and a model term (``doc/notes/vote_memory.md``, run of a scratch bench on a clone of 08b4fb1, not committed). Closed without a row; mismatch, the arrays' nodes and the other corners not run.
    * - E5
      - The model bench cannot be 30 s a run with the drift bench's method.
      - moderate

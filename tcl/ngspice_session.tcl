@@ -181,6 +181,87 @@ proc ngspice::run {id commands} {
     return $lines
 }
 
+#------------------------------------------------------------------------------
+# Warm start
+#------------------------------------------------------------------------------
+
+# Top-level nodes that a voltage source to ground sets in a deck's text ("vname node 0 ..."): under KLU a
+# .nodeset there has no diagonal entry and voids the analysis.
+proc ngspice::sourced_nodes {text} {
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^v\S*\s+(\S+)\s+0\s} $line -> node]} {
+            lappend nodes [string tolower $node]
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+# .nodeset lines from the lines of "print all" after an operating point ("name = value"): every node but
+# branch currents and device-internal nodes (names with #), the nodes in skip and those that match a regexp
+# of unset; a node in the dict fixed takes its value from there. Any other line, a value that is not a
+# number or no node at all is an error.
+proc ngspice::nodeset_text {lines skip unset {fixed {}}} {
+    set text ""
+    set count 0
+    foreach line $lines {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![is_number $value]} {
+            error "ngspice: operating point line '$line'"
+        }
+        if {[string first # $name] >= 0 || [lsearch -exact $skip $name] >= 0} continue
+        set matched 0
+        foreach pattern $unset {
+            if {[regexp -- $pattern $name]} { set matched 1; break }
+        }
+        if {$matched} continue
+        if {[dict exists $fixed $name]} {
+            set value [dict get $fixed $name]
+        }
+        append text ".nodeset v($name)=$value\n"
+        incr count
+    }
+    if {!$count} {
+        error "ngspice: no node voltage in the operating point"
+    }
+    return $text
+}
+
+# Starts ngspice on deck (a file in dir ending in .end), takes the operating point as the deck stands and
+# starts it again with that point as .nodeset, from a file beside it included before .end. Each operating
+# point after that begins next to its answer: 10 to 20 Newton iterations on the offset decks against about
+# 600 by gmin stepping, and the same answer, since a nodeset is released before the iteration ends. Nodes
+# named in fixed (a dict) are set to its values, for a latch to start in a defined state; unset is a list of
+# regexps of nodes to leave out. Returns the new session; args are ngspice::start's options.
+proc ngspice::start_warm {deck dir unset fixed args} {
+    set path [file join $dir $deck]
+    set root [file rootname $deck]
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {![regexp {^(.*\n)\.end\s*$} $text -> body]} {
+        error "ngspice: $deck does not end in .end"
+    }
+    set id [start $deck $dir {*}$args]
+    set point [file join $dir $root.op]
+    file delete $point
+    run $id [list {option noopiter} op "print all > $root.op"]
+    finish $id
+    if {![file exists $point]} {
+        error "ngspice: no operating point written for $deck"
+    }
+    set f [open $point r]
+    set lines [split [read $f] \n]
+    close $f
+    set f [open [file join $dir $root.nodeset] w]
+    puts -nonewline $f [nodeset_text $lines [sourced_nodes $text] $unset $fixed]
+    close $f
+    set f [open $path w]
+    puts -nonewline $f "$body.include $root.nodeset\n.end\n"
+    close $f
+    return [start $deck $dir {*}$args]
+}
+
 # Ends the session with quit; an error when ngspice does not end cleanly within the time-out.
 proc ngspice::finish {id} {
     variable sessions

@@ -141,10 +141,14 @@ proc offset::Probes {} {
 
 # Writes the deck into dir and starts its session at 1.2 V and the header's temperature; the session is the
 # one that compare uses from then on. kind is full or reduced, and each deck has its own file and session.
-# With quick set, each operating point skips the direct Newton iteration, which never converges on this
-# circuit (the latches), and starts with gmin stepping: a third less time, but a slightly different
-# operating point, which moves a flip by up to about 30 uV against a run without it.
-proc offset::start {dir text log {quick 0} {kind full}} {
+# begin is how each operating point starts. With gmin it skips the direct Newton iteration, which never
+# converges on the full deck, and takes gmin stepping at once. With warm the session starts from the deck's
+# own operating point at 1.2 V and 27 C (ngspice::start_warm, the output latch cleared as after a wake),
+# from which the direct iteration converges on the held and reduced decks at every point. The full deck is
+# not warm: from the nodeset its direct iteration still fails away from 1.2 V and 27 C, and each outer step
+# of a DC sweep starts from the nodeset again and fails. Source stepping in place of gmin stepping halved
+# its noise runs but hung in one at ss_hot (doc/notes/offset_method.md).
+proc offset::start {dir text log {begin gmin} {kind full}} {
     variable decks
     variable folder [file normalize $dir]
     variable comparisons 0
@@ -155,20 +159,34 @@ proc offset::start {dir text log {quick 0} {kind full}} {
     if {$kind ni {full reduced held}} {
         error "offset: no deck kind $kind"
     }
+    if {$begin ni {gmin warm}} {
+        error "offset: no start '$begin'; use gmin or warm"
+    }
     set name [dict get {full offset_bench.sp reduced offset_reduced.sp held offset_held.sp} $kind]
     set f [open [file join $dir $name] w]
     puts -nonewline $f $text
     close $f
-    set id [ngspice::start $name $dir -timeout 300 -log $log]
-    ngspice::run $id {{option noinit} {save nodea nodeb vtrim vmid cmp vdda#branch xcmp.outp xcmp.outn xcmp.op xcmp.on}}
-    if {$quick} {
+    if {$begin eq "gmin"} {
+        set id [ngspice::start $name $dir -timeout 300 -log $log]
         ngspice::run $id {{option noopiter}}
+    } else {
+        set id [ngspice::start_warm $name $dir $offset::unset $offset::cleared -timeout 300 -log $log]
     }
+    ngspice::run $id {{option noinit} {save nodea nodeb vtrim vmid cmp vdda#branch xcmp.outp xcmp.outn xcmp.op xcmp.on}}
     if {[dict size $decks]} {
         Park
     }
     dict set decks $kind $id
     Take $kind [dict create sent {} stops {} reads {}]
+}
+
+# Warm start
+# The DAC string's nodes between two rhigh segments have no diagonal entry under KLU, so no nodeset. The
+# output latch's operating point from gmin stepping is often its metastable one (Q 0.47 V, QB 0.50 V at tt),
+# which a nodeset would carry to every point, so it starts cleared, as the sleep leaves it.
+namespace eval offset {
+    variable unset {{^xdac\.(rt|rb|tap)[0-9]+$}}
+    variable cleared {xcmp.xout.q 0 xcmp.xout.qb 1.2 xcmp.xout.qo 1.2 cmp 0}
 }
 
 # Makes kind the deck that compare uses, keeping the other's state for its return.
@@ -281,14 +299,16 @@ proc offset::temperature {celsius} {
 #------------------------------------------------------------------------------
 
 # Replaces the session's stop breakpoints with those of conditions (each "node > volts" or "node < volts");
-# by default a latch output past 0.9 VDDA.
+# by default CMP past 0.8 VDDA with OUTP past 0.9 VDDA, and CMP under 0.2 VDDA with OUTN past 0.9 VDDA
+# (offset::Compare).
 proc offset::Stops {{conditions ""}} {
     variable session
     variable stops
     variable vdd
     if {$conditions eq ""} {
-        set limit [format %.6g [expr {0.9 * $vdd}]]
-        set conditions [list "v(xcmp.outp) > $limit" "v(xcmp.outn) > $limit"]
+        set latch [format %.6g [expr {0.9 * $vdd}]]
+        set conditions [list "v(cmp) > [format %.6g [expr {0.8 * $vdd}]] when v(xcmp.outp) > $latch" \
+            "v(cmp) < [format %.6g [expr {0.2 * $vdd}]] when v(xcmp.outn) > $latch"]
     }
     set commands {}
     if {[llength $stops]} {
@@ -315,6 +335,19 @@ proc offset::stop_numbers {lines} {
     return $numbers
 }
 
+# Runs commands (an analysis other than a transient) without the stop breakpoints, which ngspice tests in
+# every analysis, where CMP may sit high at an operating point; the next comparison sets them again.
+# Returns the lines.
+proc offset::Unstopped {commands} {
+    variable session
+    variable stops
+    if {[llength $stops]} {
+        set commands [linsert $commands 0 "delete [join $stops]"]
+        set stops {}
+    }
+    return [ngspice::run $session $commands]
+}
+
 # How many stop breakpoints halted the batch's transient.
 proc offset::halt_count {lines} {
     set n 0
@@ -326,7 +359,7 @@ proc offset::halt_count {lines} {
     return $n
 }
 
-# Runs commands (which start or resume a transient) and returns a dict of halted (how many stops halted
+# Runs commands (which start a transient) and returns a dict of halted (how many stops halted
 # it, 0 when it ran to its end), tlast and, for each {name vector} of nodes, the vector's last value.
 proc offset::Advance {commands nodes} {
     variable session
@@ -399,10 +432,12 @@ proc offset::compare {code cal step} {
 # One transient at largest step tmax.
 # The transient runs to 59 ns with the largest step of a run to 62 ns (1.24 ns). The decision near the
 # flip depends on the time steps by some tens of uV, and this keeps each decision equal to that of the
-# full run. Two stop breakpoints end it early without moving a time step before them. The first halts it
-# when a latch output passes 0.9 VDDA, which decides the evaluation, and the second when CMP has reached
-# the clean level of that decision (the latches hold it until the clock falls at 60 ns). CMP is then read
-# there. A transient that does not halt in that order runs on to 59 ns and CMP is read at 58 ns.
+# full run. Two stop breakpoints end it early without moving a time step before them, when CMP has reached
+# the clean level of the latch's decision: CMP past 0.8 VDDA with OUTP past 0.9 VDDA, and CMP under 0.2
+# VDDA with OUTN past 0.9 VDDA. CMP is read at the halt when it is clean and agrees with the latch outputs.
+# A transient that halts otherwise runs again without the stops, and one that does not halt is read at
+# 58 ns. A halted transient is never resumed: in the first trials of the warm start a resumed run on a
+# deck with a nodeset stopped on a too small time step (doc/notes/offset_method.md, section 7).
 proc offset::Compare {code cal step tmax} {
     variable session
     variable comparisons
@@ -412,26 +447,23 @@ proc offset::Compare {code cal step tmax} {
     variable runs
     incr comparisons
     dict incr runs $offset::kind
-    set start [list {destroy all} {*}[Sources $code $cal $step] "tran 1n 59n 0 $tmax"]
-    set v [Advance $start {{outp v(xcmp.outp)} {outn v(xcmp.outn)}}]
-    set paused [dict get $v halted]
+    if {![llength $stops]} {
+        Stops
+    }
+    set run "tran 1n 59n 0 $tmax"
+    set v [Advance [list {destroy all} {*}[Sources $code $cal $step] $run] \
+        {{outp v(xcmp.outp)} {outn v(xcmp.outn)} {vlast v(cmp)}}]
     set read 0
-    if {$paused && [dict get $v tlast] > 10e-9 && [dict get $v tlast] < 58e-9} {
-        if {[dict get $v outp] > [dict get $v outn]} {
-            Stops [list "v(cmp) > [format %.6g [expr {0.8 * $vdd}]]"]
-        } else {
-            Stops [list "v(cmp) < [format %.6g [expr {0.2 * $vdd}]]"]
-        }
-        set v [Advance resume {{vlast v(cmp)}}]
-        set paused [dict get $v halted]
-        if {$paused && [dict get $v tlast] < 58e-9 && [resp [dict get $v vlast]] >= 0} {
+    if {[dict get $v halted] && [dict get $v tlast] > 10e-9 && [dict get $v tlast] < 58e-9} {
+        set r [resp [dict get $v vlast]]
+        if {$r >= 0 && ($r == 1) == ([dict get $v outp] > [dict get $v outn])} {
             set vcmp [dict get $v vlast]
             set read 1
             incr halted
         }
     }
 
-    # Nodes before the clock edge, and CMP at 58 ns unless read at the second halt
+    # Nodes before the clock edge, and CMP at 58 ns unless read at the halt
     set commands {}
     set names {va vb idd vlatch}
     if {!$read} {
@@ -439,8 +471,8 @@ proc offset::Compare {code cal step tmax} {
             lappend commands "delete [join $stops]"
             set stops {}
         }
-        if {$paused} {
-            lappend commands resume
+        if {[dict get $v halted]} {
+            lappend commands {destroy all} $run
         }
         lappend commands "meas tran vcmp find v(cmp) at=58n"
         lappend names vcmp
@@ -602,7 +634,7 @@ proc offset::arrays_port {code {current 1e-9}} {
             {let vm0 = v(vmid)[0]} {let vm2 = v(vmid)[2]} {let vm4 = v(vmid)[4]}
     }
     set commands [list {destroy all} {*}[Sources $code 0 0] $sweep {*}$lets "print [join $names]"]
-    set v [ngspice::values [ngspice::run $session $commands] $names]
+    set v [ngspice::values [Unstopped $commands] $names]
     set expected [expr {$dac ? 6 : 2}]
     if {[dict get $v points] != $expected} {
         error "offset: the test current's sweep has [dict get $v points] points, not $expected"
@@ -640,21 +672,12 @@ proc offset::thevenin {va0 va1 vb0 vb1 current} {
 
 # The capacitance at node (nodea or nodeb) in the deck in use, from its impedance at 1 kHz, where the
 # arrays' resistance and the capacitance are both in it.
+# The stop breakpoints are tested on the AC solution too, where the latch outputs' response to 1 A passed
+# them and halted the run (ss_hot, VTRIM), so the run is Unstopped.
 proc offset::node_capacitance {port} {
-    variable session
-    variable stops
     set node [dict get {a nodea b nodeb trim vtrim mid vmid} $port]
-    set commands [list "alter @iac_$port\[acmag\]=1" "ac lin 1 1k 1k" \
-        "let zr = real(v($node))" "let zi = imag(v($node))" "print zr zi" "alter @iac_$port\[acmag\]=0"]
-
-    # The stop breakpoints are tested on the AC solution too, where the latch outputs' response to 1 A
-    # passes them and halts the run (ss_hot, VTRIM), so they are cleared for it.
-    if {[llength $stops]} {
-        set commands [linsert $commands 0 "delete [join $stops]"]
-        set stops {}
-    }
-    set lines [ngspice::run $session $commands]
-    Stops
+    set lines [Unstopped [list "alter @iac_$port\[acmag\]=1" "ac lin 1 1k 1k" \
+        "let zr = real(v($node))" "let zi = imag(v($node))" "print zr zi" "alter @iac_$port\[acmag\]=0"]]
     set v [ngspice::values $lines {zr zi}]
     return [capacitance [dict get $v zr] [dict get $v zi] 1e3]
 }
@@ -759,11 +782,11 @@ proc offset::dac_capacitance {code ca cb} {
 # Starts both sessions of a die in dir at 1.2 V and the header's temperature, the reduced deck in use. With
 # held set, a third session runs the held deck.
 proc offset::open_die {dir root stdcells chal log {held 0}} {
-    start $dir [deck $root $stdcells $chal] $log 1 full
+    start $dir [deck $root $stdcells $chal] $log gmin full
     if {$held} {
-        start $dir [held_deck $root $stdcells] $log 1 held
+        start $dir [held_deck $root $stdcells] $log warm held
     }
-    start $dir [reduced_deck $root $stdcells] $log 1 reduced
+    start $dir [reduced_deck $root $stdcells] $log warm reduced
 }
 
 # Moves both decks to a point and sets the stand-ins there (offset::arrays).
@@ -840,7 +863,7 @@ proc offset::Sweep {code lo hi increment} {
         lappend steps [expr {$lo + $i * $increment}]
     }
     lappend commands "print [join $names]"
-    set lines [ngspice::run $session $commands]
+    set lines [Unstopped $commands]
     if {[halt_count $lines]} {
         error "offset: a stop breakpoint halted the DC sweep of the step"
     }

@@ -202,4 +202,54 @@ test session-4.7 {an unknown option is refused} -body {
     ngspice::start divider.sp $dir -wait 3
 } -returnCodes error -result {ngspice: unknown option in {-wait 3}; use -timeout and -log}
 
+# ---- Warm start ----
+
+test session-5.1 {nodes a voltage source sets to ground, and no others} -body {
+    ngspice::sourced_nodes "* deck\nv1 a 0 1.2\nVDD VDDA 0 dc 1.2\nvx a b 0.1\nr1 a 0 1k\nvp_ck ck 0 pulse(0 1 1n)\n"
+} -result {a ck vdda}
+
+test session-5.2 {nodeset lines: branches, internal nodes, skipped and unset nodes left out, a fixed node set} -body {
+    ngspice::nodeset_text {{a = 1.200000e+00} {b = 3.000000e-01} {v1#branch = -3.000000e-04} {}
+        {xm.n#dbody = 1.0e-01} {xdac.rt3 = 5.0e-01} {xdac.tap3 = 4.0e-01} {q = 4.700000e-01}} \
+        {a} {{^xdac\.(rt|rb)[0-9]+$}} {q 0}
+} -result ".nodeset v(b)=3.000000e-01\n.nodeset v(xdac.tap3)=4.0e-01\n.nodeset v(q)=0\n"
+
+test session-5.3 {a garbled operating point line fails} -body {
+    ngspice::nodeset_text {{b = 3.0e-01} {Error: no such vector}} {} {}
+} -returnCodes error -result {ngspice: operating point line 'Error: no such vector'}
+
+test session-5.4 {a value that is not a number fails} -body {
+    ngspice::nodeset_text {{b = nan}} {} {}
+} -returnCodes error -result {ngspice: operating point line 'b = nan'}
+
+test session-5.5 {an operating point with no node left fails} -body {
+    ngspice::nodeset_text {{a = 1.2} {v1#branch = 1e-3}} {a} {}
+} -returnCodes error -result {ngspice: no node voltage in the operating point}
+
+set warm [makeFile {* divider, warm start
+v1 a 0 1.2
+r1 a b 3k
+r2 b c 1k
+r3 c 0 1k
+.end
+} warm.sp $dir]
+
+test session-5.6 {a warm session: the deck includes its own operating point and reads the same} -constraints ngspice -body {
+    set id [ngspice::start_warm warm.sp $dir {^c$} {} -timeout 60]
+    set v [ngspice::values [ngspice::run $id {op {let vb = v(b)} {print vb}}] vb]
+    ngspice::finish $id
+    set f [open [file join $dir warm.nodeset]]
+    set nodeset [read $f]
+    close $f
+    set f [open $warm]
+    set text [read $f]
+    close $f
+    list [format %.4f [dict get $v vb]] [regsub {=[0-9.e+-]+} $nodeset =V] [lindex [split $text \n] end-2]
+} -result [list 0.4800 ".nodeset v(b)=V\n" {.include warm.nodeset}]
+
+test session-5.7 {a deck that does not end in .end fails} -body {
+    makeFile "* no end\nv1 a 0 1\nr1 a 0 1k\n" noend.sp $dir
+    ngspice::start_warm noend.sp $dir {} {}
+} -returnCodes error -result {ngspice: noend.sp does not end in .end}
+
 cleanupTests

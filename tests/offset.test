@@ -276,7 +276,7 @@ proc compare_with {replies} {
     set v [offset::compare 32 0 0.5e-3]
     list [format %.4f [dict get $v vcmp]] [format %.3f [expr {[dict get $v idd] * 1e6}]] $offset::halted
 }
-set latch_stops {{10    stop when v(xcmp.outp) > 1.08} {11    stop when v(xcmp.outn) > 1.08}}
+set latch_stops {{10    stop when v(cmp) > 0.96 when v(xcmp.outp) > 1.08} {11    stop when v(cmp) < 0.24 when v(xcmp.outn) > 1.08}}
 set nodes {{va = 2.225132e-01} {vb = 2.211798e-01} {idd = -1.040686e-05} {vlatch = -2.5e-03}}
 
 test offset-3.1 {stop numbers from a status listing} -body {
@@ -289,52 +289,76 @@ test offset-3.2 {halts of a batch} -body {
         [offset::halt_count {{No. of Data Rows : 124} {ngspice 5 -> stop when v(cmp) > 0.96}}]
 } -result {1 0}
 
-test offset-3.3 {OUTP decides, CMP is read when it is high} -body {
+test offset-3.3 {OUTP decides and CMP is high at the halt: read there, no second run} -body {
     list [compare_with [list \
-        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {doAnalyses: pause requested}
-         {tran simulation interrupted} {tlast = 1.3873e-08} {outp = 1.1007} {outn = 9.64e-03}} \
-        {{9    stop when v(cmp) > 0.96}} \
-        {{9 : condition met: stop  when v(cmp) > 0.96} {doAnalyses: pause requested}
-         {simulation interrupted} {tlast = 1.4110e-08} {vlast = 0.9797}} \
+        {{9 : condition met: stop  when v(cmp) > 0.96 when v(xcmp.outp) > 1.08} {doAnalyses: pause requested}
+         {tran simulation interrupted} {tlast = 1.4110e-08} {outp = 1.1007} {outn = 9.64e-03} {vlast = 0.9797}} \
         $nodes $latch_stops]] \
-        [lindex $::fake::batches 1] [lsearch -all -inline [lindex $::fake::batches 3] *58n*] \
-        [lsearch -inline [lindex $::fake::batches 3] resume] $offset::stops
-} -result {{0.9797 10.407 1} {{delete 7 8} {stop when v(cmp) > 0.96} status} {} {} {10 11}}
+        [lsearch -all -inline [lindex $::fake::batches 1] *58n*] [lsearch -all -inline [lindex $::fake::batches 1] tran*] \
+        [lsearch -all -inline [concat {*}$::fake::batches] resume] $offset::stops
+} -result {{0.9797 10.407 1} {} {} {} {10 11}}
 
-test offset-3.4 {OUTN decides, CMP is read when it is low, whatever it started at} -body {
+test offset-3.4 {OUTN decides and CMP is low at the halt: read there} -body {
     list [compare_with [list \
-        {{8 : condition met: stop  when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 6.17e-03}
-         {outn = 1.0903}} \
-        {{9    stop when v(cmp) < 0.24}} \
-        {{9 : condition met: stop  when v(cmp) < 0.24} {tlast = 1.4880e-08} {vlast = -2.19e-05}} \
-        $nodes $latch_stops]] [lindex $::fake::batches 1]
-} -result {{-0.0000 10.407 1} {{delete 7 8} {stop when v(cmp) < 0.24} status}}
+        {{10 : condition met: stop  when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 6.17e-03}
+         {outn = 1.0903} {vlast = -2.19e-05}} \
+        $nodes $latch_stops]] [llength $::fake::batches] [lsearch -all -inline [lindex $::fake::batches 1] *58n*]
+} -result {{-0.0000 10.407 1} 3 {}}
 
 test offset-3.5 {a transient that never halts is read at 58 ns} -body {
     list [compare_with [list \
-        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
+        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5} {vlast = 0.6}} \
         [concat $nodes {{vcmp = 0.6}}] $latch_stops]] [lindex $::fake::batches 1]
 } -result {{0.6000 10.407 0} {{delete 7 8} {meas tran vcmp find v(cmp) at=58n} {meas tran va find v(nodea) at=9n} {meas tran vb find v(nodeb) at=9n} {meas tran idd find i(vdda) at=9n} {let latch_in = v(xcmp.op) - v(xcmp.on)} {meas tran vlatch find latch_in at=9n}}}
 
-test offset-3.6 {CMP not clean at the second halt: the stops are lifted and the run resumed} -body {
+test offset-3.6 {CMP not clean at the halt: the transient again from its start without stops, read at 58 ns} -body {
     list [compare_with [list \
-        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = 1.1}
-         {outn = 0.01}} \
-        {{9    stop when v(cmp) > 0.96}} \
-        {{9 : condition met: stop  when v(cmp) > 0.96} {tlast = 1.4110e-08} {vlast = 0.5}} \
-        [concat $nodes {{vcmp = 1.1999}}] $latch_stops]] [lrange [lindex $::fake::batches 3] 0 2]
-} -result {{1.1999 10.407 0} {{delete 9} resume {meas tran vcmp find v(cmp) at=58n}}}
+        {{9 : condition met: stop  when v(cmp) > 0.96 when v(xcmp.outp) > 1.08} {tlast = 1.4110e-08}
+         {outp = 1.1} {outn = 0.01} {vlast = 0.5}} \
+        [concat $nodes {{vcmp = 1.1999}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 3]
+} -result {{1.1999 10.407 0} {{delete 7 8} {destroy all} {tran 1n 59n 0 1.24n} {meas tran vcmp find v(cmp) at=58n}}}
 
-test offset-3.7 {a halt before the clock edge is not a decision} -body {
+test offset-3.14 {CMP low at a halt where OUTP leads: not read, the transient again} -body {
     list [compare_with [list \
-        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 5e-09} {outp = 1.1} {outn = 0.01}} \
-        [concat $nodes {{vcmp = 0.0}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 2]
-} -result {{0.0000 10.407 0} {{delete 7 8} resume {meas tran vcmp find v(cmp) at=58n}}}
+        {{10 : condition met: stop  when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 1.1}
+         {outn = 1.09} {vlast = 0.0}} \
+        [concat $nodes {{vcmp = 1.2}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 3]
+} -result {{1.2000 10.407 0} {{delete 7 8} {destroy all} {tran 1n 59n 0 1.24n} {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.15 {CMP high at a halt where OUTN leads: not read, the transient again} -body {
+    list [compare_with [list \
+        {{10 : condition met: stop  when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} {tlast = 1.4711e-08} {outp = 0.01}
+         {outn = 1.09} {vlast = 1.2}} \
+        [concat $nodes {{vcmp = 0.0}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 3]
+} -result {{0.0000 10.407 0} {{delete 7 8} {destroy all} {tran 1n 59n 0 1.24n} {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.7 {a halt before the clock edge is not a decision: the transient again} -body {
+    list [compare_with [list \
+        {{10 : condition met: stop  when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} {tlast = 5e-09} {outp = 0.01} {outn = 1.1}
+         {vlast = 0.0}} \
+        [concat $nodes {{vcmp = 0.0}}] $latch_stops]] [lrange [lindex $::fake::batches 1] 0 3]
+} -result {{0.0000 10.407 0} {{delete 7 8} {destroy all} {tran 1n 59n 0 1.24n} {meas tran vcmp find v(cmp) at=58n}}}
+
+test offset-3.16 {the default stops: CMP high with OUTP past 0.9 VDDA, CMP low with OUTN past 0.9 VDDA} -body {
+    set ::fake::replies [list $latch_stops]
+    set ::fake::batches {}
+    set offset::session fake
+    set offset::vdd 1.2
+    set offset::stops {}
+    offset::Stops
+    lindex $::fake::batches 0
+} -result {{stop when v(cmp) > 0.96 when v(xcmp.outp) > 1.08} {stop when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} status}
+
+test offset-3.17 {an unknown start of the operating points fails before a deck is written} -body {
+    set dir [makeDirectory start]
+    list [catch {offset::start $dir "* deck\n.end\n" [file join $dir log] cold full} message] $message \
+        [glob -nocomplain -directory $dir *.sp]
+} -result {1 {offset: no start 'cold'; use gmin or warm} {}}
 
 test offset-3.8 {a garbled last value fails} -body {
     compare_with [list \
-        {{7 : condition met: stop  when v(xcmp.outp) > 1.08} {tlast = 1.3873e-08} {outp = nan}
-         {outn = 0.01}}]
+        {{10 : condition met: stop  when v(cmp) < 0.24 when v(xcmp.outn) > 1.08} {tlast = 1.3873e-08} {outp = nan}
+         {outn = 1.1} {vlast = 0.0}}]
 } -returnCodes error -result {ngspice: outp = nan is not a number}
 
 test offset-3.9 {a missing time fails} -body {
@@ -345,7 +369,7 @@ set too_small {ERROR {ngspice: batch 5 (destroy all ...): doAnalyses: TRAN:  Tim
 
 test offset-3.11 {a too small time step: the transient again with a quarter of the largest step, counted} -body {
     list [compare_with [list $too_small $latch_stops \
-        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5}} \
+        {{No. of Data Rows : 124} {tlast = 5.9e-08} {outp = 0.5} {outn = 0.5} {vlast = 0.6}} \
         [concat $nodes {{vcmp = 0.6}}] $latch_stops]] $offset::retried \
         [lsearch -all -inline [lindex $::fake::batches 0] tran*] [lsearch -all -inline [lindex $::fake::batches 2] tran*] \
         [lsearch -all -inline [lindex $::fake::batches 2] alter*]

@@ -37,6 +37,13 @@ Icarus 6 s. The architecture's 30 s a run is not met (pending key runtime-model)
 points by transient bisection is most of it, and the preamplifier's share of it could be taken from a DC
 balance, which needs a comparison bench on the same dies before it can stand.
 
+The held and reduced decks now start from their own operating point at 1.2 V and 27 C
+(doc/notes/offset_method.md, section 7), which takes the gmin stepping out of their transients. On the
+same ten dies a corner and with every printed figure unchanged, a run took 145 to 173 s at tt against
+180 to 209 s before, and 148 to 194 s at ff_hot against 155 to 209 s (both side by side with other
+work, so the saving is rough). In a copy of the bench with each batch timed (seed 2 at tt), the held
+deck's 43 transients took 31 s against 51 s.
+
 ## 3. Noise from one run
 
 ngspice writes the output density of the .noise run (plot noise1) and its integral over the whole band

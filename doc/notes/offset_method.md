@@ -156,3 +156,64 @@ no impedance.
 - With the fix, `signoff sim signoff/burrid.toml model --corner ss_hot --samples 7 -j 7` (working tree on
   48cd9ba, extracted core, model) ran all seven dies, seed 7 included, and seeds 1, 2, 3, 5 and 6 read the
   same intra-HD and drift as in that CI run.
+
+## 7. Warm start of the held and reduced decks
+
+Each analysis in an offset session begins with an operating point, and ngspice's direct Newton iteration
+never converges on these decks from nothing, so every point was found by gmin stepping: 450 to 612
+iterations, 0.4 to 0.6 s on the held deck and about 2 s on the full deck. A copy of the model bench with
+each ngspice batch timed by analysis (seed 2 at tt) spent 51 s in 43 transients on the held deck, 28 s in
+11 DC sweeps, 27 s in 9 noise runs, 21 s in 4 transients and 9 s in 8 AC runs on the full deck, and 11 s
+in 7 transients on the reduced deck.
+
+The held and reduced decks now start warm (ngspice::start_warm, offset::start). The session takes the
+deck's operating point at 1.2 V and 27 C once, writes every node voltage as a .nodeset into a file that
+the deck includes, and starts again. From there the direct iteration converges at all nine points, with
+the answer of gmin stepping. Two groups of nodes are left out, because KLU rejects a nodeset on a node
+without a diagonal entry: nodes set by a voltage source to ground and the DAC string's nodes between two
+rhigh segments. The output latch is set cleared (Q low), as a wake leaves it, because gmin stepping
+often leaves it at its metastable point (Q 0.47 V, QB 0.50 V at tt).
+
+The full deck stays on gmin stepping. The table below gives the Newton iterations that ngspice counted
+on the full deck of seed 1 at tt, run by hand with and without the nodeset.
+
+| Analysis (full deck)                       | Without nodeset | With nodeset |
+|--------------------------------------------|----------------:|-------------:|
+| Operating point, 1.2 V 27 C                |             564 |           31 |
+| Operating point, 1.08 V 0 C, after it      |             786 |          788 |
+| Array sweep, 1.08 V 0 C, with its DAC loop |             904 |         2676 |
+
+Away from 1.2 V and 27 C the direct iteration fails from the nodeset as well, and each outer step of the
+array sweep restarts from the nodeset and falls back to gmin stepping.
+
+Two other changes were tried and dropped. Source stepping in place of gmin stepping on the full deck
+(`option gminsteps=0`) took a third of the iterations and halved the noise runs, but doubled the array
+sweeps, and in a noise run at ss_hot (seed 1, 0 C, sparse solver) it had not found the operating point
+after five minutes. A warm full deck was measured in a first version (tt, seed 2), where its array
+sweeps took 116 s in place of 28 s.
+
+The comparison now ends each transient once, and never resumes it. In the first trials of the warm
+start, a transient that was halted and resumed on a deck with a nodeset stopped with "Timestep too
+small" at node iref. A later attempt to reproduce this by hand on the held and full decks of seed 1 at
+tt (a halt at 14 ns, or the old breakpoints on the latch outputs and then on CMP, each followed by a
+resume) finished normally, so the cause is not known. The two stop breakpoints
+now each require both conditions of a decision: CMP past 0.8 VDDA with OUTP past 0.9 VDDA, and CMP under
+0.2 VDDA with OUTN past 0.9 VDDA. CMP is read at the halt. A halt before the clock edge, or with CMP
+not clean or against the latch, runs the transient again without stops and reads CMP at 58 ns
+(tests/offset.test cases 3.3 to 3.16).
+
+The model bench (extracted core) ran on the same ten dies at tt, ff_hot and ss_hot before (commit 08b4fb1) and after
+(its working tree with this change). The table below gives the result. Both ran in clones side by side
+with other work on the machine, two runs a corner at a time, so their times compare only roughly.
+
+| Corner | Points | Equal | Worst difference | model_s before   | model_s after    |
+|--------|-------:|------:|-----------------:|------------------|------------------|
+| tt     |     90 |    90 |        0.0000 mV | 180 to 209 s, mean 195 s | 145 to 173 s, mean 159 s |
+| ff_hot |     90 |    90 |        0.0000 mV | 155 to 209 s, mean 178 s | 148 to 194 s, mean 163 s |
+| ss_hot |     90 |    90 |        0.0000 mV | 142 to 206 s, mean 173 s | 138 to 182 s, mean 161 s |
+
+Every figure that the model bench prints was the same in both, the intra-HD, inter-HD, trim code and
+noise included, and no comparison was retried. The warm start meets the rule of section 3 and is used by
+the model, drift and trim benches, which open their sessions with offset::open_die. The commands are
+`signoff sim signoff/burrid.toml model --corner C --samples 10 -j 2` for C in tt, ff_hot and ss_hot, in
+/tmp/cold (08b4fb1) and /tmp/warm (the change); the folders were not kept.
