@@ -142,7 +142,7 @@ are in the README's table of results.
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes, and with the third preamplifier stage that of 48cd9ba took 76 min 39 s and 537.3 (73 min 40 s and 530.4 in that of 13f5c2b), where the top bench's runs at the other corners end last: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes, and with the third preamplifier stage that of 48cd9ba took 76 min 39 s and 537.3 (73 min 40 s and 530.4 in that of 13f5c2b), where the top bench's runs at the other corners end last. With the held and reduced decks started from their own operating point (``doc/notes/offset_method.md`` section 7) the CI run of 00d88fe took 63 min 59 s and 459.9 CPU-minutes, every figure unchanged: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
    * - D10
      - The review table lacked its severity column.
      - minor
@@ -166,4 +166,4 @@ are in the README's table of results.
    * - E5
      - The model bench cannot be 30 s a run with the drift bench's method.
      - moderate
-     - Confirmed. The comparison bench ``offset_compare`` ran the flip method, a held deck with the trim DAC stood in, and a DC balance of the preamplifier on 10 dies at tt and ff_hot (``doc/notes/offset_method.md``). The held deck agrees within 0.015 mV and is used; the DC balance misses by up to 0.118 mV and is not. A model run takes 126 to 219 s in the CI run of 13f5c2b; alone the held deck takes 10 to 14% off a run: open (pending keys runtime-model, runtime-ci).
+     - Confirmed. The comparison bench ``offset_compare`` ran the flip method, a held deck with the trim DAC stood in, and a DC balance of the preamplifier on 10 dies at tt and ff_hot (``doc/notes/offset_method.md``). The held deck agrees within 0.015 mV and is used; the DC balance misses by up to 0.118 mV and is not. A model run takes 126 to 219 s in the CI run of 13f5c2b; alone the held deck takes 10 to 14% off a run. Starting the held and reduced decks from their own operating point gave the same figures on 10 dies at tt, ff_hot and ss_hot and 103 to 203 s a run in the CI run of 00d88fe: open (pending keys runtime-model, runtime-ci).

@@ -76,14 +76,17 @@ Beside the rows, the model bench's dies on the 256 fixed challenges at 1.2 V 27 
 0.533 to 0.542 on average by corner (dies 0.26 to 0.88), and a bit-aliasing of the same mean, from
 `tclsh tcl/hd_record.tcl fixed` on that run's model folders, which `make check` prints.
 
-The run ended SIGNOFF PASS for burrid.toml and SIGNOFF PASS for core.toml, with exit 0. It took
-73 min 40 s and 530.4 CPU-minutes on 8 cores: over the 30 minutes and 150 CPU-minutes aimed at, and over the
-60 minutes that CI must stay under (pending row runtime-ci). The model bench's 120 runs are most of it,
-and the top bench's runs at the other corners, which the row order queues behind them, end last. The CI
-run of 48cd9ba before it gave the same figures except at ss_hot, where 4 of 40 model runs stopped on a
-bench fault since mended (`doc/notes/offset_method.md` section 6), and dac_steps, whose balance is now read
-at the first stage (`doc/notes/latch_drift.md`, attempt 4 drawn); it took 76 min 39 s and 537.3
-CPU-minutes.
+The run ended SIGNOFF PASS for burrid.toml and SIGNOFF PASS for core.toml, with exit 0. The CI run of
+00d88fe, whose only change is that the offset benches' held and reduced decks start from their own
+operating point (`doc/notes/offset_method.md` section 7), gave every figure of the table again to the
+printed digit, also ended SIGNOFF PASS for both, and took 63 min 59 s and 459.9 CPU-minutes on 8 cores
+(13f5c2b: 73 min 40 s and 530.4). That is over the 30 minutes and 150 CPU-minutes aimed at, and over the
+60 minutes that CI must stay under (pending row runtime-ci). The model bench's 120 runs (103 to 203 s each,
+289 minutes of run time) are most of it, and the top bench's runs at the other corners, which the row
+order queues behind them, end last. The CI run of 48cd9ba before 13f5c2b gave the same figures except at
+ss_hot, where 4 of 40 model runs stopped on a bench fault since mended (`doc/notes/offset_method.md`
+section 6), and dac_steps, whose balance is now read at the first stage (`doc/notes/latch_drift.md`,
+attempt 4 drawn); it took 76 min 39 s and 537.3 CPU-minutes.
 
 The third preamplifier stage brought the trimmed offset's drift and the worst intra-HD under their limits
 (`doc/notes/latch_drift.md`); the stretch rows drift_hot and arrays_dv_drift stay missed. Open items,
@@ -115,7 +118,7 @@ report's reader and the reset test's count; the controller's Icarus bench; the l
 model), then `signoff run` on each configuration in `signoff/` (`burrid.toml`, kind models, and
 `core.toml`, the drawn core, kind analog), prints the uniformity and bit-aliasing of the model bench's
 dies and `signoff/pending`, and ends with its wall time and CPU minutes. It passes with an empty HOME.
-It takes about 75 minutes on 8 cores at present (above).
+It takes about 64 minutes on 8 cores at present (above).
 
 `make hd-record` answers 4096 challenges with the model for every die that the model bench left (the
 runs of `make check` by default, `HD_RUNS=` another folder) and prints intra- and inter-HD, uniformity

@@ -217,3 +217,8 @@ noise included, and no comparison was retried. The warm start meets the rule of 
 the model, drift and trim benches, which open their sessions with offset::open_die. The commands are
 `signoff sim signoff/burrid.toml model --corner C --samples 10 -j 2` for C in tt, ff_hot and ss_hot, in
 /tmp/cold (08b4fb1) and /tmp/warm (the change); the folders were not kept.
+
+In the CI run of 00d88fe the model bench's 120 runs took 103 to 203 s each, 289 minutes in all against
+327 in that of 13f5c2b, and every row read the figure of 13f5c2b. The trim bench took 40.6 to 57.9 s a
+run against 49.3 to 73.5 s. The whole run took 63 min 59 s and 459.9 CPU-minutes (73 min 40 s and 530.4
+before).
