@@ -195,3 +195,32 @@ After the last of these CI runs (79592b5), the bench ran alone at tt on the same
 seed 2 and 331 s for seed 1 (trim_s plus run_s, run `build/sim/final_top_tt`), against 226 to 236 s an
 hour and a half earlier next to other runs. The 5 minute budget is met on the faster machine only (pending
 key runtime-top).
+
+## 9. The CI run of 00d88fe and four segments
+
+In the CI run of 00d88fe the spec check took 3590 s. The run folders' times give its course: the model
+bench's 120 runs ended 42.5 minutes into the check, and the top bench's runs at ss_hot, ss_cold and
+ff_hot started between 39.8 and 41.7 minutes, when the model runs left workers free. They took 9.3 to
+15.9 minutes each (trim_s plus run_s 558 to 957 s, the longest ss_cold seed 1), and the two runs of the
+row function_ss_cold_vddd, which the row order puts after every other top run, started at 48.3 minutes
+and ended last, at 59.8 minutes. The check's last 17 minutes are therefore set by the top bench's run
+time, not by the CPU time.
+
+The bench was then changed in a clone of b7c0a66, not committed, to play the 16 challenges as four
+segments side by side, each segment after the first answering the challenge before its own again, as
+the second of two segments does. The table below compares it with the CI run on the same dies at
+ss_cold (`signoff sim signoff/burrid.toml top --corner ss_cold --samples 2 -j 2`, eight ngspice runs on
+eight cores, extracted).
+
+| Seed | Segments | dv_shift | judged, wrong | idd_ua | run_s |
+|-----:|---------:|---------:|--------------:|-------:|------:|
+| 1    | 2 (CI)   | 37.83 uV | 15, 0         | 6.948  | 901 s |
+| 1    | 4        | 37.83 uV | 15, 0         | 6.9487 | 334 s |
+| 2    | 2 (CI)   | 39.23 uV | 10, 0         | 6.8388 | 556 s |
+| 2    | 4        | 39.31 uV | 10, 0         | 6.8386 | 186 s |
+
+The shared challenges read the same dV in both segments within 0.04 uV. The run times are not measured
+under the same load, since the CI run shared the machine with the rest of the check. Four segments
+answer 19 challenges in place of 17, so the CPU time of the transients grows by about 12%, but each run
+ends in about half the wall time where cores are free, as they are in the check's last minutes. The
+change was not put through CI and is not in the product (pending key runtime-ci).
