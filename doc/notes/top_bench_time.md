@@ -209,8 +209,8 @@ time, not by the CPU time.
 The bench was then changed in a clone of b7c0a66, not committed, to play the 16 challenges as four
 segments side by side, each segment after the first answering the challenge before its own again, as
 the second of two segments does. The table below compares it with the CI run on the same dies at
-ss_cold (`signoff sim signoff/burrid.toml top --corner ss_cold --samples 2 -j 2`, eight ngspice runs on
-eight cores, extracted).
+ss_cold, where the same command also runs the two dies of function_ss_cold_vddd (`signoff sim
+signoff/burrid.toml top --corner ss_cold --samples 2 -j 2`, eight ngspice runs on eight cores, extracted).
 
 | Seed | Segments | dv_shift | judged, wrong | idd_ua | run_s |
 |-----:|---------:|---------:|--------------:|-------:|------:|
@@ -218,6 +218,10 @@ eight cores, extracted).
 | 1    | 4        | 37.83 uV | 15, 0         | 6.9487 | 334 s |
 | 2    | 2 (CI)   | 39.23 uV | 10, 0         | 6.8388 | 556 s |
 | 2    | 4        | 39.31 uV | 10, 0         | 6.8386 | 186 s |
+| 1, VDDD 1.32 V | 2 (CI) | 38.21 uV | 15, 0  | 6.948  | 594 s |
+| 1, VDDD 1.32 V | 4      | 38.21 uV | 15, 0  | 6.9488 | 327 s |
+| 2, VDDD 1.32 V | 2 (CI) | 40.5 uV  | 10, 0  | 6.839  | 384 s |
+| 2, VDDD 1.32 V | 4      | 40.49 uV | 10, 0  | 6.8387 | 196 s |
 
 The shared challenges read the same dV in both segments within 0.04 uV. The run times are not measured
 under the same load, since the CI run shared the machine with the rest of the check. Four segments
