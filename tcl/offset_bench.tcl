@@ -298,9 +298,9 @@ proc offset::temperature {celsius} {
 # Early end of a transient
 #------------------------------------------------------------------------------
 
-# Replaces the session's stop breakpoints with those of conditions (each "node > volts" or "node < volts");
-# by default CMP past 0.8 VDDA with OUTP past 0.9 VDDA, and CMP under 0.2 VDDA with OUTN past 0.9 VDDA
-# (offset::Compare).
+# Replaces the session's stop breakpoints with those of conditions, each as ngspice's stop takes it after
+# "when"; by default CMP past 0.8 VDDA with OUTP past 0.9 VDDA, and CMP under 0.2 VDDA with OUTN past
+# 0.9 VDDA (offset::Compare).
 proc offset::Stops {{conditions ""}} {
     variable session
     variable stops
@@ -442,7 +442,6 @@ proc offset::Compare {code cal step tmax} {
     variable session
     variable comparisons
     variable halted
-    variable vdd
     variable stops
     variable runs
     incr comparisons

@@ -314,13 +314,20 @@ set trim_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 # Challenges at the corner
 # ------------------------------------------------------------------------------
 
-# Two segments side by side, challenges 0 to 7 and 7 to 15. The second segment answers challenge 7 again
-# and does not judge it, so that challenge 8 follows its predecessor's votes: started from reset instead,
-# its step after the first vote read 5 uV more at ss_hot.
-set half 8
-set plan [list seg0 [lrange $challenges 0 [expr {$half - 1}]] seg1 [lrange $challenges [expr {$half - 1}] end]]
+# Segments side by side, each of a quarter of the challenges. Every segment after the first answers the
+# challenge before its own again and does not judge it, so that its first challenge follows its
+# predecessor's votes: started from reset instead, its step after the first vote read 5 uV more at ss_hot.
+set parts 4
+set size [expr {[llength $challenges] / $parts}]
+set plan {}
+set starts {}
+for {set k 0} {$k < $parts} {incr k} {
+    set first [expr {$k ? $k * $size - 1 : 0}]
+    lappend plan seg$k [lrange $challenges $first [expr {($k + 1) * $size - 1}]]
+    lappend starts $first
+}
 set t0 [clock milliseconds]
-lassign [run_segments $plan] first second
+set segments [run_segments $plan]
 set run_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # dV one clock period before each sample edge, when CMP_CLK rose, ahead of the latch's kickback
@@ -330,7 +337,8 @@ set wrong 0
 set shift 0.0
 set charge 0.0
 set span 0.0
-foreach segment [list $first $second] offset [list 0 [expr {$half - 1}]] skip {0 1} {
+foreach segment $segments offset $starts {
+    set skip [expr {$offset > 0}]
     set verdict [top_judge::judge [lrange [dict get $segment results] $skip end] [dict get $segment wave] $lead]
     incr judged [dict get $verdict judged]
     incr wrong [dict get $verdict wrong]
@@ -346,6 +354,7 @@ foreach segment [list $first $second] offset [list 0 [expr {$half - 1}]] skip {0
 set ivdda [expr {$charge / $span}]
 
 # same die
+set first [lindex $segments 0]
 set dv_run [top_judge::first_dv [dict get $first results] [dict get $first wave] $lead]
 set die_diff [expr {abs($dv_run - $dv_session)}]
 puts "same die: dV of challenge 0 at its first vote [format %.4f [expr {$dv_run * 1e3}]] mV in the run,\
@@ -355,15 +364,22 @@ if {$die_diff > $top_judge::same_die_tolerance} {
         [format %.4f [expr {$die_diff * 1e3}]] mV: not the same die"
 }
 
-# the challenge both segments answer
-set dv_late [top_judge::first_dv [lrange [dict get $first results] end end] [dict get $first wave] $lead]
-set dv_warm [top_judge::first_dv [dict get $second results] [dict get $second wave] $lead]
-set warm_diff [expr {abs($dv_late - $dv_warm)}]
-puts "segments: dV of challenge [expr {$half - 1}] at its first vote [format %.4f [expr {$dv_late * 1e3}]] mV\
-    after challenge [expr {$half - 2}], [format %.4f [expr {$dv_warm * 1e3}]] mV after reset"
-if {$warm_diff > $top_judge::same_die_tolerance} {
-    error "top_bench: the two segments disagree on challenge [expr {$half - 1}]'s dV by\
-        [format %.4f [expr {$warm_diff * 1e3}]] mV"
+# the challenges two segments answer
+set warm_diff 0.0
+for {set k 1} {$k < $parts} {incr k} {
+    set before [lindex $segments [expr {$k - 1}]]
+    set after [lindex $segments $k]
+    set shared [lindex $starts $k]
+    set dv_late [top_judge::first_dv [lrange [dict get $before results] end end] [dict get $before wave] $lead]
+    set dv_warm [top_judge::first_dv [dict get $after results] [dict get $after wave] $lead]
+    set diff [expr {abs($dv_late - $dv_warm)}]
+    set warm_diff [expr {max($warm_diff, $diff)}]
+    puts "segments: dV of challenge $shared at its first vote [format %.4f [expr {$dv_late * 1e3}]] mV\
+        after challenge [expr {$shared - 1}], [format %.4f [expr {$dv_warm * 1e3}]] mV after reset"
+    if {$diff > $top_judge::same_die_tolerance} {
+        error "top_bench: segments [expr {$k - 1}] and $k disagree on challenge ${shared}'s dV by\
+            [format %.4f [expr {$diff * 1e3}]] mV"
+    }
 }
 
 puts "idd_ua = [format %.4f [expr {-$ivdda * 1e6}]]"

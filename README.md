@@ -107,8 +107,8 @@ missing, and stops with a message when a tool that comes with the machine is not
 Icarus, Magic, KLayout with its Python module in `$PYTHON_EXE`, the kit, signoff, OpenROAD and
 Yosys, and OpenROAD-flow-scripts under `$FLOW_HOME`). `make answer`
 builds the controller's Icarus image and runs the top bench at tt on the two mismatch seeds of the
-function rows (two dies side by side, each playing its 16 challenges as two segments side by side, so
-four ngspice runs; about 4 to 5 minutes): for each it prints the trim code, each challenge's dV and decisions,
+function rows (two dies side by side, each playing its 16 challenges as four segments side by side, so
+eight ngspice runs; about 4 minutes, 214 and 216 s at tt from `signoff sim` of that bench): for each it prints the trim code, each challenge's dV and decisions,
 `idd_ua`, `judged_bits` and `wrong_bits`.
 `.ci/run` is CI: `make check` builds from source (the controller's flow, `make flow`, included), runs
 the project's tests (`make test`: tcltest cases of the trim procedure and its record, the challenge list,

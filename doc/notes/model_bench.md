@@ -39,7 +39,8 @@ balance, which needs a comparison bench on the same dies before it can stand.
 
 The held and reduced decks now start from their own operating point at 1.2 V and 27 C
 (doc/notes/offset_method.md, section 7), which takes the gmin stepping out of their transients. On the
-same ten dies a corner and with every printed figure unchanged, a run took 145 to 173 s at tt against
+same ten dies a corner (extracted core, `signoff sim signoff/burrid.toml model --corner C --samples 10
+-j 2` of 08b4fb1 and of the change, section 7 of that note) and with every printed figure unchanged, a run took 145 to 173 s at tt against
 180 to 209 s before, and 148 to 194 s at ff_hot against 155 to 209 s (both side by side with other
 work, so the saving is rough). In a copy of the bench with each batch timed (seed 2 at tt), the held
 deck's 43 transients took 31 s against 51 s. In the CI run of 00d88fe a run took 103 to 203 s (126 to

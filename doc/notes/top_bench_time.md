@@ -206,7 +206,7 @@ row function_ss_cold_vddd, which the row order puts after every other top run, s
 and ended last, at 59.8 minutes. The check's last 17 minutes are therefore set by the top bench's run
 time, not by the CPU time.
 
-The bench was then changed in a clone of b7c0a66, not committed, to play the 16 challenges as four
+The bench was then changed in a clone of b7c0a66 to play the 16 challenges as four
 segments side by side, each segment after the first answering the challenge before its own again, as
 the second of two segments does. The table below compares it with the CI run on the same dies at
 ss_cold, where the same command also runs the two dies of function_ss_cold_vddd (`signoff sim
@@ -227,4 +227,8 @@ The shared challenges read the same dV in both segments within 0.04 uV. The run 
 under the same load, since the CI run shared the machine with the rest of the check. Four segments
 answer 19 challenges in place of 17, so the CPU time of the transients grows by about 12%, but each run
 ends in about half the wall time where cores are free, as they are in the check's last minutes. The
-change was not put through CI and is not in the product (pending key runtime-ci).
+change was first tried in a clone, as above, and is now the bench's (`tcl/top_bench.tcl`, one plan and
+judge loop for any number of segments, each shared challenge checked as before). At tt the same command
+(`--corner tt`) gave the CI run's dv_shift (32.62 and 26.96 uV), judged bits (14 and 9) and no wrong bit,
+idd_ua 9.7325 and 9.6298 against 9.7318 and 9.6297, and 214 and 216 s a run (trim_s plus run_s)
+against 431 and 434 s in CI. Its run in CI is in the README.
