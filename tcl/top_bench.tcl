@@ -323,7 +323,8 @@ set plan {}
 set starts {}
 for {set k 0} {$k < $parts} {incr k} {
     set first [expr {$k ? $k * $size - 1 : 0}]
-    lappend plan seg$k [lrange $challenges $first [expr {($k + 1) * $size - 1}]]
+    set last [expr {$k == $parts - 1 ? [llength $challenges] - 1 : ($k + 1) * $size - 1}]
+    lappend plan seg$k [lrange $challenges $first $last]
     lappend starts $first
 }
 set t0 [clock milliseconds]
