@@ -138,11 +138,11 @@ are in the README's table of results.
    * - D8
      - dV must hold still through the seven votes; the kickback note overstated the decision-dependent part.
      - moderate
-     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot with two preamplifier stages (2 seeds a corner, extracted core, CI runs of 8293648 and a4d4372; the first cut read 249 and 140 uV at tt), and 27.0 to 32.6, 35.6 to 38.9, 37.8 to 39.2 and 2.9 to 3.0 uV with three (CI run of 13f5c2b). Met, with 10.8 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
+     - Two 0.5 pF MIM capacitors from the first stage's outputs to VSSA hold its common mode through a decision (``spice/preamp.sp``, drawn over the loads; ``doc/notes/kickback.md``). The top bench prints ``top.dv_shift_uv``; project row dv_shift, at most 50 uV: 27.4 to 28.2 uV at tt, 37.1 to 37.3 at ss_hot, 45.0 to 47.6 at ss_cold, 1.9 to 2.4 at ff_hot with two preamplifier stages (2 seeds a corner, extracted core, CI runs of 8293648 and a4d4372; the first cut read 249 and 140 uV at tt), and 27.0 to 32.6, 35.6 to 38.9, 37.8 to 39.2 and 2.9 to 3.0 uV with three (CI run of 13f5c2b; 39.3 at ss_cold with the top bench in four segments, CI run of ae4c0cb). Met, with 10.7 uV of margin at ss_cold. The replayed top bench reads the figure 0.05 to 2.7 uV higher than the co-simulated one on the same dies, and a setting that converges it reads about 26 uV where the bench reads 29.6 (``doc/notes/top_bench_time.md``, sections 6 and 7).
    * - D9
      - CI took 42 minutes and 178 CPU-minutes before the model.
      - serious
-     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes, and with the third preamplifier stage that of 48cd9ba took 76 min 39 s and 537.3 (73 min 40 s and 530.4 in that of 13f5c2b), where the top bench's runs at the other corners end last. With the held and reduced decks started from their own operating point (``doc/notes/offset_method.md`` section 7) the CI run of 00d88fe took 63 min 59 s and 459.9 CPU-minutes, every figure unchanged: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
+     - The trim and drift benches make their comparisons on a reduced deck of the same die (the arrays and static logic stood in by ideal sources measured on the full deck at each point; ``doc/notes/offset_benches.md``, section 10): trim 28 to 37 s, drift 71 to 114 s a run alone at tt. The top bench replays the controller around ngspice instead of co-simulating it and plays its 16 challenges as two segments side by side: 226 to 236 s a run at tt, was 392 to 409 s, and 294 to 331 s alone later on a machine that had become about 30% slower (``doc/notes/top_bench_time.md``, sections 6 to 8; pending key runtime-top). The CI run of 8293648 took 27 min 5 s and 175.8 CPU-minutes on 8 cores, on a machine slower than in earlier runs. With the model bench's 120 runs the CI run of a4d4372 took 68 min 15 s and 482.2 CPU-minutes, and with the third preamplifier stage that of 48cd9ba took 76 min 39 s and 537.3 (73 min 40 s and 530.4 in that of 13f5c2b), where the top bench's runs at the other corners end last. With the held and reduced decks started from their own operating point (``doc/notes/offset_method.md`` section 7) the CI run of 00d88fe took 63 min 59 s and 459.9 CPU-minutes, every figure unchanged, and with the top bench's challenges in four segments that of ae4c0cb took 61 min 54 s and 460.4: open (pending keys runtime-ci, runtime-model, runtime-top, runtime-trim).
    * - D10
      - The review table lacked its severity column.
      - minor

@@ -63,7 +63,7 @@ specification's; project rows are the project's own.
 | project: drift (model.vos_shift_mv) | at most 0.25 mV | 0.24 mV (seed 23); 0 of 40 dies over | CI 13f5c2b, model tt, 40 seeds, extracted | met |
 | project: drift_nominal (drift.vos_shift_mv) | at most 0.03 mV, no mismatch | 0.0025 mV at tt and at ff_hot (5 uV bracket) | CI 13f5c2b, drift tt and ff_hot, extracted | met |
 | project: drift_hot (stretch) | at most 0.25 mV | 0.200 mV at ss_hot, 0.375 mV at ff_hot (seed 23, 10 of 40 over) | CI 13f5c2b, model ss_hot and ff_hot, 40 seeds each, extracted | missed (stretch, gates nothing; pending key drift-hot) |
-| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 27.0 to 32.6 uV at tt, 35.6 to 38.9 at ss_hot, 37.8 to 39.2 at ss_cold, 2.9 to 3.0 at ff_hot | CI 13f5c2b, top, extracted | met |
+| project: dv_shift (top.dv_shift_uv) | at most 50 uV, 2 seeds a corner | 27.0 to 32.6 uV at tt, 35.6 to 38.9 at ss_hot, 37.8 to 39.3 at ss_cold, 2.9 to 3.0 at ff_hot | CI ae4c0cb, top in four segments, extracted (37.8 to 39.2 at ss_cold in CI 13f5c2b) | met |
 | project: dac_monotonic, dac_step_max | above 0, at most 1.2 mV | 0.807 mV smallest step, 1.1856 mV largest | CI 13f5c2b, dac_steps, every corner, extracted | met |
 | project: arrays_dv_drift (stretch) | at most 0.15 mV | 0.27 to 0.30 mV at tt, 0.20 to 0.22 mV at ss_hot, 0.25 to 0.27 mV at ff_hot (2 seeds each) | CI 13f5c2b, arrays_drift, extracted | missed (stretch, gates nothing; pending key arrays-dv-drift) |
 | project: sleep_vddd | at most 150 nA | 23.7 nA at VDDD 1.08 and 1.32 V | CI 13f5c2b, sleep ff_hot, extracted | met |
@@ -87,6 +87,12 @@ order queues behind them, end last. The CI run of 48cd9ba before 13f5c2b gave th
 ss_hot, where 4 of 40 model runs stopped on a bench fault since mended (`doc/notes/offset_method.md`
 section 6), and dac_steps, whose balance is now read at the first stage (`doc/notes/latch_drift.md`,
 attempt 4 drawn); it took 76 min 39 s and 537.3 CPU-minutes.
+
+The last CI run, of ae4c0cb, has the top bench play its challenges as four segments side by side
+(`doc/notes/top_bench_time.md` section 9). It ended SIGNOFF PASS for both configurations and took 61 min
+54 s and 460.4 CPU-minutes, still over the 60 minutes. Its figures are those of the table; the one that
+moved at the printed digit is dv_shift at ss_cold, 39.31 uV against 39.23 uV (its row gives that run), and
+idd_active read 9.6298 and 9.7325 uA against 9.6297 and 9.7318 uA.
 
 The third preamplifier stage brought the trimmed offset's drift and the worst intra-HD under their limits
 (`doc/notes/latch_drift.md`); the stretch rows drift_hot and arrays_dv_drift stay missed. Open items,
@@ -118,7 +124,7 @@ report's reader and the reset test's count; the controller's Icarus bench; the l
 model), then `signoff run` on each configuration in `signoff/` (`burrid.toml`, kind models, and
 `core.toml`, the drawn core, kind analog), prints the uniformity and bit-aliasing of the model bench's
 dies and `signoff/pending`, and ends with its wall time and CPU minutes. It passes with an empty HOME.
-It takes about 64 minutes on 8 cores at present (above).
+It takes about 62 minutes on 8 cores at present (above).
 
 `make hd-record` answers 4096 challenges with the model for every die that the model bench left (the
 runs of `make check` by default, `HD_RUNS=` another folder) and prints intra- and inter-HD, uniformity

@@ -8,7 +8,8 @@ comparator core's extracted netlist with the other blocks as hand-written SPICE 
 loads; "schematic" is hand-written SPICE only; "model" is the real-number model (`doc/model.md`) with
 numbers measured on the same die by the extracted benches. "CI 13f5c2b" is the CI run of commit 13f5c2b
 (a clean clone, `.ci/run`), whose figures the CI run of 00d88fe (the offset benches' warm start, no
-circuit changed) gave again to the printed digit, and "CI a4d4372" that of an earlier commit with a two-stage preamplifier; "sim" is `signoff sim signoff/burrid.toml BENCH --corner C` of the commit
+circuit changed) gave again to the printed digit, as did that of ae4c0cb (the top bench in four
+segments) at the precision given here, and "CI a4d4372" that of an earlier commit with a two-stage preamplifier; "sim" is `signoff sim signoff/burrid.toml BENCH --corner C` of the commit
 that sized the block, with the core extracted where the figure says so; "hand" is a deck typed for a
 design note and not kept. Limits are the
 specification's, targets the architecture's. What is not met is said where it stands and listed in
@@ -220,4 +221,4 @@ The following table lists what this macro does not yet meet, each with its best 
 | drift_hot (stretch) | 0.375 mV at ff_hot against 0.25 mV, 10 of 40 dies over | the trim string's correction is a fraction of VDDA and does not scale with n Ut, so dies trimmed away from code 32 move with supply and temperature (`doc/notes/latch_drift.md`) |
 | arrays_dv_drift (stretch) | 0.30 mV against 0.15 mV | the arrays' dV moves with supply and temperature (design review D4) |
 | sleep current at ss_cold | not measured | the sleep deck finds no operating point at ss 1.08 V 0 C (`doc/notes/crossings.md`) |
-| bench times | model bench 103 to 203 s a run against 30 s; CI 63 min 59 s against 30 and the 60 it must stay under (CI 00d88fe) | the offset at nine points and the noise runs on the full deck; the top bench's runs at the other corners end last |
+| bench times | model bench 108 to 234 s a run against 30 s; CI 61 min 54 s against 30 and the 60 it must stay under (CI ae4c0cb) | the offset at nine points and the noise runs on the full deck; the top bench's runs at the other corners end last |

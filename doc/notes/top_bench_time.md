@@ -231,4 +231,14 @@ change was first tried in a clone, as above, and is now the bench's (`tcl/top_be
 judge loop for any number of segments, each shared challenge checked as before). At tt the same command
 (`--corner tt`) gave the CI run's dv_shift (32.62 and 26.96 uV), judged bits (14 and 9) and no wrong bit,
 idd_ua 9.7325 and 9.6298 against 9.7318 and 9.6297, and 214 and 216 s a run (trim_s plus run_s)
-against 431 and 434 s in CI. Its run in CI is in the README.
+against 431 and 434 s in CI.
+
+In the CI run of ae4c0cb, with four segments, the spec check took 3471 s against 3590 s and the whole run
+61 min 54 s and 460.4 CPU-minutes. The top runs at ss_hot, ss_cold and ff_hot took 582 to 866 s (trim_s
+plus run_s) against 558 to 957 s, because the six of them ran 24 ngspice processes at once on eight
+cores while the model bench's last runs and the other benches shared the machine, so each run gained far
+less than it did with the cores free. The two runs of function_ss_cold_vddd again waited for a free worker,
+from 49.5 minutes, and ended the check at 57.8 minutes after 369 and 497 s. Every figure of the bench was
+that of the CI run of 00d88fe except dv_shift at ss_cold seed 2 (39.31 uV against 39.23) and idd_ua in the
+fourth digit. What sets the check's end is now the order of the rows, which starts those two runs last,
+together with the contention of the top runs, so more segments would not shorten it further.
